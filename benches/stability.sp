@@ -1,0 +1,135 @@
+stability of both integrators, step overshoot during amplification
+
+.param slot={1/(16*fs)} edge=0.2n rline=200
+.param period={16*slot} first={16*slot}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefp refp_src 0 {vrefp}
+vrefn refn_src 0 {vrefn}
+rrefp refp_src refp 50
+rrefn refn_src refn 50
+
+* zero differential input at 0.5 V common mode
+vinp inp_src 0 0.5
+vinn inn_src 0 0.5
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+* phase lines in slot order, each from its own source through the line resistance
+vx1h s_x1h 0 pulse(0 {vdd} {8*slot} {edge} {edge} {8*slot-edge} {period})
+vtr1 s_tr1 0 pulse(0 {vdd} {10*slot} {edge} {edge} {6.5*slot-edge} {period})
+vres1 s_res1 0 pulse(0 {vdd} {7*slot} {edge} {edge} {9.5*slot-edge} {period})
+vamp1 s_amp1 0 pulse(0 {vdd} {first+slot} {edge} {edge} {6*slot-edge} {period})
+vrst1 s_rst1 0 pulse(0 {vdd} {8*slot} {edge} {edge} {slot-edge} {period})
+vaz1 s_az1 0 pulse(0 {vdd} {9*slot} {edge} {edge} {slot-edge} {period})
+vx2h s_x2h 0 pulse(0 {vdd} 0 {edge} {edge} {7*slot-edge} {period})
+vtr2 s_tr2 0 pulse(0 {vdd} {2*slot} {edge} {edge} {5.5*slot-edge} {period})
+vres2 s_res2 0 pulse(0 {vdd} {14*slot} {edge} {edge} {9.5*slot-edge} {period})
+vamp2 s_amp2 0 pulse(0 {vdd} {first+8*slot} {edge} {edge} {6*slot-edge} {period})
+vrst2 s_rst2 0 pulse(0 {vdd} {first} {edge} {edge} {slot-edge} {period})
+vaz2 s_az2 0 pulse(0 {vdd} {first+slot} {edge} {edge} {slot-edge} {period})
+vcmp s_cmp 0 pulse(0 {vdd} {14*slot} {edge} {edge} {3*slot-edge} {period})
+vclr s_clr 0 pwl(0 {vdd} {8*slot} {vdd} {8*slot+edge} 0)
+rx1h s_x1h ph_x1h {rline}
+rtr1 s_tr1 ph_tr1 {rline}
+rres1 s_res1 ph_res1 {rline}
+ramp1 s_amp1 ph_amp1 {rline}
+rrst1 s_rst1 ph_rst1 {rline}
+raz1 s_az1 ph_az1 {rline}
+rx2h s_x2h ph_x2h {rline}
+rtr2 s_tr2 ph_tr2 {rline}
+rres2 s_res2 ph_res2 {rline}
+ramp2 s_amp2 ph_amp2 {rline}
+rrst2 s_rst2 ph_rst2 {rline}
+raz2 s_az2 ph_az2 {rline}
+rcmp s_cmp ph_cmp {rline}
+rclr s_clr ph_clr {rline}
+
+* forced decisions -1, -1, +1, -1, +1 in samples 1 to 5, changed in slot 15
+vd s_d 0 pwl(0 0 {first+31*slot} 0 {first+31*slot+edge} {vdd} {first+47*slot} {vdd} {first+47*slot+edge} 0
++ {first+63*slot} 0 {first+63*slot+edge} {vdd})
+rd s_d d 1k
+
+xvcm refp refn vcm vss vcm_gen
+xdrv ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr d
++ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b
++ x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b dp2 dp2_b dn2 dn2_b
++ cmp cmp_b clr clr_b vdd vss switch_driver
+xint1 inp inn y1p y1n x1p x1n vdd vss refp refn vcm
++ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b clr clr_b dp1 dp1_b dn1 dn1_b integrator1
+xint2 y1p y1n y2p y2n x2p x2n vdd vss refp refn vcm
++ x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b clr clr_b dp2 dp2_b dn2 dn2_b integrator2
+xcmp y2p y2n bit bit_b vdd vss cmp cmp_b clr clr_b comparator
+xwy1p y1p vss cparasitic c=20f
+xwy1n y1n vss cparasitic c=20f
+xwy2p y2p vss cparasitic c=10f
+xwy2n y2n vss cparasitic c=10f
+xwbit bit vss cparasitic c=15f
+
+.tran {slot/40} {first+6*period}
+
+.control
+set num_threads=1
+save v(y1p) v(y1n) v(y2p) v(y2n) v(ph_amp1) v(ph_amp2)
+run
+let y1 = v(y1p)-v(y1n)
+let y2 = v(y2p)-v(y2n)
+let slot = time[length(time)-1]/112
+let worst1 = 0
+let worst2 = 0
+let sample = 3
+while sample < 6
+  let start1 = (16*sample+1)*slot
+  let end1 = (16*sample+7)*slot - 0.5n
+  let start2 = (16*sample+8)*slot
+  let end2 = (16*sample+14)*slot - 0.5n
+  meas tran final1 find y1 at=$&end1
+  meas tran top1 max y1 from=$&start1 to=$&end1
+  meas tran bottom1 min y1 from=$&start1 to=$&end1
+  meas tran final2 find y2 at=$&end2
+  meas tran top2 max y2 from=$&start2 to=$&end2
+  meas tran bottom2 min y2 from=$&start2 to=$&end2
+
+  * the largest error is either the reset level or the feedthrough spike at the start of
+  * amplification; overshoot is the excursion past the final value after that error
+  if top1-final1 > final1-bottom1
+    let error1 = top1-final1
+    let level1 = final1+0.99*error1
+    meas tran peak1 when y1=$&level1 cross=1 from=$&start1
+    meas tran beyond1 min y1 from=$&peak1 to=$&end1
+    let over1 = 100*(final1-beyond1)/error1
+  else
+    let error1 = final1-bottom1
+    let level1 = final1-0.99*error1
+    meas tran peak1 when y1=$&level1 cross=1 from=$&start1
+    meas tran beyond1 max y1 from=$&peak1 to=$&end1
+    let over1 = 100*(beyond1-final1)/error1
+  end
+  if top2-final2 > final2-bottom2
+    let error2 = top2-final2
+    let level2 = final2+0.99*error2
+    meas tran peak2 when y2=$&level2 cross=1 from=$&start2
+    meas tran beyond2 min y2 from=$&peak2 to=$&end2
+    let over2 = 100*(final2-beyond2)/error2
+  else
+    let error2 = final2-bottom2
+    let level2 = final2-0.99*error2
+    meas tran peak2 when y2=$&level2 cross=1 from=$&start2
+    meas tran beyond2 max y2 from=$&peak2 to=$&end2
+    let over2 = 100*(beyond2-final2)/error2
+  end
+  print sample final1 error1 over1 final2 error2 over2
+  if over1 > worst1
+    let worst1 = over1
+  end
+  if over2 > worst2
+    let worst2 = over2
+  end
+  let sample = sample + 1
+end
+let overshoot1_pct = worst1
+let overshoot2_pct = worst2
+print overshoot1_pct overshoot2_pct
+.endc
+.end

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Write a Yosys JSON gate netlist as SPICE subcircuits of the kit's standard cells."""
+
+import json
+import sys
+
+
+def cell_pins(spice_library):
+    pins = {}
+    with open(spice_library) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                pins[fields[1]] = fields[2:]
+    return pins
+
+
+def net_names(module):
+    names = {}
+    hidden = []
+    for name, net in module["netnames"].items():
+        if net.get("hide_name") or name.startswith("$"):
+            hidden.append(net)
+            continue
+        bits = net["bits"]
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, str):
+                names.setdefault(bit, name if len(bits) == 1 else f"{name}_{index + net.get('offset', 0)}")
+    for net in hidden:
+        for bit in net["bits"]:
+            if not isinstance(bit, str) and bit not in names:
+                names[bit] = f"n{len(names)}"
+    return names
+
+
+def port_nets(module, names):
+    order = []
+    for name, port in module["ports"].items():
+        order += [names[bit] for bit in port["bits"]]
+    return order
+
+
+def main(netlist_json, spice_library, output):
+    design = json.load(open(netlist_json))
+    library = cell_pins(spice_library)
+    modules = design["modules"]
+    lines = [f"* {netlist_json} as kit standard cells, ports as in the gate netlist then vdd vss", ""]
+
+    for module_name, module in modules.items():
+        if module.get("attributes", {}).get("blackbox") or module_name.startswith("sg13g2_"):
+            continue
+        names = net_names(module)
+        lines.append(f".subckt {module_name} {' '.join(port_nets(module, names))} vdd vss")
+        for instance, cell in module["cells"].items():
+            label = instance.lstrip("\\")
+            if cell["type"] in library:
+                connections = []
+                for pin in library[cell["type"]]:
+                    if pin == "VDD":
+                        connections.append("vdd")
+                    elif pin == "VSS":
+                        connections.append("vss")
+                    else:
+                        bit = cell["connections"][pin][0]
+                        if isinstance(bit, str):
+                            raise SystemExit(f"constant on {instance}.{pin}")
+                        connections.append(names[bit])
+                lines.append(f"X{label} {' '.join(connections)} {cell['type']}")
+            elif cell["type"] in modules:
+                child = modules[cell["type"]]
+                connections = []
+                for port in child["ports"]:
+                    connections += [names[bit] for bit in cell["connections"][port]]
+                lines.append(f"X{label} {' '.join(connections)} vdd vss {cell['type']}")
+            else:
+                raise SystemExit(f"unknown cell type {cell['type']}")
+        lines += [".ends", ""]
+
+    open(output, "w").write("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:4])
