@@ -1,12 +1,16 @@
 lvfia1 open-loop gain at the end of amplification
 
+* the gain is taken inside the integrator loop as -dy/dx at the end of slot 6, from a positive
+* and a negative input step, because an open-loop output is still slewing at that time. Any
+* settling residue left at x lowers the figure, so it is a lower bound.
+
 * t = 0 is the start of slot 8 (rst1), so every switched node starts from a driven level
 .param period={1/fs} ts={1/(16*fs)} edge=0.5n
-.param samples=3
+.param samples=2
 .param vin=0.5 step=10m
 .param tend={samples*period}
 .param tgain={(samples-1)*period+15*ts-1n}
-.param taz={(samples-1)*period+2*ts-1n}
+.param taz={(samples-1)*period+1.95*ts}
 
 * supplies and references
 Vvdd vdd_src 0 {vdd}
@@ -19,6 +23,7 @@ Vvcm vcm_src 0 {(vrefp+vrefn)/2}
 Rvcm vcm_src vcm 100
 Vtime tgain_node 0 {tgain}
 Vtend tend_node 0 {tend}
+Vtstep tstep_node 0 {ts/150}
 Vtaz taz_node 0 {taz}
 
 * phases
@@ -42,6 +47,22 @@ Raz az_s az 100
 Razb azb_s az_b 100
 Rxh xh_s xh 100
 Rxhb xhb_s xh_b 100
+Vtr tr_s 0 PULSE(0 {vdd} {2*ts} {edge} {edge} {6.5*ts-edge} {period})
+Vtrb trb_s 0 PULSE({vdd} 0 {2*ts} {edge} {edge} {6.5*ts-edge} {period})
+Vclr clr_s 0 PULSE({vdd} 0 {8*ts} {edge} {edge} {1} {2})
+Vclrb clrb_s 0 PULSE(0 {vdd} {8*ts} {edge} {edge} {1} {2})
+Vdac dac_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {6*ts-edge} {period})
+Vdacb dacb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {6*ts-edge} {period})
+Vdacoff dacoff_s 0 0
+Vdacoffb dacoffb_s 0 {vdd}
+Rtr tr_s tr 100
+Rtrb trb_s tr_b 100
+Rclr clr_s clr 100
+Rclrb clrb_s clr_b 100
+Rdac dac_s dac 100
+Rdacb dacb_s dac_b 100
+Rdacoff dacoff_s dacoff 100
+Rdacoffb dacoffb_s dacoff_b 100
 
 * input step through the sampling capacitors, applied for the amplification slots
 Vinp inp_s 0 PULSE({vin} {vin+step} {9*ts} {edge} {edge} {6*ts-edge} {period})
@@ -58,18 +79,19 @@ XXHN1 xn xh refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u p
 XXHN2 xn xh_b refn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 
 * integrating capacitors, output plate at vcm outside amplification
+* the switches carry mid-rail levels, so 0.5u lengths for the lower threshold at ss_cold
 XCIP1 xp cip cap_cmim w=57.7u l=57.7u
 XCIP2 xp cip cap_cmim w=57.7u l=57.7u
 XCIN1 xn cin cap_cmim w=57.7u l=57.7u
 XCIN2 xn cin cap_cmim w=57.7u l=57.7u
-XIAP1 cip amp yp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
-XIAP2 cip amp_b yp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
-XIAN1 cin amp yn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
-XIAN2 cin amp_b yn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
-XIRP1 cip amp_b vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
-XIRP2 cip amp vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
-XIRN1 cin amp_b vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
-XIRN2 cin amp vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIAP1 cip amp yp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIAP2 cip amp_b yp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIAN1 cin amp yn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIAN2 cin amp_b yn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIRP1 cip amp_b vcm vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIRP2 cip amp vcm vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIRN1 cin amp_b vcm vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIRN2 cin amp vcm vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
 
 * next stage, cs2 and comparator with wiring
 XLP yp vss cap_cmim w=25.8u l=25.8u
@@ -77,26 +99,54 @@ XLN yn vss cap_cmim w=25.8u l=25.8u
 XWXP xp vss cparasitic c=40f
 XWXN xn vss cparasitic c=40f
 
+* settling of the first integrator at its smallest and largest dac step, first amplification
+* small step u = 0.9 with d = +1 (0.06 pC per side), large step u = +0.6 with d = -1 (0.96 pC per side)
+Vsmallp smallp_s 0 {vin+0.27}
+Vsmalln smalln_s 0 {vin-0.27}
+Vlargep largep_s 0 {vin+0.18}
+Vlargen largen_s 0 {vin-0.18}
+Rsmallp smallp_s smallp 100
+Rsmalln smalln_s smalln 100
+Rlargep largep_s largep 100
+Rlargen largen_s largen 100
+XINTS smallp smalln sy_p sy_n sx_p sx_n vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b
++ dac dac_b dacoff dacoff_b integrator1
+XINTL largep largen ly_p ly_n lx_p lx_n vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b
++ dacoff dacoff_b dac dac_b integrator1
+XSLP sy_p vss cap_cmim w=25.8u l=25.8u
+XSLN sy_n vss cap_cmim w=25.8u l=25.8u
+XLLP ly_p vss cap_cmim w=25.8u l=25.8u
+XLLN ly_n vss cap_cmim w=25.8u l=25.8u
+Vqa qa_node 0 {9*ts-1n}
+Vqb qb_node 0 {15*ts-1n}
+
 Vvss vss 0 0
 XDUT xp xn yp yn vdd vss refp refn vcm res res_b amp amp_b rst rst_b az az_b lvfia1
 
 .control
 set num_threads=1
-save v(yp) v(yn) v(xp) v(xn) v(tgain_node) v(taz_node) v(tend_node)
+save v(yp) v(yn) v(xp) v(xn) v(tgain_node) v(taz_node) v(tend_node) v(tstep_node) v(qa_node) v(qb_node)
++ v(xints.cyp) v(xints.cxp) v(xints.cyn) v(xints.cxn) v(xintl.cyp) v(xintl.cxp) v(xintl.cyn) v(xintl.cxn)
 + v(xdut.pgate_p) v(xdut.ngate_p) v(xdut.rtop) v(xdut.rbot)
 
 op
 let tstop = v(tend_node)
+let tstep = v(tstep_node)
 let tg = v(tgain_node)
 let ta = v(taz_node)
+let qa = v(qa_node)
+let qb = v(qb_node)
 set tstop = $&tstop
+set tstep = $&tstep
 set tg = $&tg
 set ta = $&ta
+set qa = $&qa
+set qb = $&qb
 
 * positive step
 alterparam step=10m
 reset
-tran 0.2n $tstop
+tran $tstep $tstop
 let yd = v(yp) - v(yn)
 let xd = v(xp) - v(xn)
 meas tran y_pos find yd at=$tg
@@ -112,7 +162,7 @@ meas tran bottom find v(xdut.rbot) at=$ta
 set ypos = $&y_pos
 set xpos = $&x_pos
 
-* input pair at the end of auto-zero, current from the discharge slope of its 2 pF gate capacitor
+* input pair just before the end of auto-zero, current from the discharge slope of its 2 pF gate capacitor
 let az_id_p_ua = 2e-12 * slope_p * 1e6
 let az_id_n_ua = -2e-12 * slope_n * 1e6
 let az_vsg_p = top - gate_p
@@ -122,10 +172,28 @@ echo "az_id_n_ua = $&az_id_n_ua"
 echo "az_vsg_p = $&az_vsg_p"
 echo "az_vgs_n = $&az_vgs_n"
 
+* charge into ci1, 10 pF, mean of both sides
+let vci_s = (v(xints.cyp) - v(xints.cxp)) - (v(xints.cyn) - v(xints.cxn))
+let vci_l = (v(xintl.cyp) - v(xintl.cxp)) - (v(xintl.cyn) - v(xintl.cxn))
+meas tran vs_a find vci_s at=$qa
+meas tran vs_b find vci_s at=$qb
+meas tran vl_a find vci_l at=$qa
+meas tran vl_b find vci_l at=$qb
+let q_small_fc = abs(vs_b - vs_a) / 2 * 10e-12 * 1e15
+let q_large_fc = abs(vl_b - vl_a) / 2 * 10e-12 * 1e15
+let q_small_rel = q_small_fc / 60
+let q_large_rel = q_large_fc / 960
+let q_ratio = q_large_rel / q_small_rel
+echo "q_small_fc = $&q_small_fc"
+echo "q_large_fc = $&q_large_fc"
+echo "q_small_rel = $&q_small_rel"
+echo "q_large_rel = $&q_large_rel"
+echo "q_ratio = $&q_ratio"
+
 * negative step
 alterparam step=-10m
 reset
-tran 0.2n $tstop
+tran $tstep $tstop
 let yd = v(yp) - v(yn)
 let xd = v(xp) - v(xn)
 meas tran y_neg find yd at=$tg

@@ -10,9 +10,9 @@ vrefn refn_src 0 {vrefn}
 rrefp refp_src refp 50
 rrefn refn_src refn 50
 
-* zero differential input at 0.5 V common mode
-vinp inp_src 0 0.5
-vinn inn_src 0 0.5
+* 0.15 V differential input, a quarter of full scale
+vinp inp_src 0 0.575
+vinn inn_src 0 0.425
 rinp inp_src inp 100
 rinn inn_src inn 100
 
@@ -46,9 +46,10 @@ raz2 s_az2 ph_az2 {rline}
 rcmp s_cmp ph_cmp {rline}
 rclr s_clr ph_clr {rline}
 
-* forced decisions -1, -1, +1, -1, +1 in samples 1 to 5, changed in slot 15
-vd s_d 0 pwl(0 0 {first+31*slot} 0 {first+31*slot+edge} {vdd} {first+47*slot} {vdd} {first+47*slot+edge} 0
-+ {first+63*slot} 0 {first+63*slot+edge} {vdd})
+* forced decisions +1, -1, +1, -1, -1 in samples 1 to 5, changed in slot 15, so that every
+* measured sample moves both outputs by 37 mV or more, in both directions
+vd s_d 0 pwl(0 {vdd} {first+15*slot} {vdd} {first+15*slot+edge} 0 {first+31*slot} 0 {first+31*slot+edge} {vdd}
++ {first+47*slot} {vdd} {first+47*slot+edge} 0)
 rd s_d d 1k
 
 xvcm refp refn vcm vss vcm_gen
@@ -71,7 +72,7 @@ xwbit bit vss cparasitic c=15f
 
 .control
 set num_threads=1
-save v(y1p) v(y1n) v(y2p) v(y2n) v(ph_amp1) v(ph_amp2)
+save v(y1p) v(y1n) v(y2p) v(y2n)
 run
 let y1 = v(y1p)-v(y1n)
 let y2 = v(y2p)-v(y2n)
@@ -84,42 +85,32 @@ while sample < 6
   let end1 = (16*sample+7)*slot - 0.5n
   let start2 = (16*sample+8)*slot
   let end2 = (16*sample+14)*slot - 0.5n
+  let held1 = (16*sample-9+0.5)*slot
+  let held2 = (16*sample-2+0.5)*slot
+  meas tran before1 find y1 at=$&held1
   meas tran final1 find y1 at=$&end1
   meas tran top1 max y1 from=$&start1 to=$&end1
   meas tran bottom1 min y1 from=$&start1 to=$&end1
+  meas tran before2 find y2 at=$&held2
   meas tran final2 find y2 at=$&end2
   meas tran top2 max y2 from=$&start2 to=$&end2
   meas tran bottom2 min y2 from=$&start2 to=$&end2
 
-  * the largest error is either the reset level or the feedthrough spike at the start of
-  * amplification; overshoot is the excursion past the final value after that error
-  if top1-final1 > final1-bottom1
-    let error1 = top1-final1
-    let level1 = final1+0.99*error1
-    meas tran peak1 when y1=$&level1 cross=1 from=$&start1
-    meas tran beyond1 min y1 from=$&peak1 to=$&end1
-    let over1 = 100*(final1-beyond1)/error1
+  * the step runs from the held value of the last sample to the final value; the feedthrough
+  * spike at the start of amplification goes against the step and is not counted
+  let step1 = final1-before1
+  let step2 = final2-before2
+  if step1 > 0
+    let over1 = 100*(top1-final1)/step1
   else
-    let error1 = final1-bottom1
-    let level1 = final1-0.99*error1
-    meas tran peak1 when y1=$&level1 cross=1 from=$&start1
-    meas tran beyond1 max y1 from=$&peak1 to=$&end1
-    let over1 = 100*(beyond1-final1)/error1
+    let over1 = 100*(bottom1-final1)/step1
   end
-  if top2-final2 > final2-bottom2
-    let error2 = top2-final2
-    let level2 = final2+0.99*error2
-    meas tran peak2 when y2=$&level2 cross=1 from=$&start2
-    meas tran beyond2 min y2 from=$&peak2 to=$&end2
-    let over2 = 100*(final2-beyond2)/error2
+  if step2 > 0
+    let over2 = 100*(top2-final2)/step2
   else
-    let error2 = final2-bottom2
-    let level2 = final2-0.99*error2
-    meas tran peak2 when y2=$&level2 cross=1 from=$&start2
-    meas tran beyond2 max y2 from=$&peak2 to=$&end2
-    let over2 = 100*(beyond2-final2)/error2
+    let over2 = 100*(bottom2-final2)/step2
   end
-  print sample final1 error1 over1 final2 error2 over2
+  print sample step1 over1 step2 over2
   if over1 > worst1
     let worst1 = over1
   end

@@ -9,26 +9,27 @@ XCR3 rtop rbot cap_cmim w=73u l=73u
 XCR4 rtop rbot cap_cmim w=73u l=73u
 XCR5 rtop rbot cap_cmim w=73u l=73u
 * about 1 kohm, recharges 40 pF within the nine res slots at 2 MHz
-XMRP rtop res_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XMRP rtop res_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
 XMRN rbot res vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 
 * side p inverter
-* 20u/0.5u holds about 0.1 uA/um at 2 MHz, weak inversion at every corner
-XM1P pdrain_p pgate_p rtop vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=4.8p ad=4.8p ps=40.48u pd=40.48u
-* nmos carries twice the current per width of the pmos for the same gm/id
-XM2P ndrain_p ngate_p rbot vss sg13_lv_nmos w=10u l=0.5u ng=1 as=2.4p ad=2.4p ps=20.48u pd=20.48u
-* cascodes twice as wide as the inputs so little headroom is lost
-XM3P yp pcasc pdrain_p vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=2.4p ad=2.4p ps=20.48u pd=20.48u
-XM4P yp ncasc ndrain_p vss sg13_lv_nmos w=10u l=0.25u ng=1 as=2.4p ad=2.4p ps=20.48u pd=20.48u
+* 5u fingers, because single fingers much wider than 10u fall off the model's width scaling
+* 40u/0.5u holds about 0.1 uA/um at the end of auto-zero at 2 MHz, weak inversion
+XM1P pdrain_p pgate_p rtop vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.6p ad=9.6p ps=80.48u pd=80.48u
+* the nmos reaches the same gm/id at less than half the pmos width
+XM2P ndrain_p ngate_p rbot vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.84p ad=3.84p ps=32.48u pd=32.48u
+* cascodes narrow and short so their gates load the 250 fF bias capacitors little
+XM3P yp pcasc pdrain_p vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
+XM4P yp ncasc ndrain_p vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
 * auto-zero capacitors, gm = C/t_az at the end of the diode discharge
 XCPP xp pgate_p cap_cmim w=36.4u l=36.4u
 XCNP xp ngate_p cap_cmim w=36.4u l=36.4u
 
 * side n inverter
-XM1N pdrain_n pgate_n rtop vdd sg13_lv_pmos w=20u l=0.5u ng=1 as=4.8p ad=4.8p ps=40.48u pd=40.48u
-XM2N ndrain_n ngate_n rbot vss sg13_lv_nmos w=10u l=0.5u ng=1 as=2.4p ad=2.4p ps=20.48u pd=20.48u
-XM3N yn pcasc pdrain_n vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=2.4p ad=2.4p ps=20.48u pd=20.48u
-XM4N yn ncasc ndrain_n vss sg13_lv_nmos w=10u l=0.25u ng=1 as=2.4p ad=2.4p ps=20.48u pd=20.48u
+XM1N pdrain_n pgate_n rtop vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.6p ad=9.6p ps=80.48u pd=80.48u
+XM2N ndrain_n ngate_n rbot vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.84p ad=3.84p ps=32.48u pd=32.48u
+XM3N yn pcasc pdrain_n vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
+XM4N yn ncasc ndrain_n vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
 XCPN xn pgate_n cap_cmim w=36.4u l=36.4u
 XCNN xn ngate_n cap_cmim w=36.4u l=36.4u
 
@@ -41,23 +42,26 @@ XSNP ngate_p rst_b refp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=
 XSNN ngate_n rst_b refp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 
 * diode connection for auto-zero
-* pmos gates settle near vdd-0.45 V, a mid-rail level, so a tgate with 0.5u length for the lower threshold
+* pmos gates settle 0.25 to 0.45 V below vdd, where neither half alone is safe at ss_cold
+* tgate at 0.25u, whose threshold is lower than at minimum length
 XAPP1 pgate_p az pdrain_p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 XAPP2 pgate_p az_b pdrain_p vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 XAPN1 pgate_n az pdrain_n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 XAPN2 pgate_n az_b pdrain_n vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
-* nmos gates settle near 0.3 V, an nmos alone stays well on at ss_cold
-XANP ngate_p az ndrain_p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
-XANN ngate_n az ndrain_n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+* nmos gates settle near 0.05 to 0.35 V, where an nmos alone conducts. The short length keeps
+* its leakage into the floating gate low at ff_hot, which otherwise limits the gain at 250 kHz.
+XANP ngate_p az ndrain_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
+XANN ngate_n az ndrain_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
 
 * output reset to vcm
-* vcm is mid-rail, 0.25u lengths keep both halves conducting at ss_cold
-XORP1 yp rst vcm vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
-XORP2 yp rst_b vcm vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
-XORN1 yn rst vcm vss sg13_lv_nmos w=1u l=0.25u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
-XORN2 yn rst_b vcm vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+* vcm is mid-rail, 0.5u lengths for the lower threshold keep both halves conducting at ss_cold
+XORP1 yp rst vcm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+XORP2 yp rst_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XORN1 yn rst vcm vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+XORN2 yn rst_b vcm vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 
 * cascode bias
+* 250 fF against about 30 fF of cascode gates, precharged to the far rail
 * each diode runs at four times the current density of its cascode, with the cascode's length
 XCBP pbias vss cap_cmim w=12.9u l=12.9u
 XCBN nbias vss cap_cmim w=12.9u l=12.9u
@@ -69,12 +73,13 @@ XM6 nbias nbias nsource vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.072p ad=0.072p
 XM5S psource az_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
 XM6S nsource az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.48u pd=1.48u
 * the amp edge kicks each bias about 0.2 V away from its diode level, which leaves that much
-* across the input devices; a longer diode would do the same but no longer settles in one slot at 2 MHz
+* across the input devices. A longer diode would do the same but does not settle in one slot at 2 MHz.
 XCKP pbias amp_b cap_cmim w=7u l=7u
 XCKN nbias amp cap_cmim w=7u l=7u
 
 * cascode gate switches
 * cascodes are the output switches, off at their rail outside amplification
+* minimum sizes, each moves only the two cascode gates
 XCPOFF pcasc amp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
 XCNOFF ncasc amp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.48u pd=1.48u
 XCPON1 pcasc amp pbias vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.12p ad=0.12p ps=1.48u pd=1.48u

@@ -14,7 +14,7 @@ from texel_gauge import spice  # noqa: E402
 LENGTHS_UM = [0.13, 0.25, 0.5, 1.0, 2.0, 5.0]
 CHOSEN_UM = [0.5, 1.0]
 CORNERS = ["ss_cold", "ff_hot"]
-WIDTH_UM = 1.0
+WIDTH_UM = 5.0
 VDS = 0.3
 STEP = 0.01
 

@@ -50,6 +50,11 @@ def test_weights_are_triangular_not_flat():
     assert measure.weighted_mean(bits) < -0.3
 
 
+def test_window_with_nothing_left_fails():
+    with pytest.raises(MeasurementError):
+        measure.weighted_mean(np.ones(16), discard=32, count=16)
+
+
 def test_short_or_garbled_bitstream_fails():
     with pytest.raises(MeasurementError):
         measure.weighted_mean(np.ones(200))

@@ -3,7 +3,7 @@
 import argparse
 import os
 import sys
-import time
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +19,12 @@ R_SOURCE = 100.0
 R_REF = 100.0
 EN_CYCLES = 8
 
+# a 256-sample run must fit about 20 minutes of one core, see the README
+MAX_STEP_SLOTS = 1 / 5
+RELTOL = 1e-3
 
-def deck(header, netlist, fs, dcin, vdd, samples, vvp=VVP, output="waves.txt", max_step_slots=1 / 40):
+
+def deck(header, netlist, fs, dcin, vdd, samples, vvp=VVP, output="waves.txt", max_step_slots=MAX_STEP_SLOTS, reltol=RELTOL):
     tclk = 1.0 / (16 * fs)
     t_en = EN_CYCLES * tclk + tclk / 2
     t_stop = t_en + (samples + 2) * 16 * tclk
@@ -29,6 +33,7 @@ def deck(header, netlist, fs, dcin, vdd, samples, vvp=VVP, output="waves.txt", m
         f"texel-gauge modulator, dc input {dcin:+.3f} FS, fs {fs:g} Hz",
         f".include {header}",
         f".include {netlist}",
+        f".option reltol={reltol:g}",
         "",
         "* supplies and references through their source resistance",
         f"vsup vdd_src 0 {vdd}",
@@ -58,7 +63,8 @@ def deck(header, netlist, fs, dcin, vdd, samples, vvp=VVP, output="waves.txt", m
         "set num_threads=1",
         "run",
         f"wrdata {output} " + " ".join(f"v({node})" for node in PROBES),
-        "rusage totiter traniter tranpoints cputime",
+        "rusage totiter traniter tranpoints",
+        "quit",
         ".endc",
         ".end",
     ]
@@ -131,10 +137,12 @@ def figures(t, waves, fs, dcin, vdd, samples=256):
 
     y1 = measure.sample(t, waves["xcore.y1p"] - waves["xcore.y1n"], np.array(holds1[: samples]) + tclk / 2)
     y2 = measure.sample(t, waves["xcore.y2p"] - waves["xcore.y2n"], strobes[:samples] + tclk / 2)
+    # a short timing run keeps the same share of discarded samples
+    discard = 32 * samples // 256
     return {
-        "error_pct": abs(measure.dc_error_pct(bits, dcin, count=samples)),
-        "error_signed_pct": measure.dc_error_pct(bits, dcin, count=samples),
-        "mean_fs": measure.weighted_mean(bits, count=samples),
+        "error_pct": abs(measure.dc_error_pct(bits, dcin, discard, samples)),
+        "error_signed_pct": measure.dc_error_pct(bits, dcin, discard, samples),
+        "mean_fs": measure.weighted_mean(bits, discard, samples),
         "int1_peak_mv": 1e3 * measure.held_peak(y1),
         "int2_peak_mv": 1e3 * measure.held_peak(y2),
     }
@@ -143,18 +151,19 @@ def figures(t, waves, fs, dcin, vdd, samples=256):
 def run(header, netlist, folder, fs, dcin, vdd, samples):
     folder = Path(folder)
     text = deck(header, netlist, fs, dcin, vdd, samples)
-    start = time.process_time()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = spice.run(text, folder, name="dc")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     waves = folder / "waves.txt"
     if not waves.exists():
         raise RuntimeError("ngspice wrote no waveform file")
     t, values = read_waves(waves, len(PROBES))
     result = figures(t, values, fs, dcin, vdd, samples=samples)
     stats = spice.figures(log)
-    for key in ("tranpoints", "traniter", "cputime"):
-        if key in stats:
-            result[key] = stats[key]
-    result["python_cpu_s"] = time.process_time() - start
+    tclk = 1.0 / (16 * fs)
+    result["cpu_s"] = cpu
+    result["points_per_clk"] = stats["Transient timepoints"] / (t[-1] / tclk)
+    result["newton_per_point"] = stats["Transient iterations"] / stats["Transient timepoints"]
     return result
 
 

@@ -51,6 +51,8 @@ def triangular_weights(count):
 def weighted_mean(bits, discard=32, count=256):
     """Triangular-weighted mean of a +1/-1 bitstream over samples discard..count-1."""
     bits = np.asarray(bits, dtype=float)
+    if not 0 <= discard < count:
+        raise MeasurementError(f"nothing left after discarding {discard} of {count} samples")
     if bits.size < count:
         raise MeasurementError(f"bitstream holds {bits.size} samples, {count} needed")
     if not np.all(np.isin(bits[:count], (-1.0, 1.0))):
