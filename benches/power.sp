@@ -38,17 +38,19 @@ xbitload bit 0 cparasitic c=10f
 .save i(vsup) i(vlogic) i(vanalog) i(vrefp) i(vrefn)
 .tran {tclk/40} {tto} 0 {tclk/40}
 
-.meas tran q_total integ i(vsup) from={tfrom} to={tto}
-.meas tran q_logic integ i(vlogic) from={tfrom} to={tto}
-.meas tran q_analog integ i(vanalog) from={tfrom} to={tto}
-.meas tran q_refp integ i(vrefp) from={tfrom} to={tto}
-.meas tran q_refn integ i(vrefn) from={tfrom} to={tto}
 .csparam vsupply={vdd}
-.csparam span={tto-tfrom}
+.csparam tfrom={tfrom}
+.csparam tto={tto}
 
 .control
 set num_threads=1
 run
+meas tran q_total integ i(vsup) from=$&tfrom to=$&tto
+meas tran q_logic integ i(vlogic) from=$&tfrom to=$&tto
+meas tran q_analog integ i(vanalog) from=$&tfrom to=$&tto
+meas tran q_refp integ i(vrefp) from=$&tfrom to=$&tto
+meas tran q_refn integ i(vrefn) from=$&tfrom to=$&tto
+let span = tto - tfrom
 let power_uw = -1e6 * q_total * vsupply / span
 let logic_uw = 1e6 * q_logic * vsupply / span
 let analog_uw = 1e6 * q_analog * vsupply / span

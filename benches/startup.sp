@@ -19,18 +19,18 @@ rinp inp_src inp 100
 rinn inn_src inn 100
 
 * phase generator, synthesised netlist in icarus
+* en is requested at ten and launched by a register on the falling clk edge
 .model phase_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_gen.vvp"] delay=10p
 aclock 0 dclk clock_model
 .model clock_model d_osc cntl_array=[-1 1] freq_array=[{16*fs} {16*fs}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 ven_request en_request 0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd})
-aen_bridge [en_request] [en_level] bridge_in
-.model bridge_in adc_bridge in_low=0.4 in_high=0.8 rise_delay=10p fall_delay=10p
+vfs fs_level 0 {fs > 1e6 ? vdd : 0}
+aen_bridge [en_request fs_level] [en_level dfs_sel] bridge_in
+.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 aclock_inv dclk dclk_b clock_inverter
 .model clock_inverter d_inverter rise_delay=10p fall_delay=10p
 aen_reg en_level dclk_b null null den den_b en_register
 .model en_register d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0
-vfs fs_level 0 {fs > 1e6 ? vdd : 0}
-afs_bridge [fs_level] [dfs_sel] bridge_in
 agen [dclk den dfs_sel] [d_x1h d_tr1 d_res1 d_amp1 d_rst1 d_az1 d_x2h d_tr2 d_res2 d_amp2 d_rst2 d_az2 d_cmp d_clr] phase_logic
 aphases [d_x1h d_tr1 d_res1 d_amp1 d_rst1 d_az1 d_x2h d_tr2 d_res2 d_amp2 d_rst2 d_az2 d_cmp d_clr]
 + [ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr] bridge_out
@@ -51,7 +51,7 @@ xdecide tp tn dt dt_b vdd 0 xcore.cmp xcore.cmp_b xcore.clr xcore.clr_b comparat
 + v(xcore.xint1.xamp.pgate_p) v(xcore.xint1.xamp.ngate_p) v(xcore.xint1.xamp.pgate_n) v(xcore.xint1.xamp.ngate_n)
 + v(xcore.xint2.xamp.pgate_p) v(xcore.xint2.xamp.ngate_p) v(xcore.xint2.xamp.pgate_n) v(xcore.xint2.xamp.ngate_n)
 + v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n) v(xdecide.outa) v(xdecide.outb)
-.tran {tclk/40} {tstop} 0 {tclk/40}
+.tran {tclk/5} {tstop} 0 {tclk/5}
 
 .control
 set num_threads=1

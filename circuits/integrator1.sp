@@ -39,8 +39,8 @@ XCIN5 cxn cyn cap_cmim w=36.4u l=36.4u
 * the output plate switch sits in the feedback loop, 8u/16u keeps its pole well above the loop bandwidth
 XTAXP cxp xp amp amp_b vdd vss tgate wn=4u wp=8u l=0.3u
 XTAXN cxn xn amp amp_b vdd vss tgate wn=4u wp=8u l=0.3u
-XTAYP cyp yp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u
-XTAYN cyn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u
+XTAYP cyp yp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTAYN cyn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 
 * clear, output plate to vcm and x plate to refn
 * 1u/2u, the hold is static while en is low

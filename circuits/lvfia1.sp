@@ -21,7 +21,7 @@ XM2P ndrain_p ngate_p rbot vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.84p ad=3.84p 
 * cascodes narrow and short so their gates load the 250 fF bias capacitors little
 XM3P yp pcasc pdrain_p vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
 XM4P yp ncasc ndrain_p vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
-* auto-zero capacitors, gm = C/t_az at the end of the diode discharge
+* auto-zero capacitors, gm near C/t_az at the end of the diode discharge, about twice that at 2 MHz
 XCPP xp pgate_p cap_cmim w=36.4u l=36.4u
 XCNP xp ngate_p cap_cmim w=36.4u l=36.4u
 

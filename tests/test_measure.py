@@ -197,3 +197,25 @@ def test_settled_cycle_needs_a_record():
     from texel_gauge.startup import settled_cycle
     with pytest.raises(MeasurementError):
         settled_cycle(np.array([[0.5, 0.3]]))
+
+
+# crossings
+
+def test_crossing_finds_each_edge_once_in_order():
+    t = np.linspace(0, 10, 1001)
+    v = np.sin(2 * np.pi * t / 4)
+    first = measure.crossing(t, v, 0.5, 0.0, rising=True)
+    second = measure.crossing(t, v, 0.5, first, rising=True)
+    assert first == pytest.approx(1 / 3, abs=1e-3)
+    assert second == pytest.approx(4 + 1 / 3, abs=1e-3)
+    falling = measure.crossing(t, v, 0.5, 0.0, rising=False)
+    assert falling == pytest.approx(5 / 3, abs=1e-3)
+
+
+def test_crossing_never_returns_a_time_before_after():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 1.0])
+    edge = measure.crossing(t, v, 0.5, 0.0, rising=True)
+    assert edge == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        measure.crossing(t, v, 0.5, edge, rising=True)

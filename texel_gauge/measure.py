@@ -112,13 +112,12 @@ def crossing(t, v, level, after, rising):
     t, v = _checked(t, v)
     sign = 1.0 if rising else -1.0
     above = sign * (v - level) > 0
-    for k in range(1, t.size):
-        if t[k] <= after:
-            continue
-        if above[k] and not above[k - 1]:
-            t0 = max(t[k - 1], after)
-            v0 = np.interp(t0, t, v)
-            return float(t0 + (level - v0) * (t[k] - t0) / (v[k] - v0))
+    candidates = np.nonzero(~above[:-1] & above[1:] & (t[1:] > after))[0]
+    for k in candidates:
+        t0, t1, v0, v1 = t[k], t[k + 1], v[k], v[k + 1]
+        at = t0 if v1 == v0 else t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if at > after:
+            return float(at)
     raise MeasurementError("no crossing found")
 
 

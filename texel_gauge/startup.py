@@ -1,12 +1,10 @@
 """Start-up figures from the startup bench's waveforms."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from texel_gauge import measure
+from texel_gauge import bench, measure, spice
+
+DECK = bench.ROOT / "benches" / "startup.sp"
 
 COLUMNS = [
     "ph_az1", "ph_az2", "ph_amp1", "ph_amp2", "cmp",
@@ -85,14 +83,15 @@ def figures(t, waves, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    data = np.loadtxt(folder / "startup.txt")
+    args, run = bench.setting(__doc__)
+    text = bench.compose(DECK, run["header"], run["netlist"])
+    spice.run(text, run["folder"], name="startup")
+    data = np.loadtxt(run["folder"] / "startup.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
-        sys.exit(f"startup: {folder / 'startup.txt'} holds {data.shape}, {2 * len(COLUMNS)} columns expected")
+        raise measure.MeasurementError(f"startup.txt holds {data.shape}, {2 * len(COLUMNS)} columns expected")
     t = data[:, 0]
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
-    for key, value in figures(t, waves, vdd).items():
+    for key, value in figures(t, waves, run["vdd"]).items():
         print(f"{key} = {value:.6g}")
 
 

@@ -1,0 +1,57 @@
+texel-gauge modulator with a dc input, phase generator co-simulated
+
+.param samples=256
+.param tclk={1/(16*fs)}
+.param ten={8*tclk}
+.param tstop={ten + 0.5*tclk + (samples + 2)*16*tclk}
+.param tmax={tclk/5}
+
+* supplies and references through their source resistance
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+vrefp refp_src 0 {vrefp}
+rrefp refp_src refp 100
+vrefn refn_src 0 {vrefn}
+rrefn refn_src refn 100
+
+* differential input around 0.5 V, dcin in units of full scale
+vinp inp_src 0 {0.5 + dcin*(vrefp-vrefn)/2}
+vinn inn_src 0 {0.5 - dcin*(vrefp-vrefn)/2}
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+* phase generator, synthesised netlist in icarus
+* en is requested at ten and launched by a register on the falling clk edge
+.model phase_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_gen.vvp"] delay=10p
+aclock 0 dclk clock_model
+.model clock_model d_osc cntl_array=[-1 1] freq_array=[{16*fs} {16*fs}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+ven_request en_request 0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd})
+vfs fs_level 0 {fs > 1e6 ? vdd : 0}
+aen_bridge [en_request fs_level] [en_level dfs_sel] bridge_in
+.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+aclock_inv dclk dclk_b clock_inverter
+.model clock_inverter d_inverter rise_delay=10p fall_delay=10p
+aen_reg en_level dclk_b null null den den_b en_register
+.model en_register d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0
+agen [dclk den dfs_sel] [d_x1h d_tr1 d_res1 d_amp1 d_rst1 d_az1 d_x2h d_tr2 d_res2 d_amp2 d_rst2 d_az2 d_cmp d_clr] phase_logic
+aphases [d_x1h d_tr1 d_res1 d_amp1 d_rst1 d_az1 d_x2h d_tr2 d_res2 d_amp2 d_rst2 d_az2 d_cmp d_clr]
++ [ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+
+xcore inp inn bit vdd 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
++ ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr modulator_core
+xbitload bit 0 cparasitic c=10f
+
+* the step limit and reltol 1e-3 keep 256 samples near 20 minutes of one core
+.option reltol=1e-3
+.save v(bit) v(ph_cmp) v(ph_res1) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n)
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+set num_threads=1
+run
+wrdata waves.txt v(bit) v(ph_cmp) v(ph_res1) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n)
+rusage totiter traniter tranpoints
+quit
+.endc
+.end
