@@ -42,16 +42,17 @@ xcore inp inn bit vdd 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
 + ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr modulator_core
 xbitload bit 0 cparasitic c=10f
 
-* the step limit and reltol 1e-3 keep 256 samples near 20 minutes of one core
+* the step limit and reltol 1e-3 keep 256 samples near 20 minutes of one core at tt
 .option reltol=1e-3
 .save v(bit) v(ph_cmp) v(ph_res1) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n)
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
 set num_threads=1
+* without this ngspice tightens trtol to 1 for every circuit with XSPICE devices
+set xtrtol=7
 run
 wrdata waves.txt v(bit) v(ph_cmp) v(ph_res1) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n)
 rusage totiter traniter tranpoints
-quit
 .endc
 .end

@@ -61,6 +61,5 @@ echo "logic_uw = $&logic_uw"
 echo "analog_uw = $&analog_uw"
 echo "irefp_ua = $&irefp_ua"
 echo "irefn_ua = $&irefn_ua"
-quit
 .endc
 .end

@@ -55,8 +55,9 @@ xdecide tp tn dt dt_b vdd 0 xcore.cmp xcore.cmp_b xcore.clr xcore.clr_b comparat
 
 .control
 set num_threads=1
+* without this ngspice tightens trtol to 1 for every circuit with XSPICE devices
+set xtrtol=7
 run
 wrdata startup.txt v(ph_az1) v(ph_az2) v(ph_amp1) v(ph_amp2) v(xcore.cmp) v(xcore.xint1.xamp.pgate_p) v(xcore.xint1.xamp.ngate_p) v(xcore.xint1.xamp.pgate_n) v(xcore.xint1.xamp.ngate_n) v(xcore.xint2.xamp.pgate_p) v(xcore.xint2.xamp.ngate_p) v(xcore.xint2.xamp.pgate_n) v(xcore.xint2.xamp.ngate_n) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n) v(xdecide.outa) v(xdecide.outb)
-quit
 .endc
 .end

@@ -10,9 +10,28 @@ The first whole-modulator run (tt, 2 MHz, reltol 1e-4, maximum step of
 1/40 clk) took 44 s of CPU per sample, so 256 samples would have taken three
 hours. The device evaluation took 4 ms per Newton iteration for about 310
 transistors, and the step control kept 90 points per clk period, half of them
-within 2 ns after the rising clk edge. The dc bench now runs at reltol 1e-3 with
-a maximum step of 1/5 clk, which halved the points, and the switch drivers were
-reduced to two inverters per phase line.
+within 2 ns after the rising clk edge. Three changes brought a 256-sample run at
+tt near 21 minutes. The switch drivers were reduced to two inverters per phase
+line (146 to 90 transistors). ngspice lowers trtol from 7 to 1 in any circuit
+that holds an XSPICE device, which the benches undo with ``set xtrtol=7``. The
+dc bench runs at reltol 1e-3 with a maximum step of 1/5 clk. Against a run at
+reltol 1e-4 and trtol 1 (tt, 2 MHz, dcin +0.3, 17 samples) the bitstream was
+identical and the held integrator outputs agreed within 3 %.
+
+Runs stopped with timestep too small
+------------------------------------
+
+At reltol 1e-3 with trtol forced to 1, four of six 256-sample runs at tt stopped
+with "timestep too small, trouble with node vdd" between 3 us and 200 us. With
+trtol back at 7 the failing case (250 kHz, dcin +0.6) ran through.
+
+ngspice crash on quit
+---------------------
+
+A co-simulated run that ends its control block with ``quit`` can end in a
+segmentation fault, which also loses the buffered output of the last commands.
+The decks end their control blocks without ``quit``, and the dc bench checks
+that the waveform covers every sample before it computes a figure.
 
 Co-simulation time reversal
 ---------------------------

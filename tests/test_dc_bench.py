@@ -11,21 +11,26 @@ VDD = 1.2
 
 def synthetic_run(u, samples=64, drop_strobe=None):
     """Phase lines, a first-order bitstream and held outputs on a 20-points-per-slot grid."""
-    t = np.arange(0, (samples + 3) * 16 * TCLK, TCLK / 20)
+    t = np.arange(0, (samples + 4) * 16 * TCLK, TCLK / 20)
     slot = np.floor(t / TCLK + 1e-6).astype(int)
     in_sample = slot % 16
     cmp = np.where(in_sample == 14, VDD, 0.0)
     res1 = np.where(in_sample == 7, VDD, 0.0)
+
+    # phases held in reset until en, as the phase generator does
+    reset = slot < 16
+    cmp[reset] = 0.0
+    res1[reset] = VDD
     if drop_strobe is not None:
         cmp[(slot // 16 == drop_strobe) & (in_sample == 14)] = 0.0
 
     # decision k is made at strobe k and held from slot 15 on
     state, decisions = 0.0, []
-    for _ in range(samples + 3):
+    for _ in range(samples + 4):
         bit = 1.0 if state >= 0 else -1.0
         state += u - bit
         decisions.append(bit)
-    index = np.clip((slot - 15) // 16, 0, None)
+    index = np.clip((slot - 31) // 16, 0, None)
     bit = np.where(np.array(decisions)[index] > 0, VDD, 0.0)
     y1 = 0.05 * np.sin(slot / 16.0)
     waves = {

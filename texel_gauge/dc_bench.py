@@ -10,6 +10,9 @@ DECK = bench.ROOT / "benches" / "dc.sp"
 PROBES = ["bit", "ph_cmp", "ph_res1", "xcore.y1p", "xcore.y1n", "xcore.y2p", "xcore.y2n"]
 SLOT_TOLERANCE = 0.01
 
+# en is requested 8 clk periods into the run and launched on the next falling clk edge
+EN_CLOCKS = 10
+
 
 def read_waves(path, names):
     data = np.loadtxt(path)
@@ -18,8 +21,8 @@ def read_waves(path, names):
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
-def rising_edges(t, v, level, spacing):
-    found, after = [], t[0]
+def rising_edges(t, v, level, spacing, after):
+    found = []
     while True:
         try:
             edge = measure.crossing(t, v, level, after, rising=True)
@@ -31,7 +34,7 @@ def rising_edges(t, v, level, spacing):
 
 def sample_period_edges(t, v, level, tclk, name):
     """Rising edges of a once-per-sample phase, each exactly 16 clk periods after the last."""
-    edges = rising_edges(t, v, level, tclk)
+    edges = rising_edges(t, v, level, tclk, EN_CLOCKS * tclk)
     gaps = np.diff(edges) / tclk
     if edges.size < 2 or np.any(np.abs(gaps - 16) > SLOT_TOLERANCE):
         raise measure.MeasurementError(f"{name} does not repeat every 16 clk periods: {np.round(gaps, 3)}")

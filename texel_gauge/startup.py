@@ -48,9 +48,9 @@ def figures(t, waves, vdd):
             raise measure.MeasurementError(f"lvfia{amp}: {az_start.size} auto-zero slots")
         slot = float(np.median(az_end[: az_start.size] - az_start[: az_end.size]))
 
-        # bias held on the auto-zero capacitors a quarter slot after each discharge
-        times = az_end + slot / 4
-        times = times[times < t[-1]]
+        # bias at the end of each discharge, before tracking kicks the virtual ground
+        times = az_end - slot / 20
+        times = times[times > t[0]]
         nodes = [f"g{amp}pp", f"g{amp}np", f"g{amp}pn", f"g{amp}nn"]
         biases = np.column_stack([measure.sample(t, waves[node], times) for node in nodes])
         cycle = settled_cycle(biases)
