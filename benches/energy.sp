@@ -83,36 +83,16 @@ XDUT xp xn yp yn dut_vdd vss dut_refp dut_refn dut_vcm res res_b amp amp_b rst r
 
 .control
 set num_threads=1
-save v(dut_vdd_src) v(dut_refp_src) v(dut_refn_src) v(dut_vcm_src)
-+ i(vdutvdd) i(vdutrefp) i(vdutrefn) i(vdutvcm)
+save i(vdutvdd) i(vdutrefp) i(vdutrefn) i(vdutvcm)
 
-* the last of four samples is integrated
+* four samples at each rate, the last is measured
 foreach rate 250e3 2e6
   alterparam rate=$rate
   reset
-  let t1 = 3 / $rate
   let t2 = 4 / $rate
   let tstep = 1 / (16 * 150 * $rate)
   tran $&tstep $&t2
-  let p_vdd = -v(dut_vdd_src) * i(vdutvdd)
-  let p_ref = -v(dut_refp_src) * i(vdutrefp) - v(dut_refn_src) * i(vdutrefn) - v(dut_vcm_src) * i(vdutvcm)
-  meas tran e_vdd integ p_vdd from=$&t1 to=$&t2
-  meas tran e_ref integ p_ref from=$&t1 to=$&t2
-  let e_pj = (e_vdd + e_ref) * 1e12
-  let e_vdd_pj = e_vdd * 1e12
-  let e_ref_pj = e_ref * 1e12
-  set e_$rate = $&e_pj
-  echo "e_vdd_pj_$rate = $&e_vdd_pj"
-  echo "e_ref_pj_$rate = $&e_ref_pj"
+  wrdata energy_$rate i(vdutvdd) i(vdutrefp) i(vdutrefn) i(vdutvcm)
 end
-
-let e_250k = $e_250e3
-let e_2m = $e_2e6
-let ratio = e_250k / e_2m
-let p_2m_uw = e_2m * 2
-echo "e_250k_pj = $&e_250k"
-echo "e_2m_pj = $&e_2m"
-echo "ratio = $&ratio"
-echo "p_2m_uw = $&p_2m_uw"
 .endc
 .end

@@ -74,53 +74,6 @@ xwbit bit vss cparasitic c=15f
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n)
 run
-let y1 = v(y1p)-v(y1n)
-let y2 = v(y2p)-v(y2n)
-let slot = time[length(time)-1]/112
-let worst1 = 0
-let worst2 = 0
-let sample = 3
-while sample < 6
-  let start1 = (16*sample+1)*slot
-  let end1 = (16*sample+7)*slot - 0.5n
-  let start2 = (16*sample+8)*slot
-  let end2 = (16*sample+14)*slot - 0.5n
-  let held1 = (16*sample-9+0.5)*slot
-  let held2 = (16*sample-2+0.5)*slot
-  meas tran before1 find y1 at=$&held1
-  meas tran final1 find y1 at=$&end1
-  meas tran top1 max y1 from=$&start1 to=$&end1
-  meas tran bottom1 min y1 from=$&start1 to=$&end1
-  meas tran before2 find y2 at=$&held2
-  meas tran final2 find y2 at=$&end2
-  meas tran top2 max y2 from=$&start2 to=$&end2
-  meas tran bottom2 min y2 from=$&start2 to=$&end2
-
-  * the step runs from the held value of the last sample to the final value; the feedthrough
-  * spike at the start of amplification goes against the step and is not counted
-  let step1 = final1-before1
-  let step2 = final2-before2
-  if step1 > 0
-    let over1 = 100*(top1-final1)/step1
-  else
-    let over1 = 100*(bottom1-final1)/step1
-  end
-  if step2 > 0
-    let over2 = 100*(top2-final2)/step2
-  else
-    let over2 = 100*(bottom2-final2)/step2
-  end
-  print sample step1 over1 step2 over2
-  if over1 > worst1
-    let worst1 = over1
-  end
-  if over2 > worst2
-    let worst2 = over2
-  end
-  let sample = sample + 1
-end
-let overshoot1_pct = worst1
-let overshoot2_pct = worst2
-print overshoot1_pct overshoot2_pct
+wrdata stability.txt v(y1p) v(y1n) v(y2p) v(y2n)
 .endc
 .end

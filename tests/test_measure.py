@@ -219,3 +219,25 @@ def test_crossing_never_returns_a_time_before_after():
     assert edge == pytest.approx(0.5)
     with pytest.raises(MeasurementError):
         measure.crossing(t, v, 0.5, edge, rising=True)
+
+
+def test_overshoot_from_a_held_initial_value_ignores_a_kick_against_the_step():
+    t = np.linspace(0, 20, 20001)
+    response = second_order_step(0.5, t)
+    kicked = response - 2.0 * np.exp(-t / 0.05)
+    clean = measure.overshoot_pct(t, response, 0.0, 20.0)
+    assert measure.overshoot_pct(t, kicked, 0.0, 20.0, initial=0.0) == pytest.approx(clean, rel=0.01)
+    # measured from the kicked start the step looks three times larger
+    assert measure.overshoot_pct(t, kicked, 0.0, 20.0) < clean / 2
+
+
+def test_sample_energy_sums_every_source_over_the_fourth_sample():
+    from texel_gauge.energy import sample_energy
+    fs = 2e6
+    t = np.linspace(0, 4 / fs, 4001)
+    # 1 uA out of vdd during the measured sample only, 0.5 uA back into refn throughout
+    vdd_current = np.where(t >= 3 / fs, -1e-6, 0.0)
+    currents = {"vdd": vdd_current, "refp": np.zeros_like(t), "refn": np.full_like(t, 0.5e-6), "vcm": np.zeros_like(t)}
+    volts = {"vdd": 1.2, "refp": 0.8, "refn": 0.2, "vcm": 0.5}
+    expected = 1.2 * 1e-6 / fs - 0.2 * 0.5e-6 / fs
+    assert sample_energy(t, currents, volts, fs) == pytest.approx(expected, rel=0.01)

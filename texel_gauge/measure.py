@@ -75,16 +75,19 @@ def held_peak(values):
     return float(np.max(np.abs(values)))
 
 
-def overshoot_pct(t, v, t_step, t_end):
+def overshoot_pct(t, v, t_step, t_end, initial=None):
     """Overshoot of a step response between t_step and t_end, in % of the step.
 
-    The step runs from the value at t_step to the value at t_end, so the sign of
-    the step does not matter.
+    The step runs from initial (by default the value at t_step) to the value at t_end,
+    so its sign does not matter. Only excursion past the final value in the direction
+    of the step counts, so a kick against the step at its start is not overshoot.
     """
     t, v = _checked(t, v)
     if not t[0] <= t_step < t_end <= t[-1]:
         raise MeasurementError("step window outside the record")
     start, final = np.interp([t_step, t_end], t, v)
+    if initial is not None:
+        start = float(initial)
     step = final - start
     if abs(step) < 1e-9:
         raise MeasurementError("no step between the window's ends")

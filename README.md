@@ -1,0 +1,114 @@
+# texel-gauge
+
+texel-gauge is the housekeeping ADC of a power-management chip on IHP SG13G2. It is a
+second-order, single-bit, discrete-time delta-sigma modulator that digitises the divided
+battery voltage and the charger's current-sense voltage for a fuel gauge. Both integrators
+are cascoded low-voltage floating inverter amplifiers (LVFIA). Each LVFIA runs from one
+floating reservoir capacitor during amplification and takes its PMOS and NMOS bias from the
+diode-connected discharge of its auto-zero capacitors in one master-clock slot per sample,
+so its bias current, bandwidth and power follow the sample rate (250 kHz or 2 MHz).
+
+```
+ inp,inn --[tr1, Cs1]--X1--[lvfia1, Ci1]--y1--[tr2, Cs2, Cd2]--X2--[lvfia2, Ci2]--y2--[StrongARM, latch]--+-- bit
+            refp,refn by D                      refp,refn by D                                           |
+            +---------------------------------- D --------------------------------------------------------+
+ clk, en, fs_sel --[phase_gen]-- phases --[switch_driver, D gating]-- every switch
+ refp, refn --[vcm_gen]-- vcm
+```
+
+The loop is y1(n) = y1(n-1) + a1 (u(n) - D(n)), y2(n) = y2(n-1) + a2 (y1(n) - b D(n)),
+D(n+1) = sign(y2(n)), with a1 = b = 0.2 (Cs1 = 2 pF, Ci1 = 10 pF per side) and a2 = 0.25
+(Cs2 = 0.5 pF, Ci2 = 2 pF, Cd2 = 0.1 pF per side), in units of the differential reference.
+
+## Results
+
+Every figure below comes from the schematic (transistor level, no layout yet), simulated by
+the named bench through `signoff sim signoff/modulator.toml BENCH --corner CORNER` on
+2026-12-19. No figure comes from the model or an extracted layout yet.
+
+RESULTS_TABLE
+
+Rows not yet met, and every part not yet built, are listed in `signoff/pending`, which CI
+prints at the end of each run.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make run` | runs the whole modulator at the typical corner, 2 MHz, dc input +0.3 of full scale, 256 samples, and prints its figures |
+| `make test` | runs the tests (`python3 -m pytest -q tests`) |
+| `make bench-NAME CORNER=tt` | runs one bench at one corner through signoff |
+| `make pilot` | the timed 16-sample whole-circuit run at ss_cold |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make check` | build, sign-off, tests and the pending list, as CI runs them |
+| `make sweep-gmid`, `make sweep-delay` | the sizing sweeps, which rewrite `doc/tables/` |
+
+The project needs `signoff`, the sign-off tool of the chip team, on the PATH, with ngspice,
+Icarus Verilog and Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list, which is not a sign-off.
+
+## Ports of modulator
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) analog and logic supply, -40 to 85 °C |
+| clk | input | master clock, 16 times the sample rate (32 MHz at 2 MHz, 4 MHz at 250 kHz) |
+| en | input | enable, active high, released between rising clk edges; low resets the phase generator, holds both Ci at their common-mode charge and clears the latch |
+| fs_sel | input | static rate select, 1 for 2 MHz and 0 for 250 kHz; no phase depends on it, because every phase is counted in clk periods |
+| inp, inn | input | differential input, 0.5 V common mode (0.4 to 0.6 V), full scale ±0.6 V differential |
+| refp, refn | input | 0.8 V and 0.2 V; each must be driven with a source resistance of 100 Ω or less |
+| bit | output | modulator output, valid from slot 1 to slot 13 of each sample |
+
+The reference source resistance matters because the DAC and the auto-zero precharge draw a
+signal-dependent charge from refp and refn. At 2 MHz the power bench measured 7.6 µA from
+refp and 9.1 µA into refn at tt.
+
+## Timing
+
+One sample is 16 slots of one clk period. The phase generator (`rtl/phase_gen.sv`) decodes
+every phase from a 4-bit Gray counter and two falling-edge registers.
+
+| Slots | First integrator | Second integrator | Comparator |
+|---|---|---|---|
+| 0 | Cs1 opens, X1 side at the slot start, input side and reservoir at mid-slot | reset, gates precharged | deciding |
+| 1 | amplify u - D | auto-zero | D in use |
+| 2 to 6 | amplify | Cs2 tracks y1 | |
+| 7 | hold | Cs2 opens, X2 side at the slot start, y1 side and reservoir at mid-slot | |
+| 8 | reset, gates precharged | amplify y1 - bD | |
+| 9 | auto-zero | amplify | |
+| 10 to 13 | Cs1 tracks input | amplify | |
+| 14 | Cs1 tracks input | hold | strobe |
+| 15 | Cs1 tracks input | hold | deciding |
+
+After en rises the generator starts in slot 7, so lvfia1 is reset and auto-zeroed in slots 8
+and 9 before its first amplification, and a flag register clocked by the counter holds amp2
+off until lvfia2 has been auto-zeroed once.
+
+## Simulation budget
+
+SIMULATION_BUDGET
+
+## Parts not built yet
+
+These parts are specified and listed in `signoff/pending`, each with its rule.
+
+| Part | Rule it must meet |
+|---|---|
+| real-number model (SystemVerilog, Icarus) | SNDR of at least 80 dB at -3 dBFS and OSR 128 at the worst corner and both rates, with its parameters from the corner benches, and a weighted mean within 0.3 % FS of the transistors on the dc bench. It must carry the signal-dependent drop of refp and refn across their 100 Ω source resistance. |
+| drawn core (lvfia1, gdstk) | DRC-clean in KLayout, LVS-clean in netgen, inverter pair in common centroid. Its extracted netlist must meet the gain row, and also the energy-ratio and offset rows, in the drawn core's own configuration, because unequal wiring at the X or gate nodes would show only there. |
+| phase generator flow (OpenROAD) | routed with no violation, no negative setup or hold slack at the slow and fast corners with a 5 % derate. The flag register is clocked by a counter bit, so the flow needs a generated clock on it. |
+| planted faults of the model and the layout | one circuit fault that moves a figure of the model, one layout fault caught by DRC, LVS or an extracted row. |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit per block |
+| `rtl/` | the phase generator |
+| `benches/` | ngspice benches, one per figure group |
+| `texel_gauge/` | measurement code run by the command benches |
+| `scripts/` | sizing sweeps, synthesis and netlist conversion |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, logic benches and planted faults |
+| `doc/` | design review, design failures and the generated sizing tables |
