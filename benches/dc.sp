@@ -43,7 +43,7 @@ xcore inp inn bit vdd 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
 xbitload bit 0 cparasitic c=10f
 
 * the step limit and reltol 1e-3 keep 256 samples near 20 minutes of one core at tt
-.option reltol=1e-3
+.option reltol=1e-3 rshunt=1e12
 .save v(bit) v(ph_cmp) v(ph_res1) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n)
 .tran {tmax} {tstop} 0 {tmax}
 

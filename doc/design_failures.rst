@@ -44,3 +44,14 @@ logic's 10 ps delay plus half of the bridge's 200 ps edge, so the messages are
 left as they are. A phase
 generator that reacted to analog inputs would need a smaller step near its
 events.
+
+Operating point failed at ss_cold
+---------------------------------
+
+The whole-circuit run at ss_cold with dcin +0.6 stopped at its first step with
+"Transient op failed" and NaN on every node. Before the first clock edge every
+phase line is low, so the auto-zero gates, the reservoir plates and the
+integrating capacitors float, and gmin and source stepping both failed. Every
+bench now runs with ``rshunt=1e12``, a 1 Tohm resistor from each node to
+ground, which fixed the case. It leaks 1 pA at 1 V, which moves a 2 pF
+auto-zero capacitor by 2 uV over the longest hold at 250 kHz.

@@ -40,7 +40,7 @@ def setting(description, extra=()):
         header, netlist = folder / "header.spice", folder / "cells.spice"
         header.write_text(
             spice.header(args.corner)
-            + f".param fs={args.fs:g}\n.param dcin={args.dcin:g}\n.option reltol=1e-4 method=gear\n"
+            + f".param fs={args.fs:g}\n.param dcin={args.dcin:g}\n.option reltol=1e-4 method=gear rshunt=1e12\n"
         )
         netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp"))))
         vdd = spice.CORNERS[args.corner]["vdd"]

@@ -87,7 +87,26 @@ off until lvfia2 has been auto-zeroed once.
 
 ## Simulation budget
 
-SIMULATION_BUDGET
+The dc rows need twelve 256-sample runs of the whole circuit, every analog block as
+transistors and the synthesised phase generator co-simulated in Icarus through d_cosim with
+a digital clock. Every phase edge lies on a clk edge, only the seven measured nodes are saved,
+and the time step is limited to a fifth of a clk period.
+
+| Run (`make pilot`, ss_cold, 2 MHz, dcin +0.3, 16 samples) | Figure |
+|---|---|
+| CPU time of ngspice | 105 s |
+| time points per clk period | 27.4 |
+| Newton iterations per time point | 3.45 |
+| CPU time per clk period | 0.36 s |
+| projected 256-sample run | about 25 minutes |
+
+ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device, which doubled the
+time points and made long runs stop with "timestep too small". The co-simulated benches set
+`xtrtol=7` to undo it. The dc bench runs at reltol 1e-3. Against reltol 1e-4 with trtol 1
+(tt, 2 MHz, dcin +0.3, 17 samples) its bitstream was identical and its held integrator
+outputs agreed within 3 %, at a third of the CPU time. The dc bench allows 60 minutes a run.
+
+CI_TIME
 
 ## Parts not built yet
 
