@@ -50,8 +50,10 @@ XAPN1 pgate_n az pdrain_n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p p
 XAPN2 pgate_n az_b pdrain_n vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 * nmos gates settle near 0.05 to 0.35 V, where an nmos alone conducts. The short length keeps
 * its leakage into the floating gate low at ff_hot, which otherwise limits the gain at 250 kHz.
-XANP ngate_p az ndrain_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
-XANN ngate_n az ndrain_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
+* 2u wide, because at 1u its resistance mismatch delays one side's discharge and adds about
+* 0.2 mV (one sigma) of offset at 2 MHz. At 4u the leakage costs 7 dB of gain at ff_hot, 250 kHz.
+XANP ngate_p az ndrain_p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+XANN ngate_n az ndrain_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 
 * output reset to vcm
 * vcm is mid-rail, 0.5u lengths for the lower threshold keep both halves conducting at ss_cold

@@ -55,3 +55,17 @@ integrating capacitors float, and gmin and source stepping both failed. Every
 bench now runs with ``rshunt=1e12``, a 1 Tohm resistor from each node to
 ground, which fixed the case. It leaks 1 pA at 1 V, which moves a 2 pF
 auto-zero capacitor by 2 uV over the longest hold at 250 kHz.
+
+First integrator offset over the limit
+--------------------------------------
+
+The offset row (tt, 30 mismatch seeds) read -1.080 mV at 3 sigma about the
+mean with 1 um NMOS-gate auto-zero switches in lvfia1. Mismatch switched on one
+device group at a time showed these switches as the largest contributor (about
+0.25 mV sigma at 2 MHz, the input pair and the cascodes about 0.1 mV each). The
+gate starts the auto-zero slot at refp, so the first part of the discharge is
+limited by the switch resistance and the 2 pF capacitor, and a resistance
+mismatch shifts the whole discharge in time, which a 31 ns slot does not
+forget. The switches were widened to 2 um, which gave -0.804 mV over the same
+30 seeds. At 4 um the offset fell to -0.794 mV, but the switch leaked enough into
+the floating gate during the 250 kHz hold to drop the ff_hot gain to 36.5 dB.

@@ -25,16 +25,16 @@ osdi {osdi}/r3_cmc.osdi
 
 
 def header(corner="tt", mismatch=False, seed=1, vrefp=0.8, vrefn=0.2):
-    """Model and parameter lines of one corner, as signoff writes them."""
+    """Model and parameter lines of one corner, with the same model sections as the sign-off runs."""
     c = CORNERS[corner]
     tail = "_mismatch" if mismatch else ""
     lines = [
         f"* {corner}",
         f".lib {MODELS}/cornerMOSlv.lib {c['mos']}{tail}",
         f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
-        f".lib {MODELS}/cornerRES.lib {c['res']}",
-        f".lib {MODELS}/cornerCAP.lib {c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib {c['hbt']}",
+        f".lib {MODELS}/cornerRES.lib {c['res']}{tail}",
+        f".lib {MODELS}/cornerCAP.lib {c['cap']}{tail}",
+        f".lib {MODELS}/cornerHBT.lib {c['hbt']}{tail}",
         f".lib {MODELS}/cornerDIO.lib dio_tt",
         f".option seed={seed}",
         f".temp {c['temp']}",
