@@ -9,6 +9,8 @@ texel-gauge modulator with a dc input, phase generator co-simulated
 * supplies and references through their source resistance
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
+* decoupling of the chip's supply network
+cdec vdd 0 1n
 vrefp refp_src 0 {vrefp}
 rrefp refp_src refp 100
 vrefn refn_src 0 {vrefn}

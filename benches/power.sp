@@ -9,6 +9,8 @@ texel-gauge supply power at 2 MHz, phase generator as kit standard cells
 * one 1.2 V source, metered apart for the logic and the analog core
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
+* decoupling of the chip's supply network
+cdec vdd 0 1n
 vlogic vdd vdd_logic 0
 vanalog vdd vdd_analog 0
 vrefp refp_src 0 {vrefp}

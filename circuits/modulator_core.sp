@@ -5,6 +5,12 @@
 * mid-reference
 xvcm refp refn vcm vss vcm_gen
 
+* reference decoupling, 10 pF each, holds the dac and precharge charge off the source resistance
+xdecp1 refp vss cap_cmim w=57.7u l=57.7u
+xdecp2 refp vss cap_cmim w=57.7u l=57.7u
+xdecn1 refn vss cap_cmim w=57.7u l=57.7u
+xdecn2 refn vss cap_cmim w=57.7u l=57.7u
+
 * phase lines to switch polarities, dac gating
 xdrv ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr bit
 + x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b

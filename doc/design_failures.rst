@@ -69,3 +69,13 @@ mismatch shifts the whole discharge in time, which a 31 ns slot does not
 forget. The switches were widened to 2 um, which gave -0.804 mV over the same
 30 seeds. At 4 um the offset fell to -0.794 mV, but the switch leaked enough into
 the floating gate during the 250 kHz hold to drop the ff_hot gain to 36.5 dB.
+
+Runs at ss_cold stopped on node vdd
+-----------------------------------
+
+With trtol restored, two of three 256-sample runs at ss_cold, 2 MHz still
+stopped with "timestep too small, trouble with node vdd", after 92 and 73
+samples. The bench fed vdd through 1 ohm with no capacitance, so every
+switching edge moved the supply node alone. The dc, start-up and power benches
+now model the chip's supply network with 1 nF on vdd, and modulator_core holds
+10 pF of cap_cmim on each reference, as the plan requires.
