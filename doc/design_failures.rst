@@ -78,5 +78,6 @@ stopped with "timestep too small, trouble with node vdd", after 92 and 73
 samples. The bench fed vdd through 1 ohm with no capacitance, so every
 switching edge moved the supply node alone. The dc, start-up and power benches
 now model the chip's supply network with 1 nF on vdd, and modulator_core holds
-10 pF of cap_cmim on each reference, as the plan requires. With both, the
+10 pF of cap_cmim on each reference, which Modulator architecture (Signal levels)
+asks for. With both, the
 failing case (ss_cold, 2 MHz, dcin +0.6) ran 120 samples through.

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, and a
-second reading of the plan added two cases. Each finding below was worked as a
-concrete case. The last column names the test or run that covers it now.
+Modulator architecture was reviewed against the specification before design
+work began, and a second reading added findings 10 and 11. Each finding was
+worked as a concrete case. The last column names the test or run that covers it
+now.
 
 .. list-table::
    :header-rows: 1
