@@ -10,8 +10,16 @@ from texel_gauge import spice
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def compose(deck, header, netlist, params=None):
-    """The deck's body behind its title, the header and the netlist, with chosen .param values."""
+def compose(deck, header, netlist, folder, params=None):
+    """The deck's body behind its title, the header and the netlist, with chosen .param values.
+
+    ngspice lowercases the strings of a model line, so $ROOT becomes the project's path
+    relative to the run folder, which inside the project is only "..", and never an
+    absolute path that may hold capitals.
+    """
+    relative = os.path.relpath(ROOT, Path(folder).resolve())
+    if relative != relative.lower():
+        raise ValueError(f"run folder {folder}: the way to the project, {relative}, holds capitals")
     lines = Path(deck).read_text().splitlines()
     title, body = lines[0], lines[1:]
     for name, value in (params or {}).items():
@@ -21,7 +29,7 @@ def compose(deck, header, netlist, params=None):
             raise ValueError(f"{deck}: .param {name} is set {len(hits)} times, once expected")
         body[hits[0]] = f".param {name}={value}"
     text = "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
-    return text.replace("$ROOT", str(ROOT))
+    return text.replace("$ROOT", relative)
 
 
 def setting(description, extra=()):

@@ -71,7 +71,7 @@ def figures(t, waves, fs, dcin, vdd, samples=256):
 
 def main():
     args, run = bench.setting(__doc__, extra=[("samples", int, 256)])
-    text = bench.compose(DECK, run["header"], run["netlist"], {"samples": args.samples})
+    text = bench.compose(DECK, run["header"], run["netlist"], run["folder"], {"samples": args.samples})
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = spice.run(text, run["folder"], name="dc")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -84,7 +84,7 @@ def figures(t, waves, vdd):
 
 def main():
     args, run = bench.setting(__doc__)
-    text = bench.compose(DECK, run["header"], run["netlist"])
+    text = bench.compose(DECK, run["header"], run["netlist"], run["folder"])
     spice.run(text, run["folder"], name="startup")
     data = np.loadtxt(run["folder"] / "startup.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
