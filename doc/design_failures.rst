@@ -81,3 +81,13 @@ now model the chip's supply network with 1 nF on vdd, and modulator_core holds
 10 pF of cap_cmim on each reference, which Modulator architecture (Signal levels)
 asks for. With both, the
 failing case (ss_cold, 2 MHz, dcin +0.6) ran 120 samples through.
+
+Phase generator missing in a clone with capitals in its path
+------------------------------------------------------------
+
+In a clone under a folder whose name held capitals, every whole-circuit run saw
+no phase edge, and Icarus reported that it could not open the compiled phase
+generator. ngspice lowercases the strings of a model line, including the path
+that d_cosim hands to Icarus. The benches now give that path relative to the
+run folder, which inside the project is made of ".." alone, and a bench run
+outside the project with capitals on the way fails at once.
