@@ -91,3 +91,12 @@ generator. ngspice lowercases the strings of a model line, including the path
 that d_cosim hands to Icarus. The benches now give that path relative to the
 run folder, which inside the project is made of ".." alone, and a bench run
 outside the project with capitals on the way fails at once.
+
+Start-up run stopped at ss_cold, 250 kHz
+----------------------------------------
+
+The start-up bench at ss_cold and 250 kHz, at the sign-off's reltol of 1e-4,
+stopped after 22.6 us with "timestep too small, trouble with node vdd". The same
+deck ran through at reltol 1e-3, and also with gmin raised to 1e-10, but the
+larger gmin pulled the first output common mode of lvfia1 from 497 mV down to
+279 mV by leakage, so the bench now runs at reltol 1e-3 like the dc bench.
