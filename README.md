@@ -22,11 +22,55 @@ D(n+1) = sign(y2(n)), with a1 = b = 0.2 (Cs1 = 2 pF, Ci1 = 10 pF per side) and a
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, no layout yet), simulated by
-the named bench through `signoff sim signoff/modulator.toml BENCH --corner CORNER` on
-2026-12-19. No figure comes from the model or an extracted layout yet.
+Every figure below comes from the schematic (transistor level, no layout yet) and was made by
+`signoff run signoff/modulator.toml` inside `.ci/run` on a clean clone on 2026-12-19. No
+figure comes from the model or an extracted layout yet. The worst value over the row's
+corners and inputs is given; corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, -40 °C) and
+ff_hot (1.32 V, 85 °C).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dc_2m, weighted mean error, 2 MHz | at most 1 %FS | 0.092 %FS | tt, dcin ±0.6 | met |
+| dc_2m_swing1, held y1 peak, 2 MHz | at most 400 mV | 309 mV | ff_hot, dcin -0.6 | met |
+| dc_2m_swing2, held y2 peak, 2 MHz | at most 400 mV | 169 mV | ff_hot, dcin +0.6 | met |
+| dc_250k, weighted mean error, 250 kHz | at most 0.5 %FS | 0.155 %FS | tt, dcin ±0.6 | met |
+| dc_250k_swing1, held y1 peak, 250 kHz | at most 400 mV | 272 mV | tt, dcin +0.6 | met |
+| dc_250k_swing2, held y2 peak, 250 kHz | at most 400 mV | 142 mV | tt, dcin +0.6 | met |
+| gain, lvfia1 at the end of amplification | at least 40 dB | 40.97 dB | ff_hot, 250 kHz | met |
+| energy_ratio, lvfia1, 250 kHz over 2 MHz | 0.8 to 1.5 | 1.017 to 1.048 | every corner | met |
+| offset, first integrator, 3 sigma of 30 seeds | ±1 mV | -0.805 mV | tt | met |
+| power, 1.2 V, 2 MHz | at most 50 µW | 26.8 µW | tt | met |
+| stability1, first integrator overshoot | at most 5 % | 0 % | every corner, both rates | met |
+| stability2, second integrator overshoot | at most 5 % | 0 % | every corner, both rates | met |
+| startup, cycles until both biases settle | at most 4 | 7 | ff_hot, 2 MHz | missed, pending |
+| logic_bench, failures of the phase generator bench | 0 | 0 | Icarus | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
+| model_sndr, agreement | | | | model not built |
+| route, setup and hold slack | | | | flow not built |
+
+The dc error is 0 at dcin 0 on every corner because the bitstream alternates exactly. The
+start-up row settles in one cycle at tt and at 250 kHz on every corner, but the stored bias
+of lvfia1 at 2 MHz moves by more than the 1 mV tolerance over the first cycles at ss_cold (6)
+and ff_hot (7) in this run, which uses reltol 1e-3. At reltol 1e-4 the same bench gave 1
+cycle at tt and ff_hot and 2 at ss_cold, 2 MHz (`signoff sim`, this session), but stopped with
+"timestep too small" at ss_cold, 250 kHz.
+
+The benches print more figures beside their rows, from the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge into Ci1, smallest DAC step, 2 MHz (ideal 60 fC) | 59.98 fC | 59.97 fC | 59.94 fC |
+| charge into Ci1, largest DAC step, 2 MHz (ideal 960 fC) | 959.1 fC | 959.2 fC | 958.8 fC |
+| ratio of the two relative transfers, 250 kHz | 0.9988 | 0.9986 | 0.9977 |
+| lvfia1 energy per sample, 250 kHz | 7.15 pJ | 5.35 pJ | 9.06 pJ |
+| lvfia1 energy per sample, 2 MHz | 7.00 pJ | 5.26 pJ | 8.64 pJ |
+| y1 common mode at the first amplification, 2 MHz | 505 mV | 501 mV | 620 mV |
+| y2 common mode at the first amplification, 2 MHz | 494 mV | 539 mV | 523 mV |
+| comparator decision time, 1 mV at 0.5 V common mode | 0.41 ns | 1.51 ns | 0.22 ns |
+
+The power bench splits the 26.8 µW at tt into 7.5 µW for the phase generator (48 kit cells
+at transistor level, 32 MHz clock) and 19.6 µW for the analog core with its switch drivers.
+refp sources 7.65 µA and refn sinks 9.06 µA.
 
 Rows not yet met, and every part not yet built, are listed in `signoff/pending`, which CI
 prints at the end of each run.
@@ -61,8 +105,8 @@ the pending list, which is not a sign-off.
 | bit | output | modulator output, valid from slot 1 to slot 13 of each sample |
 
 The reference source resistance matters because the DAC and the auto-zero precharge draw a
-signal-dependent charge from refp and refn. At 2 MHz the power bench measured 7.6 µA from
-refp and 9.1 µA into refn at tt.
+signal-dependent charge from refp and refn. At 2 MHz the power bench measured 7.65 µA out of
+refp and 9.06 µA into refn at tt.
 
 ## Timing
 
@@ -90,7 +134,8 @@ off until lvfia2 has been auto-zeroed once.
 The dc rows need twelve 256-sample runs of the whole circuit, every analog block as
 transistors and the synthesised phase generator co-simulated in Icarus through d_cosim with
 a digital clock. Every phase edge lies on a clk edge, only the seven measured nodes are saved,
-and the time step is limited to a fifth of a clk period.
+and the time step is limited to a fifth of a clk period. In the CI run each 256-sample run
+took 1060 to 1200 s of CPU (18 to 20 minutes), at every corner and both rates.
 
 | Run (`make pilot`, ss_cold, 2 MHz, dcin +0.3, 16 samples) | Figure |
 |---|---|
@@ -106,7 +151,10 @@ time points and made long runs stop with "timestep too small". The co-simulated 
 (tt, 2 MHz, dcin +0.3, 17 samples) its bitstream was identical and its held integrator
 outputs agreed within 3 %, at a third of the CPU time. The dc bench allows 60 minutes a run.
 
-CI_TIME
+The whole of `.ci/run` (build, `signoff run` with its two planted faults, tests) took 40
+minutes of wall time on 8 cores in the run that made the table above, against the 120-minute
+limit of CI. That is above the 30 minutes that CI aims at, because of the twelve whole-circuit
+runs.
 
 ## Parts not built yet
 
