@@ -3,7 +3,10 @@ comparator decision time, 1 mV at 0.5 V common mode, 2 MHz timing
 .param slot=31.25n edge=0.2n
 .param vcmin=0.5 vdiff=1m
 
-vdd vdd 0 {vdd}
+* supply through its source resistance, with the chip's decoupling
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+cdec vdd 0 1n
 vss vss 0 0
 
 * strobe and clear, slots 14, 15, 0 of each sample

@@ -3,7 +3,10 @@ stability of both integrators, step overshoot during amplification
 .param slot={1/(16*fs)} edge=0.2n rline=200
 .param period={16*slot} first={16*slot}
 
-vdd vdd 0 {vdd}
+* supply through its source resistance, with the chip's decoupling
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+cdec vdd 0 1n
 vss vss 0 0
 vrefp refp_src 0 {vrefp}
 vrefn refn_src 0 {vrefn}
