@@ -1,14 +1,17 @@
 """Weighted-mean error and held integrator peaks of the whole modulator with a dc input."""
 
+import os
 import resource
 
 import numpy as np
 
-from texel_gauge import bench, measure, spice
+from texel_gauge import bench, loop_fit, measure, spice
 
 DECK = bench.ROOT / "benches" / "dc.sp"
 PROBES = ["bit", "ph_cmp", "ph_res1", "xcore.y1p", "xcore.y1n", "xcore.y2p", "xcore.y2n"]
 SLOT_TOLERANCE = 0.01
+# held outputs are read this share of a slot before the next stage samples them
+HELD_LEAD = 0.02
 
 # en is requested 8 clk periods into the run and launched on the next falling clk edge
 EN_CLOCKS = 10
@@ -41,32 +44,56 @@ def sample_period_edges(t, v, level, tclk, name):
     return edges
 
 
-def figures(t, waves, fs, dcin, vdd, samples=256):
-    """DC error and held integrator peaks from one run."""
+def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
+    """DC error, held integrator outputs and fitted loop coefficients from one run."""
     tclk = 1.0 / (16 * fs)
     strobes = sample_period_edges(t, waves["ph_cmp"], vdd / 2, tclk, "cmp")
     holds = sample_period_edges(t, waves["ph_res1"], vdd / 2, tclk, "res1")
-    if strobes.size < samples + 1 or holds.size < samples:
+    if strobes.size < samples + 1:
         raise measure.MeasurementError(f"{strobes.size} comparator strobes, {samples + 1} needed")
+
+    # sample k runs from strobe k to strobe k + 1, with the first integrator's hold between them
+    holds = holds[holds > strobes[0]]
+    if holds.size < samples or np.any((holds[:samples] - strobes[:samples]) / tclk > 16):
+        raise measure.MeasurementError("the first integrator's hold does not fall between two strobes")
+    holds = holds[:samples]
 
     # each decision is read in the middle of slot 13, a slot before the next strobe
     bit_times = strobes[1 : samples + 1] - tclk / 2
     bits = measure.bits_from_levels(measure.sample(t, waves["bit"], bit_times), vdd)
 
-    # held outputs in the middle of slot 7 (y1) and slot 14 (y2)
-    y1 = measure.sample(t, waves["xcore.y1p"] - waves["xcore.y1n"], holds[:samples] + tclk / 2)
-    y2 = measure.sample(t, waves["xcore.y2p"] - waves["xcore.y2n"], strobes[:samples] + tclk / 2)
+    # Cs2 keeps the y1 of the instant its X2 side opens, at the start of slot 7, and the
+    # comparator decides on the y2 of the strobe, so both are read just before those edges.
+    # After them each output floats and takes the charge of its released switches.
+    y1_wave = waves["xcore.y1p"] - waves["xcore.y1n"]
+    y2_wave = waves["xcore.y2p"] - waves["xcore.y2n"]
+    early = HELD_LEAD * tclk
+    y1 = measure.sample(t, y1_wave, holds - early)
+    y2 = measure.sample(t, y2_wave, strobes[1 : samples + 1] - early)
+    y1_released = measure.sample(t, y1_wave, holds + tclk / 2)
+    y2_released = measure.sample(t, y2_wave, strobes[1 : samples + 1] + tclk / 2)
 
     # a short timing run keeps the same share of discarded samples
     discard = 32 * samples // 256
     error = measure.dc_error_pct(bits, dcin, discard, samples)
-    return {
+    result = {
         "error_pct": abs(error),
         "error_signed_pct": error,
         "mean_fs": measure.weighted_mean(bits, discard, samples),
         "int1_peak_mv": 1e3 * measure.held_peak(y1),
         "int2_peak_mv": 1e3 * measure.held_peak(y2),
+        "int1_mean_mv": 1e3 * float(np.mean(y1[discard:])),
+        "int2_mean_mv": 1e3 * float(np.mean(y2[discard:])),
+        "int1_released_peak_mv": 1e3 * measure.held_peak(y1_released),
+        "int2_released_peak_mv": 1e3 * measure.held_peak(y2_released),
     }
+
+    # bits[k] is the decision that both integrators use in sample k
+    coefficients = loop_fit.fit(y1[discard:], y2[discard:], bits[discard:samples], dcin, vref)
+    for name in ("a1_input", "a1_dac", "m", "a2", "b", "residue1_mv", "residue2_mv"):
+        if name in coefficients:
+            result[f"fit_{name}"] = coefficients[name]
+    return result
 
 
 def main():
@@ -77,7 +104,8 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     t, waves = read_waves(run["folder"] / "waves.txt", PROBES)
-    result = figures(t, waves, run["fs"], run["dcin"], run["vdd"], samples=args.samples)
+    vref = float(os.environ.get("SIGNOFF_VREFP", 0.8)) - float(os.environ.get("SIGNOFF_VREFN", 0.2))
+    result = figures(t, waves, run["fs"], run["dcin"], run["vdd"], samples=args.samples, vref=vref)
 
     stats = spice.figures(log)
     tclk = 1.0 / (16 * run["fs"])
