@@ -100,3 +100,26 @@ stopped after 22.6 us with "timestep too small, trouble with node vdd". The same
 deck ran through at reltol 1e-3, and also with gmin raised to 1e-10, but the
 larger gmin pulled the first output common mode of lvfia1 from 497 mV down to
 279 mV by leakage, so the bench now runs at reltol 1e-3 like the dc bench.
+
+Loop coefficients read off released outputs
+-------------------------------------------
+
+Fitted against their own bitstreams, the held outputs of the first cut's dc
+bench gave a first integrator 10 % above a1 with 8 % of each DAC step arriving
+a sample late, and a second integrator at 0.28 to 0.34 of y1 with 4 mV rms left
+unexplained. The bench read y1 in the middle of slot 7 and y2 in the middle of
+slot 14. By then each amplifier has released its output, which floats and
+takes the channel charge of the integrating-capacitor and cascode switches, so
+the reading no longer equals the integrator's state. Cs2 keeps the y1 of the
+instant its X2 side opens, at the start of slot 7, and the comparator decides on
+the y2 of the strobe. In a 48-sample scratch run (tt, 2 MHz, dcin +0.6,
+whole circuit, 2026-12-20) the same fit on y1 read 0.02 slot before the start of
+slot 7 and y2 read 0.02 slot before the strobe gave a1 = 0.2007, m = 0.007,
+a2 = 0.254 and b = 0.194, with 0.10 and 0.29 mV rms left over, the same as a fit
+on the charge of Ci1 and Ci2 itself. The mid-slot readings of that run gave
+a1 = 0.218, m = 0.078, a2 = 0.319 and b = 0.107 with 4.5 mV rms left over. At
+ff_hot, 2 MHz, dcin -0.6 (64 samples) the held y1 peak is 190 mV at the start of
+slot 7 and 208 mV in its middle. The circuit was left as it is. The dc bench now
+reads both held outputs before the next stage samples them, prints the
+mid-slot readings apart as the released peaks, and prints the fitted
+coefficients and the held means.
