@@ -7,8 +7,10 @@ texel-gauge start-up from enable, both lvfia biases and the comparator decision
 * supplies and references through their source resistance
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-* decoupling of the chip's supply network
-cdec vdd 0 1n
+* decoupling of the chip's supply network, with its series resistance
+* an ideal 1 nF straight on vdd stopped ss_cold, 250 kHz with timestep too small on node vdd
+cdec vdd vdd_decap 1n
+resr vdd_decap 0 0.1
 vrefp refp_src 0 {vrefp}
 rrefp refp_src refp 100
 vrefn refn_src 0 {vrefn}
@@ -53,8 +55,6 @@ xdecide tp tn dt dt_b vdd 0 xcore.cmp xcore.cmp_b xcore.clr xcore.clr_b comparat
 + v(xcore.xint1.xamp.pgate_p) v(xcore.xint1.xamp.ngate_p) v(xcore.xint1.xamp.pgate_n) v(xcore.xint1.xamp.ngate_n)
 + v(xcore.xint2.xamp.pgate_p) v(xcore.xint2.xamp.ngate_p) v(xcore.xint2.xamp.pgate_n) v(xcore.xint2.xamp.ngate_n)
 + v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n) v(xdecide.outa) v(xdecide.outb)
-* reltol 1e-3 as in the dc bench: at ss_cold and 250 kHz the default 1e-4 stopped on node vdd
-.option reltol=1e-3
 .tran {tclk/5} {tstop} 0 {tclk/5}
 
 .control
