@@ -1,5 +1,8 @@
 """Start-up figures from the startup bench's waveforms."""
 
+import csv
+import resource
+
 import numpy as np
 
 from texel_gauge import bench, measure, spice
@@ -11,6 +14,7 @@ COLUMNS = [
     "g1pp", "g1np", "g1pn", "g1nn", "g2pp", "g2np", "g2pn", "g2nn",
     "y1p", "y1n", "y2p", "y2n", "outa", "outb",
 ]
+GATES = ["pgate_p", "ngate_p", "pgate_n", "ngate_n"]
 BIAS_TOLERANCE = 1e-3
 
 
@@ -36,23 +40,39 @@ def settled_cycle(biases, tolerance=BIAS_TOLERANCE):
     return 1 if late.size == 0 else int(late[-1]) + 2
 
 
+def auto_zero_slot(t, waves, amp, vdd):
+    """Median length of the amplifier's auto-zero slots, and the end of each."""
+    half = vdd / 2
+    az_end = edges(t, waves[f"ph_az{amp}"], half, rising=False)
+    az_start = edges(t, waves[f"ph_az{amp}"], half, rising=True)
+    if az_start.size < 3:
+        raise measure.MeasurementError(f"lvfia{amp}: {az_start.size} auto-zero slots")
+    az_end = az_end[az_end > az_start[0]]
+    count = min(az_start.size, az_end.size)
+    slot = float(np.median(az_end[:count] - az_start[:count]))
+    return slot, az_end
+
+
+def stored_biases(t, waves, amp, vdd):
+    """Sampling instants and the four gate biases of one amplifier, one row per auto-zero."""
+    slot, az_end = auto_zero_slot(t, waves, amp, vdd)
+
+    # bias at the end of each discharge, before tracking kicks the virtual ground
+    times = az_end - slot / 20
+    times = times[times > t[0]]
+    nodes = [f"g{amp}pp", f"g{amp}np", f"g{amp}pn", f"g{amp}nn"]
+    biases = np.column_stack([measure.sample(t, waves[node], times) for node in nodes])
+    return times, biases
+
+
 def figures(t, waves, vdd):
     half = vdd / 2
     result = {}
     slot = None
     cycles = []
     for amp in (1, 2):
-        az_end = edges(t, waves[f"ph_az{amp}"], half, rising=False)
-        az_start = edges(t, waves[f"ph_az{amp}"], half, rising=True)
-        if az_start.size < 3:
-            raise measure.MeasurementError(f"lvfia{amp}: {az_start.size} auto-zero slots")
-        slot = float(np.median(az_end[: az_start.size] - az_start[: az_end.size]))
-
-        # bias at the end of each discharge, before tracking kicks the virtual ground
-        times = az_end - slot / 20
-        times = times[times > t[0]]
-        nodes = [f"g{amp}pp", f"g{amp}np", f"g{amp}pn", f"g{amp}nn"]
-        biases = np.column_stack([measure.sample(t, waves[node], times) for node in nodes])
+        slot, _ = auto_zero_slot(t, waves, amp, vdd)
+        _, biases = stored_biases(t, waves, amp, vdd)
         cycle = settled_cycle(biases)
         cycles.append(cycle)
         result[f"cycles{amp}"] = cycle
@@ -82,17 +102,58 @@ def figures(t, waves, vdd):
     return result
 
 
-def main():
-    args, run = bench.setting(__doc__)
+def write_biases(path, t, waves, vdd):
+    """Stored biases of both amplifiers, one row per amplifier and auto-zero."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["lvfia", "cycle", "time_s", *GATES])
+        for amp in (1, 2):
+            times, biases = stored_biases(t, waves, amp, vdd)
+            for cycle, (time, row) in enumerate(zip(times, biases), start=1):
+                writer.writerow([amp, cycle, f"{time:.9e}", *(f"{value:.7f}" for value in row)])
+
+
+def read_biases(path):
+    """The file of write_biases, as {amplifier: array of rows}, each row the four gates."""
+    records = {1: [], 2: []}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["lvfia", "cycle", "time_s", *GATES]:
+            raise measure.MeasurementError(f"{path}: unexpected columns {reader.fieldnames}")
+        for row in reader:
+            amp, cycle = int(row["lvfia"]), int(row["cycle"])
+            if amp not in records or cycle != len(records[amp]) + 1:
+                raise measure.MeasurementError(f"{path}: lvfia {amp} cycle {cycle} out of order")
+            records[amp].append([float(row[gate]) for gate in GATES])
+    if any(len(rows) < 3 for rows in records.values()):
+        raise measure.MeasurementError(f"{path}: fewer than three auto-zero cycles of an amplifier")
+    return {amp: np.array(rows) for amp, rows in records.items()}
+
+
+def simulate(run):
+    """Waveforms of the bench at the run's corner, and the CPU seconds ngspice took."""
     text = bench.compose(DECK, run["header"], run["netlist"], run["folder"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(text, run["folder"], name="startup")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
     data = np.loadtxt(run["folder"] / "startup.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
         raise measure.MeasurementError(f"startup.txt holds {data.shape}, {2 * len(COLUMNS)} columns expected")
     t = data[:, 0]
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+    return t, waves, cpu
+
+
+def main():
+    args, run = bench.setting(__doc__, extra=[("biases", str, "")])
+    t, waves, cpu = simulate(run)
     for key, value in figures(t, waves, run["vdd"]).items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+    if args.biases:
+        write_biases(args.biases, t, waves, run["vdd"])
 
 
 if __name__ == "__main__":
