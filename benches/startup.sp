@@ -1,7 +1,9 @@
 texel-gauge start-up from enable, both lvfia biases and the comparator decision
 
 .param tclk={1/(16*fs)}
-.param ten={8*tclk}
+* en stays low for 8 clk and whole samples of at least 16 us, five time constants of the vcm
+* divider, so the state held at enable does not depend on the operating point, which fails at tt
+.param ten={(8 + 16*ceil(16u*fs))*tclk}
 .param tstop={ten + 10*16*tclk}
 
 * supplies and references through their source resistance
@@ -27,8 +29,9 @@ aclock 0 dclk clock_model
 .model clock_model d_osc cntl_array=[-1 1] freq_array=[{16*fs} {16*fs}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 * Icarus cannot step back. A step rejected after the logic had been run to a clk edge was
 * retried across that edge, and the run stopped with timestep too small at the rst1 to az1
-* edge. This source only holds an analog breakpoint on every clk edge.
-vmark clk_mark 0 pulse(0 {vdd} {tclk/2} 1p 1p {tclk/2-1p} {tclk})
+* edge. This source only holds an analog breakpoint on every clk edge from 4 clk before enable,
+* because the logic is held in reset until then.
+vmark clk_mark 0 pulse(0 {vdd} {ten-4*tclk+tclk/2} 1p 1p {tclk/2-1p} {tclk})
 rmark clk_mark 0 1meg
 ven_request en_request 0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd})
 vfs fs_level 0 {fs > 1e6 ? vdd : 0}
