@@ -1,7 +1,9 @@
 texel-gauge start-up from enable, both lvfia biases and the comparator decision
 
 .param tclk={1/(16*fs)}
-.param ten={8*tclk}
+* en stays low for 8 clk and whole samples of at least 16 us, five time constants of the vcm
+* divider, so the state held at enable does not depend on the operating point, which fails at tt
+.param ten={(8 + 16*ceil(16u*fs))*tclk}
 .param tstop={ten + 10*16*tclk}
 
 * supplies and references through their source resistance
@@ -25,6 +27,12 @@ rinn inn_src inn 100
 .model phase_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_gen.vvp"] delay=10p
 aclock 0 dclk clock_model
 .model clock_model d_osc cntl_array=[-1 1] freq_array=[{16*fs} {16*fs}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+* Icarus cannot step back. A step rejected after the logic had been run to a clk edge was
+* retried across that edge, and the run stopped with timestep too small at the rst1 to az1
+* edge. This source only holds an analog breakpoint on every clk edge from 4 clk before enable,
+* because the logic is held in reset until then.
+vmark clk_mark 0 pulse(0 {vdd} {ten-4*tclk+tclk/2} 1p 1p {tclk/2-1p} {tclk})
+rmark clk_mark 0 1meg
 ven_request en_request 0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd})
 vfs fs_level 0 {fs > 1e6 ? vdd : 0}
 aen_bridge [en_request fs_level] [en_level dfs_sel] bridge_in
@@ -53,8 +61,6 @@ xdecide tp tn dt dt_b vdd 0 xcore.cmp xcore.cmp_b xcore.clr xcore.clr_b comparat
 + v(xcore.xint1.xamp.pgate_p) v(xcore.xint1.xamp.ngate_p) v(xcore.xint1.xamp.pgate_n) v(xcore.xint1.xamp.ngate_n)
 + v(xcore.xint2.xamp.pgate_p) v(xcore.xint2.xamp.ngate_p) v(xcore.xint2.xamp.pgate_n) v(xcore.xint2.xamp.ngate_n)
 + v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n) v(xdecide.outa) v(xdecide.outb)
-* reltol 1e-3 as in the dc bench: at ss_cold and 250 kHz the default 1e-4 stopped on node vdd
-.option reltol=1e-3
 .tran {tclk/5} {tstop} 0 {tclk/5}
 
 .control
