@@ -44,8 +44,10 @@ xcore inp inn bit vdd 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
 + ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr modulator_core
 xbitload bit 0 cparasitic c=10f
 
-* the step limit and reltol 1e-3 keep 256 samples near 20 minutes of one core at tt
-.option reltol=1e-3 rshunt=1e12
+* the step limit, reltol 1e-3 and chgtol 3e-14 keep 256 samples near 16 minutes of one core at tt
+* The charges of the small devices set the step after every clk edge, and chgtol is the floor of
+* their error bound. At 6e-14 y2 drifted from the default run by 0.2 mV a sample, at 3e-14 by 0.1 mV.
+.option reltol=1e-3 chgtol=3e-14 rshunt=1e12
 .save v(bit) v(ph_cmp) v(ph_res1) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n)
 .tran {tmax} {tstop} 0 {tmax}
 
