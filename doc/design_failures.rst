@@ -96,10 +96,52 @@ Start-up run stopped at ss_cold, 250 kHz
 ----------------------------------------
 
 The start-up bench at ss_cold and 250 kHz, at the sign-off's reltol of 1e-4,
-stopped after 22.6 us with "timestep too small, trouble with node vdd". The same
-deck ran through at reltol 1e-3, and also with gmin raised to 1e-10, but the
-larger gmin pulled the first output common mode of lvfia1 from 497 mV down to
-279 mV by leakage, so the bench now runs at reltol 1e-3 like the dc bench.
+stopped after 22.6 us with "timestep too small, trouble with node vdd", and was
+first moved to reltol 1e-3. At that tolerance the stored bias of lvfia1 moved
+by more than the 1 mV settling tolerance over the first cycles, so the
+start-up row read 6 and 7 cycles at 2 MHz in the CI run of 2026-12-19. Every
+stop seen (seven, in sixteen variants of the deck) fell on the clk edge that
+starts slot 9, where rst1 falls and az1 rises. vdd is only the first free node
+of the matrix and moved by less than 0.2 mV there. The phase generator runs in
+Icarus, which cannot go back in time, and the clk edge of the d_osc source is
+an event, not an analog breakpoint. After a quiet slot 8 the step that ended on
+the edge was run in the logic and then rejected by ngspice, which logged a
+time reversal. The retried step ended 10 ps past the edge, and Newton failed
+from there at every step size. At that edge the rail switches of the
+cascode-bias diodes close onto their 1 fF source nodes, the fastest nodes of
+the circuit. A pulse source on a resistor of its own now holds an analog
+breakpoint on every clk edge of the start-up bench. With it the bench runs at
+reltol 1e-4 at every corner and rate and logs no time reversal. A series
+resistance in the supply decoupling, a break-before-make between rst1 and az1
+and a slower clock inverter were tried first and did not remove the stop.
+
+The 279 mV first output common mode that a larger gmin gave in the same case
+came from an operating point that failed, not from leakage. The bench now
+holds en low for at least 16 us, five time constants of the vcm divider, so no
+figure depends on the operating point.
+
+Whole-circuit run cost after the first cut
+------------------------------------------
+
+A 256-sample dc run took 1143 to 1223 s of CPU in the CI run of 2026-12-19, at
+28.6 time points per clk period. A scratch copy of the dc deck that saved
+every node (tt, 2 MHz, dcin +0.3) showed 30 to 66 points in each slot with a
+phase edge and 4.5 to 5.4 in the others, which is the step limit of a fifth of
+a clk period. Each edge costs about 5 points as the step restarts, 15 while the
+phase line and its two inverters switch, and 10 to 20 while the analog nodes
+settle. The step there is set by the error bound on the charges of the small
+devices (driver gates, the diode source nodes of both amplifiers, the drains
+of the inverters while their cascodes are off), whose floor is chgtol. The dc
+bench now runs at chgtol 3e-14, which gave 23.2 points per clk and 942 s at tt,
+2 MHz, dcin +0.6, against 28.9 and 1246 s at the default, with the same error
+(0.0917 % FS). A switch driver with one stage fewer on the amp lines saved 1 %
+of the points and moved the first held y1 by 12 mV, because amp then switched
+before amp_b and the cascode-bias kick changed, so it was not kept. chgtol
+6e-14 and 1e-13 saved more but flipped decisions within the first 45 samples.
+At dcin +-0.6 the bitstream of any reltol 1e-3 run leaves that of a reltol 1e-4
+run after about ten samples, because some decisions are taken with y2 within
+0.5 mV of zero, so a longer run of equal bits and a different held peak follow
+from the solver's rounding alone.
 
 Loop coefficients read off released outputs
 -------------------------------------------
