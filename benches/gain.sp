@@ -2,12 +2,15 @@ lvfia1 open-loop gain at the end of amplification
 
 * the gain is taken inside the integrator loop as -dy/dx at the end of slot 6, from a positive
 * and a negative input step, because an open-loop output is still slewing at that time. Any
-* settling residue left at x lowers the figure, so it is a lower bound.
+* settling residue left at x lowers the figure, so it is a lower bound. The large-signal gain is the
+* same pair of steps around a held output of +0.2 V and -0.2 V. Ci1 is reset to that output, as it
+* would carry it from earlier samples, because a 1 pC step in the same sample would measure the
+* input kick of the largest dac step instead of the output range.
 
 * t = 0 is the start of slot 8 (rst1), so every switched node starts from a driven level
 .param period={1/fs} ts={1/(16*fs)} edge=0.5n
 .param samples=2
-.param vin=0.5 step=10m
+.param vin=0.5 step=10m held=0
 .param tend={samples*period}
 .param tgain={(samples-1)*period+15*ts-1n}
 .param taz={(samples-1)*period+1.95*ts}
@@ -21,6 +24,10 @@ Vrefn refn_src 0 {vrefn}
 Rrefn refn_src refn 50
 Vvcm vcm_src 0 {(vrefp+vrefn)/2}
 Rvcm vcm_src vcm 100
+Vheldp heldp_src 0 {(vrefp+vrefn)/2+held/2}
+Rheldp heldp_src heldp 100
+Vheldn heldn_src 0 {(vrefp+vrefn)/2-held/2}
+Rheldn heldn_src heldn 100
 Vtime tgain_node 0 {tgain}
 Vtend tend_node 0 {tend}
 Vtstep tstep_node 0 {ts/150}
@@ -78,7 +85,7 @@ XXHP2 xp xh_b refn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u
 XXHN1 xn xh refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 XXHN2 xn xh_b refn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 
-* integrating capacitors, output plate at vcm outside amplification
+* integrating capacitors, output plate at vcm, or at the held output, outside amplification
 * the switches carry mid-rail levels, so 0.5u lengths for the lower threshold at ss_cold
 XCIP1 xp cip cap_cmim w=57.7u l=57.7u
 XCIP2 xp cip cap_cmim w=57.7u l=57.7u
@@ -88,10 +95,10 @@ XIAP1 cip amp yp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd
 XIAP2 cip amp_b yp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
 XIAN1 cin amp yn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 XIAN2 cin amp_b yn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
-XIRP1 cip amp_b vcm vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
-XIRP2 cip amp vcm vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
-XIRN1 cin amp_b vcm vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
-XIRN2 cin amp vcm vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIRP1 cip amp_b heldp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIRP2 cip amp heldp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIRN1 cin amp_b heldn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIRN2 cin amp heldn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
 
 * next stage, cs2 and comparator with wiring
 XLP yp vss cap_cmim w=25.8u l=25.8u
@@ -210,5 +217,61 @@ echo "gain_db = $&gain_db"
 echo "closed_loop_gain = $&closed_gain"
 echo "dy_mv = $&dy_mv"
 echo "dx_uv = $&dx_uv"
+
+* held output of +0.2 V
+alterparam held=0.2
+alterparam step=10m
+reset
+tran $tstep $tstop
+let yd = v(yp) - v(yn)
+let xd = v(xp) - v(xn)
+meas tran y_high_pos find yd at=$tg
+meas tran x_high_pos find xd at=$tg
+set yhp = $&y_high_pos
+set xhp = $&x_high_pos
+alterparam step=-10m
+reset
+tran $tstep $tstop
+let yd = v(yp) - v(yn)
+let xd = v(xp) - v(xn)
+meas tran y_high_neg find yd at=$tg
+meas tran x_high_neg find xd at=$tg
+let gain_high = 20 * log10(abs(($yhp - y_high_neg) / ($xhp - x_high_neg)))
+let held_high = ($yhp + y_high_neg) / 2 * 1e3
+set gain_high = $&gain_high
+set held_high = $&held_high
+
+* held output of -0.2 V
+alterparam held=-0.2
+alterparam step=10m
+reset
+tran $tstep $tstop
+let yd = v(yp) - v(yn)
+let xd = v(xp) - v(xn)
+meas tran y_low_pos find yd at=$tg
+meas tran x_low_pos find xd at=$tg
+set ylp = $&y_low_pos
+set xlp = $&x_low_pos
+alterparam step=-10m
+reset
+tran $tstep $tstop
+let yd = v(yp) - v(yn)
+let xd = v(xp) - v(xn)
+meas tran y_low_neg find yd at=$tg
+meas tran x_low_neg find xd at=$tg
+let gain_low = 20 * log10(abs(($ylp - y_low_neg) / ($xlp - x_low_neg)))
+let held_low = ($ylp + y_low_neg) / 2 * 1e3
+
+let gain_high = $gain_high
+if gain_high < gain_low
+  let gain_large = gain_high
+else
+  let gain_large = gain_low
+end
+echo "held_high_mv = $held_high"
+echo "held_low_mv = $&held_low"
+echo "gain_high_db = $&gain_high"
+echo "gain_low_db = $&gain_low"
+echo "gain_large_db = $&gain_large"
 .endc
 .end
