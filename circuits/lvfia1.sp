@@ -14,10 +14,15 @@ XMRN rbot res vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u 
 
 * side p inverter
 * 5u fingers, because single fingers much wider than 10u fall off the model's width scaling
-* 40u/0.5u holds about 0.1 uA/um at the end of auto-zero at 2 MHz, weak inversion
-XM1P pdrain_p pgate_p rtop vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.6p ad=9.6p ps=80.48u pd=80.48u
-* the nmos reaches the same gm/id at less than half the pmos width
-XM2P ndrain_p ngate_p rbot vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.84p ad=3.84p ps=32.48u pd=32.48u
+* 20u/0.5u holds about 0.2 uA/um at the end of auto-zero at 2 MHz, still weak inversion. The
+* narrow pmos ends auto-zero 170 mV below vdd at ff_hot, not 145 mV, so the off tgate leaks less
+* into its floating gate, and its smaller gate keeps more of the signal on the 2 pF capacitor.
+XM1P pdrain_p pgate_p rtop vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.8p ad=4.8p ps=40.48u pd=40.48u
+* w/l of 4 lifts the nmos gate to 90 mV at the end of auto-zero at ff_hot (50 mV at 16u/0.5u).
+* The off diode switch leaks into the floating gate about e-fold less per 43 mV of gate level,
+* and that leakage, which follows the gate, took most of the nmos gm at 250 kHz. 2u length for
+* the output resistance of the nmos half, which sets the gain at the hot corners, and for matching.
+XM2P ndrain_p ngate_p rbot vss sg13_lv_nmos w=8u l=2u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
 * cascodes narrow and short so their gates load the 250 fF bias capacitors little
 XM3P yp pcasc pdrain_p vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
 XM4P yp ncasc ndrain_p vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
@@ -26,8 +31,8 @@ XCPP xp pgate_p cap_cmim w=36.4u l=36.4u
 XCNP xp ngate_p cap_cmim w=36.4u l=36.4u
 
 * side n inverter
-XM1N pdrain_n pgate_n rtop vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.6p ad=9.6p ps=80.48u pd=80.48u
-XM2N ndrain_n ngate_n rbot vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.84p ad=3.84p ps=32.48u pd=32.48u
+XM1N pdrain_n pgate_n rtop vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=4.8p ad=4.8p ps=40.48u pd=40.48u
+XM2N ndrain_n ngate_n rbot vss sg13_lv_nmos w=8u l=2u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
 XM3N yn pcasc pdrain_n vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
 XM4N yn ncasc ndrain_n vss sg13_lv_nmos w=10u l=0.25u ng=2 as=2.4p ad=2.4p ps=20.48u pd=20.48u
 XCPN xn pgate_n cap_cmim w=36.4u l=36.4u
@@ -42,13 +47,13 @@ XSNP ngate_p rst_b refp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=
 XSNN ngate_n rst_b refp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 
 * diode connection for auto-zero
-* pmos gates settle 0.25 to 0.45 V below vdd, where neither half alone is safe at ss_cold
+* pmos gates settle 0.17 to 0.46 V below vdd, where neither half alone is safe at ss_cold
 * tgate at 0.25u, whose threshold is lower than at minimum length
 XAPP1 pgate_p az pdrain_p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 XAPP2 pgate_p az_b pdrain_p vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
 XAPN1 pgate_n az pdrain_n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 XAPN2 pgate_n az_b pdrain_n vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
-* nmos gates settle near 0.05 to 0.35 V, where an nmos alone conducts. The short length keeps
+* nmos gates settle near 0.09 to 0.37 V, where an nmos alone conducts. The short length keeps
 * its leakage into the floating gate low at ff_hot, which otherwise limits the gain at 250 kHz.
 * 2u wide, because at 1u its resistance mismatch delays one side's discharge and adds about
 * 0.2 mV (one sigma) of offset at 2 MHz. At 4u the leakage costs 7 dB of gain at ff_hot, 250 kHz.
