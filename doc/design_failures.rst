@@ -165,3 +165,56 @@ slot 7 and 208 mV in its middle. The circuit was left as it is. The dc bench now
 reads both held outputs before the next stage samples them, prints the
 mid-slot readings apart as the released peaks, and prints the fitted
 coefficients and the held means.
+
+Gain margin of lvfia1 at the hot corners
+----------------------------------------
+
+The first cut met the gain row by 0.97 dB at ff_hot, 250 kHz (40.97 dB). There
+the floating nmos gate ended its auto-zero only 30 to 50 mV above vss, and the
+nmos diode switch, off with its gate at 0 V, leaked about 0.66 nA into it. That
+current follows the gate voltage, so over the 1.5 us of amplification it took
+about three quarters of the nmos half's signal, and the gain lost to it also
+left a settling residue at the end of slot 6. At ss_cold the figure was set by
+settling residue and by the low output resistance of the nmos half at 0.5 um.
+The input nmos went from 16u/0.5u to 8u/2u, which ends the auto-zero 90 mV above
+vss at ff_hot and raises the nmos half's output resistance, and the input pmos
+from 40u to 20u, which ends 170 mV below vdd instead of 145 mV. The gain bench
+(``signoff sim``, 2026-12-20) then read at least 43.19 dB on both gain figures
+at the three locked corners and the eight crossings, both rates. These
+attempts did not reach 43 dB at ff_hot, 250 kHz, or broke another figure:
+
+- A longer nmos cascode and diode (0.5 um) with a smaller kick capacitor read
+  39.56 dB. The output common mode fell 13 mV, and the nmos gate followed it
+  toward vss, where the switch leaks more.
+- Longer cascodes alone read 39.11 dB, with the nmos gate 13 mV above vss.
+- A series pair of nmos diode switches with the middle node tied to rbot read
+  41.14 dB. The off switch still had 30 to 90 mV across it.
+- Smaller kick capacitors on the nmos cascode bias, or a 0.6 um bias diode,
+  gave nothing.
+- 4u/0.5u nmos with 20u pmos read 43.23 and 42.35 dB, and 0.42 mV of offset
+  sigma over 11 seeds. 4u/1u read 44.22 and 43.36 dB. 8u/2u was kept for its
+  larger gate area.
+
+A held output of 0.2 V taken with a 1 pC input step in the same sample read
+20.5 dB on the first cut. That step kicks x by -0.27 V and both floating gates
+beyond their rails, where the off auto-zero switches conduct. The gain bench
+now resets Ci1 to the held output before the amplification, as earlier
+samples would leave it, and takes the usual pair of steps around it.
+
+With 2 um nmos the input pair ends its auto-zero at 2 MHz in moderate
+inversion (gm/ID about 16 at tt, from the sizing tables, not from a
+simulation). The energy ratio was unchanged by it (0.97 to 1.00).
+
+Offset of the first integrator away from tt
+-------------------------------------------
+
+The offset row is judged at tt, where 30 seeds gave -0.805 mV (3 sigma about the
+mean) on the first cut and -0.753 mV (mean -0.247 mV, sigma 0.168 mV) with the
+8u/2u input nmos (``signoff sim ... offset --samples 30``, 2026-12-20). The same
+30 seeds read -0.882 mV (mean -0.165, sigma 0.239) at ss_cold and -1.345 mV
+(mean -0.070, sigma 0.425) at ff_hot, against +2.07 mV (mean 0.273, sigma 0.599)
+for the first cut at ff_hot. The ff_hot spread comes mostly from the 2 MHz run,
+where the 250 kHz part alone has a sigma of 0.231 mV. The nmos-gate diode
+switches set the first cut's offset (see above), and the narrower input pair
+moved that spread in the same direction as the gain. The 20 % margin on the
+offset at ss_cold and ff_hot is not met yet and stands in signoff/pending.
