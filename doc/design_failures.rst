@@ -218,3 +218,24 @@ where the 250 kHz part alone has a sigma of 0.231 mV. The nmos-gate diode
 switches set the first cut's offset (see above), and the narrower input pair
 moved that spread in the same direction as the gain. The 20 % margin on the
 offset at ss_cold and ff_hot is not met yet and stands in signoff/pending.
+
+Charge transfer at 0.6 V input common mode, ff_hot, 250 kHz
+------------------------------------------------------------
+
+The gain bench's two integrator1 instances, run with the input common mode at
+0.4 V and 0.6 V at ss_cold and ff_hot (``signoff sim ... gain --at vin=...``,
+2026-12-20, final lvfia1), moved the charge of the smallest and the largest
+DAC step into Ci1 by 0.992 and 0.974 of its ideal value at ff_hot, 250 kHz
+and 0.6 V, against 0.998 and 0.996 at 0.4 V and 0.9995 or better at 2 MHz. The
+gain figures were unchanged. With an input common mode above the DAC's 0.5 V,
+the common-mode step of Cs1 at the start of amplification lowers X1, and with
+it both floating gates and the floating reservoir, by about 70 mV. On the first
+cut the large step took the p-side nmos gate to -74 mV and the reservoir bottom
+to -43 mV (scratch run of the gain deck, ff_hot, 250 kHz, 0.6 V), where the
+off nmos diode and reservoir switches, with their gates at 0 V, conduct and
+carry charge off the gate for the whole 1.5 us of amplification. The 8u/2u
+input nmos ends its auto-zero 40 mV higher, which moved the large-step
+transfer from 0.968 to 0.974 but did not remove the effect. No mend was made in
+this cut. The case stands in signoff/pending with its figures, because a
+step-dependent transfer of this size would dominate the model's SNDR at the
+hot corner and 250 kHz.

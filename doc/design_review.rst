@@ -2,8 +2,9 @@ Design review
 =============
 
 Modulator architecture was reviewed against the specification before design
-work began, and a second reading added findings 10 and 11. Each finding was
-worked as a concrete case. The last column names the test or run that covers it
+work began, and a second reading added findings 10 and 11. A review of the
+first transistor-level cut added findings 12 to 14, and the repairs that
+followed it are findings 15 to 18. Each finding was worked as a concrete case. The last column names the test or run that covers it
 now.
 
 .. list-table::
@@ -99,3 +100,69 @@ now.
        ohm. The benches feed refp and refn through 100 ohm, and the model
        will carry the signal-dependent drop.
      - dc bench (100 ohm leads), model (not built yet, listed as pending)
+   * - 12
+     - Fitted against their own bitstreams, the held outputs of dc runs gave
+       a first integrator 10 % above a1 with 8 % of each DAC step a sample
+       late, and a second integrator at 0.28 to 0.34 of y1 with 4 to 5 mV
+       rms unexplained. Those coefficients alone would take the loop's SNDR
+       from 84.7 to 81.5 dB.
+     - blocks model SNDR
+     - The circuit was sound. The bench read each output after its
+       amplifier had released it, where it floats and takes the switches'
+       charge. The dc bench now reads y1 just before Cs2's X2 side opens and
+       y2 just before the strobe, the values that the next stage keeps, and
+       prints the fitted a1 (input and DAC), the late share m, a2 and b and
+       the held means beside the peaks. A 48-sample run at tt, 2 MHz, dcin
+       +0.6 gave a1 = 0.2007, m = 0.007, a2 = 0.254 and b = 0.194.
+     - dc bench (``fit_*`` and ``int*_mean_mv`` figures in every CI run),
+       ``tests/test_loop_fit.py``, ``tests/test_dc_bench.py``
+   * - 13
+     - The gain row was met by 0.97 dB at ff_hot, 250 kHz, and the bench
+       moved y by only 20 mV while the held y1 swings to 0.3 V. The amp edge
+       kicks each cascode bias by about 0.2 vdd, so the linear range shrinks
+       at low supply.
+     - degrades margin
+     - Input nmos 8u/2u and pmos 20u/0.5u, so the nmos gate ends its
+       auto-zero 90 mV above vss at ff_hot and its diode switch leaks less.
+       The gain bench adds ``gain_large_db`` around a held output of +-0.2 V.
+       Both figures are at least 43.19 dB at the locked corners and the
+       crossings, both rates.
+     - gain bench at every locked corner (CI) and at the crossings (README),
+       gain and large-signal gain rows of ``signoff/crossed.toml``
+   * - 14
+     - With same-function auto-zero capacitors on a diagonal, the layout's
+       mirror rule maps CPP onto CNP, partner leads differ by one pitch, and
+       1 fF of unequal coupling to a switched 1.2 V line moves a 2 pF gate by
+       0.6 mV.
+     - blocks the extracted offset row
+     - CPP and CPN in one row, CNP and CNN in the other, mirrored. A layout
+       measurement will report each gate's and X node's coupling to every
+       switched net, partners within 0.2 fF.
+     - not built yet (no layout), listed as pending
+   * - 15
+     - The start-up row read 6 and 7 cycles at 2 MHz because the bench ran at
+       reltol 1e-3, where the 1 mV settling tolerance lies inside the
+       solver's error. At reltol 1e-4 the bench stopped at ss_cold, 250 kHz.
+     - blocks startup
+     - The stop came from a co-simulation rollback across the clk edge that
+       starts slot 9. A source on a resistor of its own holds an analog
+       breakpoint on every clk edge, and the bench runs at the sign-off's
+       reltol 1e-4 with gear. en is held low for 16 us, so no figure depends
+       on the operating point.
+     - startup row at every corner and both rates (CI)
+   * - 16
+     - The stability and comparator benches drove vdd with no source
+       resistance, unlike the other benches.
+     - degrades coverage
+     - Both benches feed vdd through 1 ohm with 1 nF, as the dc, start-up and
+       power benches do.
+     - stability rows (CI), comparator bench at the crossings (README)
+   * - 17
+     - A 256-sample whole-circuit run cost 19 to 20 CPU-minutes, and CI
+       needed about 294 CPU-minutes, above CI's limit on a 2-core machine.
+     - degrades CI
+     - The time step after each clk edge is set by the charge error bound
+       of small devices. The dc bench runs at chgtol 3e-14, 24 % less CPU
+       at tt with the same error. The budget is in the README.
+     - CPU time printed by ``.ci/run``, README (Simulation budget)
+

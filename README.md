@@ -129,6 +129,14 @@ After en rises the generator starts in slot 7, so lvfia1 is reset and auto-zeroe
 and 9 before its first amplification, and a flag register clocked by the counter holds amp2
 off until lvfia2 has been auto-zeroed once.
 
+Cs2 keeps the y1 of the instant its X2 side opens, at the start of slot 7, and the comparator
+decides on the y2 of the strobe, at the start of slot 14. The held outputs that the swing rows
+judge and the loop fit uses are read 0.02 slot before those edges. After them each amplifier
+releases its output, which then floats and takes the channel charge of its switches. In a
+64-sample run at ff_hot, 2 MHz, dcin -0.6 that moved the y1 peak from 190 mV to 208 mV in
+the middle of slot 7, a value that no later stage sees. The dc bench prints the mid-slot
+readings apart as `int1_released_peak_mv` and `int2_released_peak_mv`.
+
 ## Simulation budget
 
 The dc rows need twelve 256-sample runs of the whole circuit, every analog block as
