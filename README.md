@@ -75,6 +75,46 @@ refp sources 7.65 µA and refn sinks 9.06 µA.
 Rows not yet met, and every part not yet built, are listed in `signoff/pending`, which CI
 prints at the end of each run.
 
+## Crossed corners
+
+Around the three locked corners, each block's shortest bench was run once at the crossings
+that the operating ranges allow, on the schematic, with `signoff sim` on
+`signoff/crossed.toml` on 2026-12-20 and the final lvfia1 (the comparator bench, which holds no
+lvfia1, ran before the last change of lvfia1). Gain is given at 250 kHz, the lower of the two
+rates at every crossing (2 MHz reads 53.4 dB or more), and the large-signal gain is taken
+around a held output of ±0.2 V. Overshoot was 0 % on both integrators at both rates
+everywhere.
+
+| Crossing | Process, supply, temperature, passives | Gain | Large-signal gain | Energy ratio | Decision time |
+|---|---|---|---|---|---|
+| ss_high_cold | ss, 1.32 V, -40 °C, typical | 46.15 dB | 46.04 dB | 0.972 | 0.93 ns |
+| ff_low_hot | ff, 1.08 V, 85 °C, typical | 45.57 dB | 45.25 dB | 1.000 | 1.04 ns |
+| fs_low_hot | fs, 1.08 V, 85 °C, typical | 47.58 dB | 47.37 dB | 0.984 | 1.60 ns |
+| sf_low_hot | sf, 1.08 V, 85 °C, typical | 47.18 dB | 47.07 dB | 0.986 | 1.31 ns |
+| fs_high_cold | fs, 1.32 V, -40 °C, typical | 46.70 dB | 46.57 dB | 0.971 | 0.77 ns |
+| sf_high_cold | sf, 1.32 V, -40 °C, typical | 45.54 dB | 45.65 dB | 0.974 | 0.69 ns |
+| tt_wcs | tt, 1.2 V, 27 °C, worst-case | 48.12 dB | 48.05 dB | 0.968 | 1.02 ns |
+| tt_bcs | tt, 1.2 V, 27 °C, best-case | 46.32 dB | 46.35 dB | 0.981 | 0.98 ns |
+
+The input common mode was moved to 0.4 V and 0.6 V at ss_cold and ff_hot on the gain bench,
+whose two integrator1 instances see the common-mode step at X1. Gain did not move. The charge
+moved into Ci1 by the smallest and the largest DAC step, relative to its ideal value, was:
+
+| Corner, rate | 0.4 V small | 0.4 V large | 0.6 V small | 0.6 V large |
+|---|---|---|---|---|
+| ss_cold, 250 kHz | 0.9993 | 0.9980 | 0.9988 | 0.9976 |
+| ss_cold, 2 MHz | 0.9998 | 0.9995 | 0.9996 | 0.9994 |
+| ff_hot, 250 kHz | 0.9976 | 0.9959 | 0.9928 | 0.9738 |
+| ff_hot, 2 MHz | 1.0002 | 0.9992 | 1.0000 | 0.9981 |
+
+No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
+at ff_low_hot (41.1 dB) and ss_high_cold (41.9 dB), within 2 dB of the row, and the input pair
+of lvfia1 was resized for it, so CI holds the gain, the large-signal gain and the overshoot at
+those two crossings, and the energy ratio and the decision time at all eight
+(`signoff/crossed.toml`). At ff_hot, 250 kHz and 0.6 V the largest DAC step loses 2.6 % of its
+charge, because the common-mode step takes the floating nmos gates below vss, where the off
+nmos switches conduct. That is not mended yet and stands in `signoff/pending`.
+
 ## Use
 
 | Command | What it does |
