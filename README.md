@@ -81,7 +81,7 @@ Around the three locked corners, each block's shortest bench was run once at the
 that the operating ranges allow, on the schematic, with `signoff sim` on
 `signoff/crossed.toml` on 2026-12-20 and the final lvfia1 (the comparator bench, which holds no
 lvfia1, ran before the last change of lvfia1). Gain is given at 250 kHz, the lower of the two
-rates at every crossing (2 MHz reads 53.4 dB or more), and the large-signal gain is taken
+rates at every crossing (2 MHz reads 53.3 dB or more), and the large-signal gain is taken
 around a held output of ±0.2 V. Overshoot was 0 % on both integrators at both rates
 everywhere.
 
