@@ -27,6 +27,11 @@ rinn inn_src inn 100
 .model phase_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/phase_gen.vvp"] delay=10p
 aclock 0 dclk clock_model
 .model clock_model d_osc cntl_array=[-1 1] freq_array=[{16*fs} {16*fs}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+* Icarus cannot step back. A step rejected after the logic had been run to a clk edge was
+* retried across that edge, and the run stopped with timestep too small on the next one.
+* This source only holds an analog breakpoint on every clk edge.
+vmark clk_mark 0 pulse(0 {vdd} {ten-4*tclk+tclk/2} 1p 1p {tclk/2-1p} {tclk})
+rmark clk_mark 0 1meg
 ven_request en_request 0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd})
 vfs fs_level 0 {fs > 1e6 ? vdd : 0}
 aen_bridge [en_request fs_level] [en_level dfs_sel] bridge_in
