@@ -115,6 +115,11 @@ reltol 1e-4 at every corner and rate and logs no time reversal. A series
 resistance in the supply decoupling, a break-before-make between rst1 and az1
 and a slower clock inverter were tried first and did not remove the stop.
 
+The dc bench met the same stop in a clean-clone CI run on 2026-12-20, at tt,
+250 kHz, dcin -0.6, after 896 us, once chgtol had been relaxed and lvfia1
+resized. Its log held a time reversal at every clk edge before the stop. The
+dc bench now carries the same breakpoint source.
+
 The 279 mV first output common mode that a larger gmin gave in the same case
 came from an operating point that failed, not from leakage. The bench now
 holds en low for at least 16 us, five time constants of the vcm divider, so no
