@@ -166,3 +166,19 @@ now.
        at tt with the same error. The budget is in the README.
      - CPU time printed by ``.ci/run``, README (Simulation budget)
 
+   * - 18
+     - At the crossings of the operating ranges (ss at 1.32 V and -40 °C, ff
+       at 1.08 V and 85 °C, fs and sf at both, typical transistors with
+       either passive corner, input common mode 0.4 and 0.6 V) a block could
+       stop working or miss a row that the three locked corners pass. At
+       ff_hot, 250 kHz and 0.6 V input common mode the largest DAC step
+       loses 2.6 % of its charge, because the common-mode step at X1 takes
+       the floating nmos gates below vss, where the off nmos switches
+       conduct.
+     - degrades model SNDR at the hot corner
+     - No row was missed at a crossing. The gain, large-signal gain and
+       overshoot are held at the two lowest crossings and the energy ratio
+       and comparator decision time at all eight in ``signoff/crossed.toml``.
+       The common-mode case is not mended yet.
+     - ``signoff/crossed.toml`` (CI), README (Crossed corners), pending row
+       ``crossed_input_cm_transfer``
