@@ -21,7 +21,7 @@ identical and the held integrator outputs agreed within 3 %.
 Runs stopped with timestep too small
 ------------------------------------
 
-At reltol 1e-3 with trtol forced to 1, four of six 256-sample runs at tt stopped
+At reltol 1e-3 with trtol forced to 1, four of six 256-sample dc bench runs at tt stopped
 with "timestep too small, trouble with node vdd" between 3 us and 200 us. With
 trtol back at 7 the failing case (250 kHz, dcin +0.6) ran through.
 
@@ -40,10 +40,10 @@ d_cosim reports "time reversal" and "XSPICE time is behind vtime" when ngspice
 rejects a time step after the logic has been advanced to a clock edge. The
 phase edges in the first whole-circuit waveform (tt, 2 MHz, four samples)
 cross mid-rail 0.13 ns after their clk edge on every sample, which is the
-logic's 10 ps delay plus half of the bridge's 200 ps edge, so the messages are
-left as they are. A phase
-generator that reacted to analog inputs would need a smaller step near its
-events.
+logic's 10 ps delay plus half of the bridge's 200 ps edge, so the messages were
+first left as they are. The same rollback later proved to end runs with
+"timestep too small" (see the start-up entry below), and every co-simulated
+bench now holds an analog breakpoint on each clk edge.
 
 Operating point failed at ss_cold
 ---------------------------------
@@ -59,7 +59,7 @@ auto-zero capacitor by 2 uV over the longest hold at 250 kHz.
 First integrator offset over the limit
 --------------------------------------
 
-The offset row (tt, 30 mismatch seeds) read -1.080 mV at 3 sigma about the
+The offset row (offset bench, tt, 30 mismatch seeds, 2026-12-19) read -1.080 mV at 3 sigma about the
 mean with 1 um NMOS-gate auto-zero switches in lvfia1. Mismatch switched on one
 device group at a time showed these switches as the largest contributor (about
 0.25 mV sigma at 2 MHz, the input pair and the cascodes about 0.1 mV each). The
@@ -73,7 +73,7 @@ the floating gate during the 250 kHz hold to drop the ff_hot gain to 36.5 dB.
 Runs at ss_cold stopped on node vdd
 -----------------------------------
 
-With trtol restored, two of three 256-sample runs at ss_cold, 2 MHz still
+With trtol restored, two of three 256-sample dc bench runs at ss_cold, 2 MHz still
 stopped with "timestep too small, trouble with node vdd", after 92 and 73
 samples. The bench fed vdd through 1 ohm with no capacitance, so every
 switching edge moved the supply node alone. The dc, start-up and power benches
