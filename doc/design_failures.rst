@@ -118,7 +118,9 @@ and a slower clock inverter were tried first and did not remove the stop.
 The dc bench met the same stop in a clean-clone CI run on 2026-12-20, at tt,
 250 kHz, dcin -0.6, after 896 us, once chgtol had been relaxed and lvfia1
 resized. Its log held a time reversal at every clk edge before the stop. The
-dc bench now carries the same breakpoint source.
+dc bench now carries the same breakpoint source, which doubled its time points per
+clk period (22.5 to 56 at 2 MHz in the next CI run) and raised a 256-sample run from
+about 16 to 26 minutes of CPU.
 
 The 279 mV first output common mode that a larger gmin gave in the same case
 came from an operating point that failed, not from leakage. The bench now

@@ -210,7 +210,10 @@ transistors and the synthesised phase generator co-simulated in Icarus through d
 a digital clock. Every phase edge lies on a clk edge, only the seven measured nodes are saved,
 and the time step is limited to a fifth of a clk period. A pulse source on a resistor of its
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
-step rejected across an edge can end a run with "timestep too small".
+step rejected across an edge ended one run with "timestep too small". The breakpoints raised
+the time points per clk period from 22.5 to 56 and a 256-sample run at 2 MHz from 920 to
+1010 s to 1520 to 1570 s of CPU (the two CI runs of 2026-12-20), with fewer Newton iterations
+per point.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
 in the others, tt, 2 MHz, dcin +0.3). After each edge the step is set by the charge error of
