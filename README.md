@@ -30,12 +30,12 @@ Corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, -40 °C, worst-case passives) a
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| dc_2m, weighted mean error, 2 MHz | at most 1 %FS | @dc_2m@ | schematic | met |
-| dc_2m_swing1, held y1 peak, 2 MHz | at most 400 mV | @dc_2m_swing1@ | schematic | met |
-| dc_2m_swing2, held y2 peak, 2 MHz | at most 400 mV | @dc_2m_swing2@ | schematic | met |
-| dc_250k, weighted mean error, 250 kHz | at most 0.5 %FS | @dc_250k@ | schematic | met |
-| dc_250k_swing1, held y1 peak, 250 kHz | at most 400 mV | @dc_250k_swing1@ | schematic | met |
-| dc_250k_swing2, held y2 peak, 250 kHz | at most 400 mV | @dc_250k_swing2@ | schematic | met |
+| dc_2m, weighted mean error, 2 MHz | at most 1 %FS | 0.092 %FS | ss_cold, dcin -0.6 | schematic | met |
+| dc_2m_swing1, held y1 peak, 2 MHz | at most 400 mV | 285 mV | ff_hot, dcin -0.6 | schematic | met |
+| dc_2m_swing2, held y2 peak, 2 MHz | at most 400 mV | 154 mV | ff_hot, dcin -0.6 | schematic | met |
+| dc_250k, weighted mean error, 250 kHz | at most 0.5 %FS | 0.123 %FS | tt, dcin ±0.6 | schematic | met |
+| dc_250k_swing1, held y1 peak, 250 kHz | at most 400 mV | 255 mV | tt, dcin +0.6 | schematic | met |
+| dc_250k_swing2, held y2 peak, 250 kHz | at most 400 mV | 121 mV | tt, dcin +0.6 | schematic | met |
 | gain, lvfia1 at the end of amplification | at least 40 dB | 43.99 dB | ff_hot, 250 kHz | schematic | met |
 | energy_ratio, lvfia1, 250 kHz over 2 MHz | 0.8 to 1.5 | 0.968 to 0.999 | every corner | schematic | met |
 | offset, first integrator, 30 seeds | ±1 mV at 3 sigma | -0.753 mV (mean -0.247 mV, sigma 0.168 mV) | tt | schematic | met |
@@ -84,14 +84,14 @@ each with a constant term. In the same CI run:
 
 | Coefficient | Loop equation | 2 MHz, every corner and input | 250 kHz, tt |
 |---|---|---|---|
-| a1, from the input (dcin ±0.6) | 0.2 | @a1i_2m@ | @a1i_250@ |
-| a1, from the DAC | 0.2 | @a1d_2m@ | @a1d_250@ |
-| m, late share of the DAC step | 0 | @m_2m@ | @m_250@ |
-| a2 | 0.25 | @a2_2m@ | @a2_250@ |
-| b | 0.2 | @b_2m@ | @b_250@ |
-| rms left over, y1 and y2 | | @r_2m@ | @r_250@ |
+| a1, from the input (dcin ±0.6) | 0.2 | 0.199 to 0.200 | 0.200 to 0.200 |
+| a1, from the DAC | 0.2 | 0.198 to 0.200 | 0.201 to 0.201 |
+| m, late share of the DAC step | 0 | -0.0009 to 0.0028 | 0.0070 to 0.0085 |
+| a2 | 0.25 | 0.250 to 0.257 | 0.254 to 0.258 |
+| b | 0.2 | 0.191 to 0.198 | 0.189 to 0.193 |
+| rms left over, y1 and y2 | | 0.40 and 0.33 mV or less | 0.07 and 0.36 mV or less |
 
-The held y1 peak at ±0.6 FS (@pk1@) is above the 192 mV of the noiseless loop equation
+The held y1 peak at ±0.6 FS (up to 285 mV) is above the 192 mV of the noiseless loop equation
 started from rest. In the loop equation itself, a first decision taken the other way at
 y2 = 0 gives 240 mV, and a later decision taken with y2 within a fraction of a millivolt of
 zero can lengthen a run of equal bits further, so the peak depends on the path that the
@@ -212,7 +212,7 @@ and the time step is limited to a fifth of a clk period. A pulse source on a res
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The breakpoints raised
 the time points per clk period from 22.5 to 56 and a 256-sample run at 2 MHz from 920 to
-1010 s to 1520 to 1570 s of CPU (the two CI runs of 2026-12-20), with fewer Newton iterations
+1010 s to 1410 to 1575 s of CPU (the two CI runs of 2026-12-20), with fewer Newton iterations
 per point.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
@@ -229,8 +229,8 @@ stays within 0.02 % FS of it, but the held peaks follow the path (242 to 308 mV 
 
 | Figure, CI run on a clean clone, 2026-12-20, 8 cores | Value |
 |---|---|
-| one 256-sample dc run, CPU time | @dc_cpu@ |
-| time points per clk period, Newton iterations per point | @dc_points@ |
+| one 256-sample dc run, CPU time | 1410 to 1585 s |
+| time points per clk period, Newton iterations per point | 55.6 to 63.7, 2.55 to 2.62 |
 | one start-up run (10 samples after 16 us of reset), CPU time | 160 to 180 s |
 | one gain run (six transients), CPU time | about 200 s |
 | whole `.ci/run`, wall time | @ci_wall@ |
