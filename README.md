@@ -233,12 +233,13 @@ stays within 0.02 % FS of it, but the held peaks follow the path (242 to 308 mV 
 | time points per clk period, Newton iterations per point | 55.6 to 63.7, 2.55 to 2.62 |
 | one start-up run (10 samples after 16 us of reset), CPU time | 160 to 180 s |
 | one gain run (six transients), CPU time | about 200 s |
-| whole `.ci/run`, wall time | @ci_wall@ |
-| whole `.ci/run`, CPU time (user and system, every process) | @ci_cpu@ |
-| projected wall time on 2 cores | @ci_two@ |
+| whole `.ci/run`, wall time | 64 minutes |
+| whole `.ci/run`, CPU time (user and system, every process) | not printed in that run, whose last line failed before it; about 430 CPU-minutes summed from the benches' own CPU figures, 310 of them in the twelve dc runs |
+| projected wall time on 2 cores | about 215 minutes, above CI's 120-minute limit |
 
-The dc bench allows 60 minutes a run. The whole run stays above the 30 minutes that CI aims at,
-because of the twelve whole-circuit runs.
+The dc bench allows 60 minutes a run. The whole run stays above the 30 minutes that CI aims at
+because of the twelve whole-circuit runs, and on a 2-core machine it would not finish within
+CI's limit. That projection is an estimate from the CPU figures above, not a run on 2 cores.
 
 ## Parts not built yet
 
