@@ -10,7 +10,7 @@ all: build
 
 -include mk/*.mk
 
-build: synth cosim
+build: synth cosim layout
 
 test:
 	$(PYTHON) -m pytest -q tests
