@@ -116,6 +116,9 @@ Rsmallp smallp_s smallp 100
 Rsmalln smalln_s smalln 100
 Rlargep largep_s largep 100
 Rlargen largen_s largen 100
+.include $ROOT/circuits/tgate.sp
+.include $ROOT/circuits/integrator1.sp
+
 XINTS smallp smalln sy_p sy_n sx_p sx_n vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b
 + dac dac_b dacoff dacoff_b integrator1
 XINTL largep largen ly_p ly_n lx_p lx_n vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b

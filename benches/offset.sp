@@ -62,6 +62,9 @@ Rdnb dnb_s dn_b 100
 XLP yp vss cap_cmim w=25.8u l=25.8u
 XLN yn vss cap_cmim w=25.8u l=25.8u
 
+.include $ROOT/circuits/tgate.sp
+.include $ROOT/circuits/integrator1.sp
+
 XINT inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b integrator1
 
 .control

@@ -33,6 +33,10 @@ rfs vdd_logic fs_sel 1k
 
 xgen clk en fs_sel ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr
 + vdd_logic 0 phase_gen
+.include $ROOT/circuits/integrator1.sp
+.include $ROOT/circuits/integrator2.sp
+.include $ROOT/circuits/modulator_core.sp
+
 xcore inp inn bit vdd_analog 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
 + ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr modulator_core
 xbitload bit 0 cparasitic c=10f

@@ -94,11 +94,4 @@ XCPON2 pcasc amp_b pbias vdd sg13_lv_pmos w=1u l=0.25u ng=1 as=0.24p ad=0.24p ps
 XCNON1 ncasc amp nbias vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.12p ad=0.12p ps=1.48u pd=1.48u
 XCNON2 ncasc amp_b nbias vdd sg13_lv_pmos w=1u l=0.25u ng=1 as=0.24p ad=0.24p ps=2.48u pd=2.48u
 
-* wiring
-XWYP yp vss cparasitic c=30f
-XWYN yn vss cparasitic c=30f
-XWRT rtop vss cparasitic c=50f
-XWRB rbot vss cparasitic c=50f
-XWPC pcasc vss cparasitic c=10f
-XWNC ncasc vss cparasitic c=10f
 .ends lvfia1

@@ -9,6 +9,9 @@ from texel_gauge import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# blocks that hold other blocks, which the decks include themselves
+PARENTS = ("integrator1", "integrator2", "modulator_core")
+
 
 def compose(deck, header, netlist, folder, params=None):
     """The deck's body behind its title, the header and the netlist, with chosen .param values.
@@ -50,7 +53,8 @@ def setting(description, extra=()):
             spice.header(args.corner)
             + f".param fs={args.fs:g}\n.param dcin={args.dcin:g}\n.option reltol=1e-4 method=gear rshunt=1e12\n"
         )
-        netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp"))))
+        leaves = [path for path in sorted((ROOT / "circuits").glob("*.sp")) if path.stem not in PARENTS]
+        netlist.write_text("".join(path.read_text() for path in leaves))
         vdd = spice.CORNERS[args.corner]["vdd"]
         return args, dict(folder=folder, header=header, netlist=netlist, fs=args.fs, dcin=args.dcin, vdd=vdd)
 
