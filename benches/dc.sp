@@ -4,7 +4,9 @@ texel-gauge modulator with a dc input, phase generator co-simulated
 .param tclk={1/(16*fs)}
 .param ten={8*tclk}
 .param tstop={ten + 0.5*tclk + (samples + 2)*16*tclk}
-.param tmax={tclk/5}
+* a tenth of a clk period, because at a fifth one run on the drawn core stopped with timestep
+* too small as the comparator regenerated after a strobe
+.param tmax={tclk/10}
 
 * supplies and references through their source resistance
 vsup vdd_src 0 {vdd}
@@ -44,6 +46,10 @@ agen [dclk den dfs_sel] [d_x1h d_tr1 d_res1 d_amp1 d_rst1 d_az1 d_x2h d_tr2 d_re
 aphases [d_x1h d_tr1 d_res1 d_amp1 d_rst1 d_az1 d_x2h d_tr2 d_res2 d_amp2 d_rst2 d_az2 d_cmp d_clr]
 + [ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+
+.include $ROOT/circuits/integrator1.sp
+.include $ROOT/circuits/integrator2.sp
+.include $ROOT/circuits/modulator_core.sp
 
 xcore inp inn bit vdd 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
 + ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr modulator_core

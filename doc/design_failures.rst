@@ -246,3 +246,51 @@ transfer from 0.968 to 0.974 but did not remove the effect. No mend was made in
 this cut. The case stands in signoff/pending with its figures, because a
 step-dependent transfer of this size would dominate the model's SNDR at the
 hot corner and 250 kHz.
+
+Extracted offset of the first drawn core
+----------------------------------------
+
+The first drawn lvfia1 passed DRC and LVS, and its partners differed by at
+most 0.04 fF of wiring capacitance to the switched lines, yet the extracted
+offset row read +1.316 mV (30 seeds, 3 sigma about the mean, tt) against
+-0.753 mV on the schematic. The mean had moved by about +1.07 mV with the sigma
+unchanged. The measurement listed only the phase lines. The cascode gate lines
+(pcasc, ncasc), the stored biases (pbias, nbias) and vcm ran on one side of the
+core, so the metal4 risers of one side crossed them and the other's did not.
+The floating nmos gates then differed by 0.58 fF to ncasc and the pmos gates by
+0.15 to 0.18 fF to pcasc, pbias and nbias, and both lines move at the amp edge.
+The bias devices also sat inside the risers, so their drops crossed the gate
+tracks of one side only. The input pairs' drain tracks lay beside rtop, rbot or
+the outputs, depending on the side. Three changes mended it. The bias devices
+moved beyond the risers. Every shared track now spans both sides alike, and
+the drain tracks of the input pairs lie between static tracks. The row then
+read 0.672 mV with its mean near zero (signoff run of signoff/lvfia.toml,
+2026-12-20).
+
+Extracted gain of the first drawn core
+--------------------------------------
+
+With every shared track spanning both sides, the cascode gate and bias lines
+carried 70 to 80 fF of wiring against 250 fF bias capacitors, three times the
+10 fF the schematic assumed. The charge shared at each amp edge moved the
+cascode bias, and the extracted gain fell to 41.66 dB at ff_hot, 250 kHz
+(43.99 dB on the schematic). The lines that only the bias devices use (pbias,
+nbias and the outer parts of pcasc and ncasc) now stay beyond the risers, and
+only the cascode gate lines of the middle channel span the core. Wiring fell to
+21 fF on the biases and 33 to 35 fF on the cascode lines, and the gain read
+42.50 dB with the offset row at 0.611 mV and the partners within 0.002 fF
+(signoff run of signoff/lvfia.toml, 2026-12-20).
+
+Dc run on the drawn core stopped after a strobe
+-----------------------------------------------
+
+With the extracted lvfia1 in place of its schematic, the dc bench at tt, 2 MHz,
+dcin +0.6 stopped with "timestep too small, trouble with node vdd" at
+19.985 us, 0.6 ns after the strobe's clk edge, while the comparator
+regenerated and bit rose 7 mV above vdd (signoff sim, 2026-12-20). The drawn
+core itself was not at fault; the changed step history met a point where
+Newton failed at every step size. Scratch copies of the same deck to 42
+samples ran through with chgtol back at its default (6.7 % more time points to
+that instant) or with the step limited to a tenth of a clk period (5.8 % more),
+and stopped again unchanged. The dc bench now limits the step to a tenth of a
+clk period.
