@@ -89,8 +89,10 @@ now.
        the limit while every row passes.
      - blocks release
      - Energy-ratio and offset rows on the extracted netlist join the gain
-       row of the drawn core's own configuration.
-     - not built yet (no layout), listed as pending
+       row of the drawn core's own configuration, and every bench of the
+       modulator simulates the drawn core.
+     - gain, energy-ratio and offset rows of ``signoff/lvfia.toml`` on the
+       extracted netlist (CI)
    * - 11
      - A few hundred ohms in each reference lead gives a signal-dependent
        reference drop and a third harmonic near -72 dB at -3 dBFS, which no
@@ -135,10 +137,14 @@ now.
        1 fF of unequal coupling to a switched 1.2 V line moves a 2 pF gate by
        0.6 mV.
      - blocks the extracted offset row
-     - CPP and CPN in one row, CNP and CNN in the other, mirrored. A layout
-       measurement will report each gate's and X node's coupling to every
-       switched net, partners within 0.2 fF.
-     - not built yet (no layout), listed as pending
+     - CPP and CPN in one row, CNP and CNN in the other, mirrored. The layout
+       measurement (``texel_gauge/coupling.py``) reports each gate's and X
+       node's coupling to every switched net, partners within 0.2 fF. The
+       first drawn core met it and still read +1.3 mV of offset, because the
+       cascode and bias lines ran on one side only. Every shared track now
+       spans both sides alike and the bias devices lie outside the risers.
+     - coupling and offset rows of ``signoff/lvfia.toml`` (CI),
+       ``tests/test_coupling.py``
    * - 15
      - The start-up row read 6 and 7 cycles at 2 MHz because the bench ran at
        reltol 1e-3, where the 1 mV settling tolerance lies inside the

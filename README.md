@@ -100,6 +100,38 @@ solver's rounding picks, not on the coefficients.
 Rows not yet met, and every part not yet built, are listed in `signoff/pending`, which CI
 prints at the end of each run.
 
+## Drawn core
+
+lvfia1 is drawn by `layout/lvfia1.py`, which `make build` runs to write `build/gds/lvfia1.gds`
+(no GDS is committed). The transistors are the kit's PCells, made one at a time through
+KLayout's Python module and read back by gdstk. The script places them and draws every strap,
+track and riser itself. `doc/lvfia1_layout.png` (`make plot-layout`) shows the whole core,
+about 380 µm by 215 µm, most of it the reservoir.
+
+| Group | Arrangement |
+|---|---|
+| input pmos and input nmos | one row each, units in the order dummy, M1P, M1N, M1N, M1P, dummy (and M2P, M2N likewise), the right half mirrored, every unit its own active area |
+| switches, cascodes, output reset | beside the input units, the n side the mirror image of the p side about the core's vertical axis |
+| cascode bias devices and their capacitors | at both ends of the rows, outside the metal4 risers, p bias on the left and n bias on the right |
+| auto-zero capacitors | 2 × 2 array above the rows, CPP and CPN on top, CNP and CNN below, each X node joining its column on TopMetal1 |
+| reservoir | five 73 µm MIM units in one row above the array |
+
+Every terminal drops on metal2 to a metal3 track in the channel below, between or above the two
+rows, and metal4 risers join the channels and the capacitors. A track that belongs to one side
+lies between static tracks or beside its own partner, and every track that both sides share
+spans both sides alike, so the two halves see the same wiring. The ports are labelled on
+metal3, and xp and xn on TopMetal1.
+
+`signoff/lvfia.toml` judges the drawn core alone: KLayout DRC with the kit's deck, Magic
+extraction and netgen LVS, and the gain, energy-ratio and offset rows with the gain, energy
+and offset benches on the extracted netlist (capacitance only). It also runs
+`texel_gauge/coupling.py` on that netlist, which prints the wiring capacitance of each
+floating gate and X node to every switched line (amp, amp_b, res, res_b, rst, rst_b, az, az_b)
+and the largest difference between partners. `signoff/modulator.toml` and
+`signoff/crossed.toml` simulate the extracted lvfia1 in every bench. Their benches include
+the integrators and the modulator core themselves, because a listed parent would bring its
+children's schematics with it.
+
 ## Crossed corners
 
 Around the three locked corners, each block's shortest bench was run once at the crossings
@@ -151,10 +183,13 @@ nmos switches conduct. That is not mended yet and stands in `signoff/pending`.
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make check` | build, sign-off, tests and the pending list, as CI runs them |
 | `make sweep-gmid`, `make sweep-delay` | the sizing sweeps, which rewrite `doc/tables/` |
+| `make layout` | writes the drawn core, `build/gds/lvfia1.gds` (part of `make build`) |
+| `make plot-layout` | rewrites `doc/lvfia1_layout.png` from the drawn core |
 | `make plot-startup` | runs the start-up bench at ss_cold and ff_hot, both rates, outside signoff, and rewrites `doc/startup_biases.png` |
 
 The project needs `signoff`, the sign-off tool of the chip team, on the PATH, with ngspice,
-Icarus Verilog and Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose
+Icarus Verilog, Yosys, KLayout, Magic and netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The layout script needs the Python packages gdstk and klayout (`requirements.txt`). Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, which is not a sign-off.
 
@@ -208,7 +243,7 @@ readings apart as `int1_released_peak_mv` and `int2_released_peak_mv`.
 The dc rows need twelve 256-sample runs of the whole circuit, every analog block as
 transistors and the synthesised phase generator co-simulated in Icarus through d_cosim with
 a digital clock. Every phase edge lies on a clk edge, only the seven measured nodes are saved,
-and the time step is limited to a fifth of a clk period. A pulse source on a resistor of its
+and the time step is limited to a tenth of a clk period. A pulse source on a resistor of its
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The breakpoints raised
 the time points per clk period from 22.5 to 56 and a 256-sample run at 2 MHz from 920 to
@@ -248,19 +283,19 @@ These parts are specified and listed in `signoff/pending`, each with its rule.
 | Part | Rule it must meet |
 |---|---|
 | real-number model (SystemVerilog, Icarus) | SNDR of at least 80 dB at -3 dBFS and OSR 128 at the worst corner and both rates, with its parameters from the corner benches, and a weighted mean within 0.3 % FS of the transistors on the dc bench. It must carry the signal-dependent drop of refp and refn across their 100 Ω source resistance. |
-| drawn core (lvfia1, gdstk) | DRC-clean in KLayout, LVS-clean in netgen, input pairs interdigitated in common centroid, auto-zero capacitors as a 2 × 2 array with CPP and CPN in one row and CNP and CNN in the other. Its extracted netlist must meet the gain row, and also the energy-ratio and offset rows, in the drawn core's own configuration, because unequal wiring at the X or gate nodes would show only there. |
 | phase generator flow (OpenROAD) | routed with no violation, no negative setup or hold slack at the slow and fast corners with a 5 % derate. The flag register that holds amp2 off is clocked by a counter bit today and becomes a third falling-edge register on clk first, so that the flow needs no generated clock. |
-| planted faults of the model and the layout | one circuit fault that moves a figure of the model, one layout fault caught by DRC, LVS or an extracted row. |
+| planted fault of the model | one circuit fault that moves a figure of the model, caught by the model's SNDR row or the agreement row. |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block |
+| `layout/` | the layout script of the drawn core |
 | `rtl/` | the phase generator |
 | `benches/` | ngspice benches, one per figure group |
 | `texel_gauge/` | measurement code run by the command benches |
 | `scripts/` | sizing sweeps, synthesis and netlist conversion |
-| `signoff/` | the sign-off configurations (`modulator.toml`, and `crossed.toml` for the crossed corners), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`modulator.toml`, `lvfia.toml` for the drawn core and `crossed.toml` for the crossed corners), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, logic benches and planted faults |
-| `doc/` | design review, design failures, the generated sizing tables and the start-up plot |
+| `doc/` | design review, design failures, the generated sizing tables, the start-up plot and the picture of the drawn core |
