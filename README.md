@@ -272,7 +272,7 @@ stays within 0.02 % FS of it, but the held peaks follow the path (242 to 308 mV 
 | whole `.ci/run`, CPU time (user and system, every process) | not printed in that run, whose last line failed before it; about 430 CPU-minutes summed from the benches' own CPU figures, 310 of them in the twelve dc runs |
 | projected wall time on 2 cores | about 215 minutes, above CI's 120-minute limit |
 
-The dc bench allows 60 minutes a run. The whole run stays above the 30 minutes that CI aims at
+The dc bench allows 90 minutes a run. The whole run stays above the 30 minutes that CI aims at
 because of the twelve whole-circuit runs, and on a 2-core machine it would not finish within
 CI's limit. That projection is an estimate from the CPU figures above, not a run on 2 cores.
 
