@@ -22,27 +22,28 @@ D(n+1) = sign(y2(n)), with a1 = b = 0.2 (Cs1 = 2 pF, Ci1 = 10 pF per side) and a
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, no layout yet) and was made by
-`signoff run` inside `.ci/run` on a clean clone on 2026-12-20. No figure comes from the model
-or an extracted layout yet. The worst value over the row's corners and inputs is given.
+Every figure below was made by `signoff run` inside `.ci/run` on a clean clone on 2026-12-20
+(the run of the Simulation budget table). Every bench that holds lvfia1 simulates its drawn
+layout, extracted by Magic with capacitance only, and the other blocks are schematics. No
+figure comes from the model yet. The worst value over the row's corners and inputs is given.
 Corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, -40 °C, worst-case passives) and ff_hot
 (1.32 V, 85 °C, best-case passives).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| dc_2m, weighted mean error, 2 MHz | at most 1 %FS | 0.092 %FS | ss_cold, dcin -0.6 | schematic | met |
-| dc_2m_swing1, held y1 peak, 2 MHz | at most 400 mV | 285 mV | ff_hot, dcin -0.6 | schematic | met |
-| dc_2m_swing2, held y2 peak, 2 MHz | at most 400 mV | 154 mV | ff_hot, dcin -0.6 | schematic | met |
-| dc_250k, weighted mean error, 250 kHz | at most 0.5 %FS | 0.123 %FS | tt, dcin ±0.6 | schematic | met |
-| dc_250k_swing1, held y1 peak, 250 kHz | at most 400 mV | 255 mV | tt, dcin +0.6 | schematic | met |
-| dc_250k_swing2, held y2 peak, 250 kHz | at most 400 mV | 121 mV | tt, dcin +0.6 | schematic | met |
-| gain, lvfia1 at the end of amplification | at least 40 dB | 43.99 dB | ff_hot, 250 kHz | schematic | met |
-| energy_ratio, lvfia1, 250 kHz over 2 MHz | 0.8 to 1.5 | 0.968 to 0.999 | every corner | schematic | met |
-| offset, first integrator, 30 seeds | ±1 mV at 3 sigma | -0.753 mV (mean -0.247 mV, sigma 0.168 mV) | tt | schematic | met |
-| power, 1.2 V, 2 MHz | at most 50 µW | 27.1 µW | tt | schematic | met |
-| stability1, first integrator overshoot | at most 5 % | 0 % | every corner, both rates | schematic | met |
-| stability2, second integrator overshoot | at most 5 % | 0 % | every corner, both rates | schematic | met |
-| startup, cycles until both biases settle | at most 4 | 2 | ss_cold, 2 MHz | schematic | met |
+| dc_2m, weighted mean error, 2 MHz | at most 1 %FS | 0.139 %FS | ss_cold, dcin -0.6 | extracted lvfia1 | met |
+| dc_2m_swing1, held y1 peak, 2 MHz | at most 400 mV | 284 mV | ss_cold, dcin +0.6 | extracted lvfia1 | met |
+| dc_2m_swing2, held y2 peak, 2 MHz | at most 400 mV | 155 mV | ss_cold, dcin +0.6 | extracted lvfia1 | met |
+| dc_250k, weighted mean error, 250 kHz | at most 0.5 %FS | 0.139 %FS | tt, dcin ±0.6 | extracted lvfia1 | met |
+| dc_250k_swing1, held y1 peak, 250 kHz | at most 400 mV | 260 mV | tt, dcin -0.6 | extracted lvfia1 | met |
+| dc_250k_swing2, held y2 peak, 250 kHz | at most 400 mV | 124 mV | tt, dcin -0.6 | extracted lvfia1 | met |
+| gain, lvfia1 at the end of amplification | at least 40 dB | 42.50 dB | ff_hot, 250 kHz | extracted lvfia1 | met |
+| energy_ratio, lvfia1, 250 kHz over 2 MHz | 0.8 to 1.5 | 0.970 to 0.997 | every corner | extracted lvfia1 | met |
+| offset, first integrator, 30 seeds | ±1 mV at 3 sigma | 0.611 mV (mean 0.005 mV, sigma 0.202 mV) | tt | extracted lvfia1 | met |
+| power, 1.2 V, 2 MHz | at most 50 µW | 28.1 µW | tt | extracted lvfia1 | met |
+| stability1, first integrator overshoot | at most 5 % | 0 % | every corner, both rates | extracted lvfia1 | met |
+| stability2, second integrator overshoot | at most 5 % | 0 % | every corner, both rates | extracted lvfia1 | met |
+| startup, cycles until both biases settle | at most 4 | 2 | ss_cold, 2 MHz | extracted lvfia1 | met |
 | logic_bench, failures of the phase generator bench | 0 | 0 | Icarus | RTL and gates | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL and gates | met |
 | model_sndr, agreement | | | | | model not built |
@@ -54,27 +55,28 @@ pmos bias moves by 1.6 mV after the first auto-zero. `doc/startup_biases.png` (m
 plot-startup` from four runs of the start-up bench outside signoff on 2026-12-20) shows the
 four stored gate biases of both amplifiers against the auto-zero count at ss_cold and ff_hot.
 
-The mean and sigma of the offset come from the same 30 seeds. The same seeds, run with
-`signoff sim` outside CI, read -0.882 mV at ss_cold and -1.345 mV at ff_hot. The locked row is
-judged at tt only, and the margin wanted elsewhere is listed in `signoff/pending`.
+The mean and sigma of the offset come from the same 30 seeds. On the schematic, before the
+core was drawn, the same seeds read -0.753 mV at tt, -0.882 mV at ss_cold and -1.345 mV at
+ff_hot (`signoff sim` outside CI). The extracted core was run at tt only, where the locked row
+is judged, and the margin wanted elsewhere is listed in `signoff/pending`.
 
 The benches print more figures beside their rows, from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain around a held output of ±0.2 V, 250 kHz | 47.26 dB | 47.34 dB | 43.19 dB |
-| charge into Ci1, smallest DAC step, 2 MHz (ideal 60 fC) | 60.00 fC | 59.98 fC | 60.04 fC |
-| charge into Ci1, largest DAC step, 2 MHz (ideal 960 fC) | 959.4 fC | 959.5 fC | 959.1 fC |
-| ratio of the two relative transfers, 250 kHz | 0.9988 | 0.9988 | 0.9966 |
-| lvfia1 energy per sample, 250 kHz | 6.97 pJ | 5.35 pJ | 8.67 pJ |
-| lvfia1 energy per sample, 2 MHz | 7.16 pJ | 5.52 pJ | 8.68 pJ |
-| y1 common mode at the first amplification, 2 MHz | 536 mV | 482 mV | 554 mV |
-| y2 common mode at the first amplification, 2 MHz | 492 mV | 523 mV | 441 mV |
+| gain around a held output of ±0.2 V, 250 kHz | 44.89 dB | 45.00 dB | 42.11 dB |
+| charge into Ci1, smallest DAC step, 2 MHz (ideal 60 fC) | 59.92 fC | 59.91 fC | 59.93 fC |
+| charge into Ci1, largest DAC step, 2 MHz (ideal 960 fC) | 958.6 fC | 958.7 fC | 958.2 fC |
+| ratio of the two relative transfers, 250 kHz | 0.9991 | 0.9989 | 0.9982 |
+| lvfia1 energy per sample, 250 kHz | 7.22 pJ | 5.53 pJ | 9.00 pJ |
+| lvfia1 energy per sample, 2 MHz | 7.41 pJ | 5.69 pJ | 9.03 pJ |
+| y1 common mode at the first amplification, 2 MHz | 536 mV | 483 mV | 552 mV |
+| y2 common mode at the first amplification, 2 MHz | 492 mV | 523 mV | 442 mV |
 | comparator decision time, 1 mV at 0.5 V common mode | 0.44 ns | 1.39 ns | 0.27 ns |
 
-The power bench splits the 27.1 µW at tt into 7.5 µW for the phase generator (48 kit cells
-at transistor level, 32 MHz clock) and 19.9 µW for the analog core with its switch drivers.
-refp sources 7.29 µA and refn sinks 8.45 µA.
+The power bench splits the 28.1 µW at tt into 7.5 µW for the phase generator (48 kit cells
+at transistor level, 32 MHz clock) and 20.9 µW for the analog core with its switch drivers.
+refp sources 7.38 µA and refn sinks 8.60 µA.
 
 ### Loop coefficients
 
@@ -84,14 +86,14 @@ each with a constant term. In the same CI run:
 
 | Coefficient | Loop equation | 2 MHz, every corner and input | 250 kHz, tt |
 |---|---|---|---|
-| a1, from the input (dcin ±0.6) | 0.2 | 0.199 to 0.200 | 0.200 to 0.200 |
-| a1, from the DAC | 0.2 | 0.198 to 0.200 | 0.201 to 0.201 |
-| m, late share of the DAC step | 0 | -0.0009 to 0.0028 | 0.0070 to 0.0085 |
-| a2 | 0.25 | 0.250 to 0.257 | 0.254 to 0.258 |
-| b | 0.2 | 0.191 to 0.198 | 0.189 to 0.193 |
-| rms left over, y1 and y2 | | 0.40 and 0.33 mV or less | 0.07 and 0.36 mV or less |
+| a1, from the input (dcin ±0.6) | 0.2 | 0.199 to 0.199 | 0.201 to 0.201 |
+| a1, from the DAC | 0.2 | 0.199 to 0.199 | 0.201 to 0.201 |
+| m, late share of the DAC step | 0 | 0.0009 to 0.0026 | 0.0100 to 0.0132 |
+| a2 | 0.25 | 0.252 to 0.257 | 0.253 to 0.258 |
+| b | 0.2 | 0.191 to 0.197 | 0.189 to 0.194 |
+| rms left over, y1 and y2 | | 0.16 and 0.33 mV or less | 0.38 and 0.40 mV or less |
 
-The held y1 peak at ±0.6 FS (up to 285 mV) is above the 192 mV of the noiseless loop equation
+The held y1 peak at ±0.6 FS (up to 284 mV) is above the 192 mV of the noiseless loop equation
 started from rest. In the loop equation itself, a first decision taken the other way at
 y2 = 0 gives 240 mV, and a later decision taken with y2 within a fraction of a millivolt of
 zero can lengthen a run of equal bits further, so the peak depends on the path that the
@@ -132,10 +134,28 @@ and the largest difference between partners. `signoff/modulator.toml` and
 the integrators and the modulator core themselves, because a listed parent would bring its
 children's schematics with it.
 
+In the CI run `signoff/lvfia.toml` read:
+
+| Row or check | Limit | Worst | Where |
+|---|---|---|---|
+| DRC, kit's KLayout deck | no error | no error | |
+| LVS, Magic and netgen | match | match | |
+| gain, extracted | at least 40 dB | 42.50 dB (43.99 dB on the schematic) | ff_hot, 250 kHz |
+| energy_ratio, extracted | 0.8 to 1.5 | 0.970 to 0.997 | every corner |
+| offset, extracted, 30 seeds | ±1 mV at 3 sigma | 0.611 mV (mean 0.005 mV, -0.602 mV at minus 3 sigma) | tt |
+| coupling, largest difference between partners | at most 0.2 fF | 0.0018 fF | |
+| planted layout fault (the nmos half of the pmos gates' diode switch drawn at 0.13 µm) | caught | caught by LVS | |
+
+Partners differ more in their capacitance to nets that are not switched lines: up to 0.15 fF
+between each gate and its own inverter's drain, and 0.38 fF between ndrain_p and ndrain_n on
+rbot, because the drains of the interdigitated input units run on tracks of their own. The
+extracted wiring adds about 60 fF to each floating gate, 24 fF to each output, 21 fF to each
+stored cascode bias, 34 fF to each cascode gate line, 122 fF to rtop and 306 fF to rbot.
+
 ## Crossed corners
 
 Around the three locked corners, each block's shortest bench was run once at the crossings
-that the operating ranges allow, on the schematic, with `signoff sim` on
+that the operating ranges allow, on the schematic of lvfia1 before it was drawn, with `signoff sim` on
 `signoff/crossed.toml` on 2026-12-20 and the final lvfia1 (the comparator bench, which holds no
 lvfia1, ran before the last change of lvfia1). Gain is given at 250 kHz, the lower of the two
 rates at every crossing (2 MHz reads 53.3 dB or more), and the large-signal gain is taken
@@ -164,7 +184,10 @@ moved into Ci1 by the smallest and the largest DAC step, relative to its ideal v
 | ff_hot, 250 kHz | 0.9976 | 0.9959 | 0.9928 | 0.9738 |
 | ff_hot, 2 MHz | 1.0002 | 0.9992 | 1.0000 | 0.9981 |
 
-No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
+Since the core was drawn, `signoff/crossed.toml` simulates the extracted lvfia1. In the CI run
+its lowest gain was 43.80 dB and its lowest large-signal gain 43.60 dB (ff_low_hot, 250 kHz,
+against 45.57 and 45.25 dB on the schematic), the energy ratio 0.968 to 1.000 and the
+decision time at most 1.60 ns (fs_low_hot). No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
 at ff_low_hot (41.1 dB) and ss_high_cold (41.9 dB), within 2 dB of the row, and the input pair
 of lvfia1 was resized for it, so CI holds the gain, the large-signal gain and the overshoot at
 those two crossings, and the energy ratio and the decision time at all eight
@@ -247,8 +270,11 @@ and the time step is limited to a tenth of a clk period. A pulse source on a res
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The breakpoints raised
 the time points per clk period from 22.5 to 56 and a 256-sample run at 2 MHz from 920 to
-1010 s to 1410 to 1575 s of CPU (the two CI runs of 2026-12-20), with fewer Newton iterations
-per point.
+1010 s to 1410 to 1575 s of CPU (the two CI runs of 2026-12-20 before the core was drawn),
+with fewer Newton iterations per point. The extracted lvfia1 (53 transistors as Magic sees
+them, with every finger and dummy apart, and 305 wiring capacitors) and the shorter step
+limit raised it again, to 2181 to 2337 s at 2 MHz and 2629 to 2653 s at 250 kHz, at about the
+same number of time points per clk period (the CI run of 2026-12-20 with the drawn core).
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
 in the others, tt, 2 MHz, dcin +0.3). After each edge the step is set by the charge error of
@@ -262,19 +288,19 @@ samples, because some decisions are taken with y2 within 0.5 mV of zero. The wei
 stays within 0.02 % FS of it, but the held peaks follow the path (242 to 308 mV for y1 at tt,
 2 MHz, dcin +0.6, read in the middle of slot 7 before the held reads moved).
 
-| Figure, CI run on a clean clone, 2026-12-20, 8 cores | Value |
+| Figure, CI run on a clean clone with the drawn core, 2026-12-20, 8 cores | Value |
 |---|---|
-| one 256-sample dc run, CPU time | 1410 to 1585 s |
-| time points per clk period, Newton iterations per point | 55.6 to 63.7, 2.55 to 2.62 |
-| one start-up run (10 samples after 16 us of reset), CPU time | 160 to 180 s |
-| one gain run (six transients), CPU time | about 200 s |
-| whole `.ci/run`, wall time | 64 minutes |
-| whole `.ci/run`, CPU time (user and system, every process) | not printed in that run, whose last line failed before it; about 430 CPU-minutes summed from the benches' own CPU figures, 310 of them in the twelve dc runs |
-| projected wall time on 2 cores | about 215 minutes, above CI's 120-minute limit |
+| one 256-sample dc run on the extracted core, CPU time | 2181 to 2337 s at 2 MHz, 2629 to 2653 s at 250 kHz |
+| time points per clk period, Newton iterations per point | 58.9 to 66.7, 2.51 to 2.58 |
+| one start-up run (10 samples after 16 us of reset), CPU time | 177 to 189 s |
+| whole `.ci/run`, wall time | 108 minutes (6477 s) |
+| whole `.ci/run`, CPU time (user and system, every process) | 691 minutes (685.8 user, 5.0 system), 468 of them in the twelve dc runs |
+| projected wall time on 2 cores | about 345 minutes, above CI's 120-minute limit |
 
-The dc bench allows 90 minutes a run. The whole run stays above the 30 minutes that CI aims at
-because of the twelve whole-circuit runs, and on a 2-core machine it would not finish within
-CI's limit. That projection is an estimate from the CPU figures above, not a run on 2 cores.
+The dc bench allows 90 minutes a run. The whole run stays far above the 30 minutes that CI aims
+at because of the twelve whole-circuit runs, which take two thirds of its CPU, and on a 2-core
+machine it would not finish within CI's limit. That projection divides the CPU time above by
+two and is not a run on 2 cores.
 
 ## Parts not built yet
 
