@@ -146,11 +146,11 @@ In the CI run `signoff/lvfia.toml` read:
 | coupling, largest difference between partners | at most 0.2 fF | 0.0018 fF | |
 | planted layout fault (the nmos half of the pmos gates' diode switch drawn at 0.13 µm) | caught | caught by LVS | |
 
-Partners differ more in their capacitance to nets that are not switched lines: up to 0.15 fF
-between each gate and its own inverter's drain, and 0.38 fF between ndrain_p and ndrain_n on
+Summed from the extracted netlist of the same CI run, partners differ more in their capacitance
+to nets that are not switched lines: up to 0.15 fF between each gate and its own inverter's drain, and 0.38 fF between ndrain_p and ndrain_n on
 rbot, because the drains of the interdigitated input units run on tracks of their own. The
 extracted wiring adds about 60 fF to each floating gate, 24 fF to each output, 21 fF to each
-stored cascode bias, 34 fF to each cascode gate line, 122 fF to rtop and 306 fF to rbot.
+stored cascode bias, 33 to 35 fF to each cascode gate line, 122 fF to rtop and 306 fF to rbot.
 
 ## Crossed corners
 
