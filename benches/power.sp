@@ -1,4 +1,4 @@
-texel-gauge supply power at 2 MHz, phase generator as kit standard cells
+texel-gauge supply power at 2 MHz, the modulator cell with its phase generator as kit standard cells
 
 .param fsample=2e6
 .param tclk={1/(16*fsample)}
@@ -6,13 +6,11 @@ texel-gauge supply power at 2 MHz, phase generator as kit standard cells
 .param tfrom={ten + 2*16*tclk}
 .param tto={tfrom + 2*16*tclk}
 
-* one 1.2 V source, metered apart for the logic and the analog core
+* one 1.2 V source for the logic and the analog core
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
 * decoupling of the chip's supply network
 cdec vdd 0 1n
-vlogic vdd vdd_logic 0
-vanalog vdd vdd_analog 0
 vrefp refp_src 0 {vrefp}
 rrefp refp_src refp 100
 vrefn refn_src 0 {vrefn}
@@ -29,19 +27,17 @@ vclk clk_src 0 pulse(0 {vdd} 0 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
 ren en_src en 50
-rfs vdd_logic fs_sel 1k
+rfs vdd fs_sel 1k
 
-xgen clk en fs_sel ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr
-+ vdd_logic 0 phase_gen
 .include $ROOT/circuits/integrator1.sp
 .include $ROOT/circuits/integrator2.sp
 .include $ROOT/circuits/modulator_core.sp
+.include $ROOT/circuits/modulator.sp
 
-xcore inp inn bit vdd_analog 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
-+ ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr modulator_core
+xdut vdd 0 clk en fs_sel inp inn refp refn bit modulator
 xbitload bit 0 cparasitic c=10f
 
-.save i(vsup) i(vlogic) i(vanalog) i(vrefp) i(vrefn)
+.save i(vsup) i(vrefp) i(vrefn)
 .tran {tclk/40} {tto} 0 {tclk/40}
 
 .csparam vsupply={vdd}
@@ -52,19 +48,13 @@ xbitload bit 0 cparasitic c=10f
 set num_threads=1
 run
 meas tran q_total integ i(vsup) from=$&tfrom to=$&tto
-meas tran q_logic integ i(vlogic) from=$&tfrom to=$&tto
-meas tran q_analog integ i(vanalog) from=$&tfrom to=$&tto
 meas tran q_refp integ i(vrefp) from=$&tfrom to=$&tto
 meas tran q_refn integ i(vrefn) from=$&tfrom to=$&tto
 let span = tto - tfrom
 let power_uw = -1e6 * q_total * vsupply / span
-let logic_uw = 1e6 * q_logic * vsupply / span
-let analog_uw = 1e6 * q_analog * vsupply / span
 let irefp_ua = -1e6 * q_refp / span
 let irefn_ua = -1e6 * q_refn / span
 echo "power_uw = $&power_uw"
-echo "logic_uw = $&logic_uw"
-echo "analog_uw = $&analog_uw"
 echo "irefp_ua = $&irefp_ua"
 echo "irefn_ua = $&irefn_ua"
 .endc

@@ -10,11 +10,15 @@ from texel_gauge import spice
 ROOT = Path(__file__).resolve().parent.parent
 
 # blocks that hold other blocks, which the decks include themselves
-PARENTS = ("integrator1", "integrator2", "modulator_core")
+PARENTS = ("integrator1", "integrator2", "modulator_core", "modulator")
 
 
-def compose(deck, header, netlist, folder, params=None):
+def compose(deck, header, netlist, folder, params=None, defines=None):
     """The deck's body behind its title, the header and the netlist, with chosen .param values.
+
+    params replace .param lines of the deck; defines add .param lines behind the header, for
+    values that the header of a run leaves out (such as the input of a bench that signoff
+    sweeps only in fs).
 
     ngspice lowercases the strings of a model line, so $ROOT becomes the project's path
     relative to the run folder, which inside the project is only "..", and never an
@@ -31,7 +35,8 @@ def compose(deck, header, netlist, folder, params=None):
         if len(hits) != 1:
             raise ValueError(f"{deck}: .param {name} is set {len(hits)} times, once expected")
         body[hits[0]] = f".param {name}={value}"
-    text = "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+    added = [f".param {name}={value}" for name, value in (defines or {}).items()]
+    text = "\n".join([title, f".include {header}", *added, f".include {netlist}", *body]) + "\n"
     return text.replace("$ROOT", relative)
 
 

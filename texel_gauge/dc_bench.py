@@ -2,6 +2,7 @@
 
 import os
 import resource
+from pathlib import Path
 
 import numpy as np
 
@@ -96,22 +97,38 @@ def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
     return result
 
 
-def main():
-    args, run = bench.setting(__doc__, extra=[("samples", int, 256)])
-    text = bench.compose(DECK, run["header"], run["netlist"], run["folder"], {"samples": args.samples})
+def simulate(run, samples, folder=None, dcin=None):
+    """Run the dc deck for a number of samples and return its figures and cost.
+
+    dcin is given only where the run's header sets no input.
+    """
+    folder = Path(folder or run["folder"])
+    folder.mkdir(parents=True, exist_ok=True)
+    defines = {} if dcin is None else {"dcin": dcin}
+    text = bench.compose(DECK, run["header"], run["netlist"], folder, {"samples": samples}, defines)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = spice.run(text, run["folder"], name="dc")
+    log = spice.run(text, folder, name="dc")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    t, waves = read_waves(run["folder"] / "waves.txt", PROBES)
-    vref = float(os.environ.get("SIGNOFF_VREFP", 0.8)) - float(os.environ.get("SIGNOFF_VREFN", 0.2))
-    result = figures(t, waves, run["fs"], run["dcin"], run["vdd"], samples=args.samples, vref=vref)
+    t, waves = read_waves(folder / "waves.txt", PROBES)
+    applied = run["dcin"] if dcin is None else dcin
+    result = figures(t, waves, run["fs"], applied, run["vdd"], samples=samples, vref=reference())
 
     stats = spice.figures(log)
     tclk = 1.0 / (16 * run["fs"])
     result["cpu_s"] = cpu
     result["points_per_clk"] = stats["Transient timepoints"] / (t[-1] / tclk)
     result["newton_per_point"] = stats["Transient iterations"] / stats["Transient timepoints"]
+    return result
+
+
+def reference():
+    return float(os.environ.get("SIGNOFF_VREFP", 0.8)) - float(os.environ.get("SIGNOFF_VREFN", 0.2))
+
+
+def main():
+    args, run = bench.setting(__doc__, extra=[("samples", int, 256)])
+    result = simulate(run, args.samples)
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
 
