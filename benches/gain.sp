@@ -54,22 +54,6 @@ Raz az_s az 100
 Razb azb_s az_b 100
 Rxh xh_s xh 100
 Rxhb xhb_s xh_b 100
-Vtr tr_s 0 PULSE(0 {vdd} {2*ts} {edge} {edge} {6.5*ts-edge} {period})
-Vtrb trb_s 0 PULSE({vdd} 0 {2*ts} {edge} {edge} {6.5*ts-edge} {period})
-Vclr clr_s 0 PULSE({vdd} 0 {8*ts} {edge} {edge} {1} {2})
-Vclrb clrb_s 0 PULSE(0 {vdd} {8*ts} {edge} {edge} {1} {2})
-Vdac dac_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {6*ts-edge} {period})
-Vdacb dacb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {6*ts-edge} {period})
-Vdacoff dacoff_s 0 0
-Vdacoffb dacoffb_s 0 {vdd}
-Rtr tr_s tr 100
-Rtrb trb_s tr_b 100
-Rclr clr_s clr 100
-Rclrb clrb_s clr_b 100
-Rdac dac_s dac 100
-Rdacb dacb_s dac_b 100
-Rdacoff dacoff_s dacoff 100
-Rdacoffb dacoffb_s dacoff_b 100
 
 * input step through the sampling capacitors, applied for the amplification slots
 Vinp inp_s 0 PULSE({vin} {vin+step} {9*ts} {edge} {edge} {6*ts-edge} {period})
@@ -106,37 +90,12 @@ XLN yn vss cap_cmim w=25.8u l=25.8u
 XWXP xp vss cparasitic c=40f
 XWXN xn vss cparasitic c=40f
 
-* settling of the first integrator at its smallest and largest dac step, first amplification
-* small step u = 0.9 with d = +1 (0.06 pC per side), large step u = +0.6 with d = -1 (0.96 pC per side)
-Vsmallp smallp_s 0 {vin+0.27}
-Vsmalln smalln_s 0 {vin-0.27}
-Vlargep largep_s 0 {vin+0.18}
-Vlargen largen_s 0 {vin-0.18}
-Rsmallp smallp_s smallp 100
-Rsmalln smalln_s smalln 100
-Rlargep largep_s largep 100
-Rlargen largen_s largen 100
-.include $ROOT/circuits/tgate.sp
-.include $ROOT/circuits/integrator1.sp
-
-XINTS smallp smalln sy_p sy_n sx_p sx_n vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b
-+ dac dac_b dacoff dacoff_b integrator1
-XINTL largep largen ly_p ly_n lx_p lx_n vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b
-+ dacoff dacoff_b dac dac_b integrator1
-XSLP sy_p vss cap_cmim w=25.8u l=25.8u
-XSLN sy_n vss cap_cmim w=25.8u l=25.8u
-XLLP ly_p vss cap_cmim w=25.8u l=25.8u
-XLLN ly_n vss cap_cmim w=25.8u l=25.8u
-Vqa qa_node 0 {9*ts-1n}
-Vqb qb_node 0 {15*ts-1n}
-
 Vvss vss 0 0
 XDUT xp xn yp yn vdd vss refp refn vcm res res_b amp amp_b rst rst_b az az_b lvfia1
 
 .control
 set num_threads=1
-save v(yp) v(yn) v(xp) v(xn) v(tgain_node) v(taz_node) v(tend_node) v(tstep_node) v(qa_node) v(qb_node)
-+ v(xints.cyp) v(xints.cxp) v(xints.cyn) v(xints.cxn) v(xintl.cyp) v(xintl.cxp) v(xintl.cyn) v(xintl.cxn)
+save v(yp) v(yn) v(xp) v(xn) v(tgain_node) v(taz_node) v(tend_node) v(tstep_node)
 + v(xdut.pgate_p) v(xdut.ngate_p) v(xdut.rtop) v(xdut.rbot)
 
 op
@@ -144,14 +103,10 @@ let tstop = v(tend_node)
 let tstep = v(tstep_node)
 let tg = v(tgain_node)
 let ta = v(taz_node)
-let qa = v(qa_node)
-let qb = v(qb_node)
 set tstop = $&tstop
 set tstep = $&tstep
 set tg = $&tg
 set ta = $&ta
-set qa = $&qa
-set qb = $&qb
 
 * positive step
 alterparam step=10m
@@ -181,24 +136,6 @@ echo "az_id_p_ua = $&az_id_p_ua"
 echo "az_id_n_ua = $&az_id_n_ua"
 echo "az_vsg_p = $&az_vsg_p"
 echo "az_vgs_n = $&az_vgs_n"
-
-* charge into ci1, 10 pF, mean of both sides
-let vci_s = (v(xints.cyp) - v(xints.cxp)) - (v(xints.cyn) - v(xints.cxn))
-let vci_l = (v(xintl.cyp) - v(xintl.cxp)) - (v(xintl.cyn) - v(xintl.cxn))
-meas tran vs_a find vci_s at=$qa
-meas tran vs_b find vci_s at=$qb
-meas tran vl_a find vci_l at=$qa
-meas tran vl_b find vci_l at=$qb
-let q_small_fc = abs(vs_b - vs_a) / 2 * 10e-12 * 1e15
-let q_large_fc = abs(vl_b - vl_a) / 2 * 10e-12 * 1e15
-let q_small_rel = q_small_fc / 60
-let q_large_rel = q_large_fc / 960
-let q_ratio = q_large_rel / q_small_rel
-echo "q_small_fc = $&q_small_fc"
-echo "q_large_fc = $&q_large_fc"
-echo "q_small_rel = $&q_small_rel"
-echo "q_large_rel = $&q_large_rel"
-echo "q_ratio = $&q_ratio"
 
 * negative step
 alterparam step=-10m
