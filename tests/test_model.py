@@ -20,6 +20,11 @@ def tone_params(samples, **changes):
     return {**model.IDEAL, **changes, **model.tone_stimulus(), "samples": samples}
 
 
+@pytest.fixture(scope="module")
+def ideal_run(tmp_path_factory):
+    return model.sndr_run(model.IDEAL, tmp_path_factory.mktemp("ideal"), states=True)
+
+
 # ideal loop
 
 def test_ideal_model_is_the_loop_equation_bit_for_bit(tmp_path):
@@ -34,8 +39,8 @@ def test_ideal_model_is_the_loop_equation_bit_for_bit(tmp_path):
     assert result.bits.size == samples
 
 
-def test_ideal_sndr_at_minus_3_dbfs(tmp_path):
-    figures, result = model.sndr_run(model.IDEAL, tmp_path, states=True)
+def test_ideal_sndr_at_minus_3_dbfs(ideal_run):
+    figures, result = ideal_run
     y1_peak = np.abs(result.y1[sndr.DISCARD:]).max()
     y2_peak = np.abs(result.y2[sndr.DISCARD:]).max()
     print(f"ideal model: sndr_db = {figures.sndr_db:.2f}, signal_dbfs = {figures.signal_dbfs:.3f}, "
@@ -60,6 +65,31 @@ def test_first_integrator_offset_moves_the_mean_by_offset_over_a1(tmp_path, offs
     shifted = model.run(dc_params(0.1, samples, offset1=offset), tmp_path / "shifted").bits.mean()
     assert plain == pytest.approx(0.1, abs=1e-3)
     assert shifted - plain == pytest.approx(offset / 0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, value, expected", [
+    ("reference_0", 0.02, 0.3 / 1.02),
+    ("reference_u", 0.05, 0.3 / (1.0 + 0.05 * 0.3)),
+    ("reference_d", 0.005, 0.3 - 0.005),
+])
+def test_reference_drop_scales_the_dac(tmp_path, name, value, expected):
+    # the loop balances u against r D, with r = 1 + r0 + ru u + rd D and D^2 = 1
+    mean = model.run(dc_params(0.3, 16384, **{name: value}), tmp_path).bits.mean()
+    assert mean == pytest.approx(expected, abs=5e-4)
+
+
+def test_first_integrator_noise_sets_the_floor(tmp_path, ideal_run):
+    # n1 enters y1 as a1 times an input noise of rms noise1/a1, which is white,
+    # so the band holds its power times the share of bins 4 to 256 less the tone's
+    noise1 = 3.6e-4
+    noise_bins = sndr.LENGTH // (2 * sndr.OSR) - sndr.DC_BINS + 1 - (2 * sndr.LOBE + 1)
+    in_band = (noise1 / 0.2) ** 2 * 2 * noise_bins / sndr.LENGTH
+    ideal, _ = ideal_run
+    quantisation = (AMPLITUDE ** 2 / 2) / 10.0 ** (ideal.sndr_db / 10.0)
+    expected = 10.0 * math.log10((AMPLITUDE ** 2 / 2) / (in_band + quantisation))
+    figures, _ = model.sndr_run({**model.IDEAL, "noise1": noise1, "seed": 3}, tmp_path)
+    print(f"noise1 = {noise1}: sndr_db = {figures.sndr_db:.2f}, expected {expected:.2f}")
+    assert figures.sndr_db == pytest.approx(expected, abs=0.5)
 
 
 def test_transfer_curvature_raises_the_third_harmonic(tmp_path):
