@@ -59,12 +59,14 @@ module phase_gen (
         end
 
     // first-pass mask of amp2
-    // Set when g3 falls at the start of slot 0, after the first pass has
-    // gone through slots 8 to 13, so amp2 waits for the az2 of slot 1.
-    always_ff @(negedge gray[3] or negedge en)
+    // Set on the falling edge in slot 0, after the first pass has gone
+    // through slots 8 to 13, so amp2 waits for the az2 of slot 1. The count
+    // is sampled on clk rather than used as a clock, because a counter bit
+    // as a clock is both clock and data for the flow's timing.
+    always_ff @(negedge clk or negedge en)
         if (!en)
             primed <= 1'b0;
-        else
+        else if (gray == 4'b0000)
             primed <= 1'b1;
 
     phase_decode decode (

@@ -79,7 +79,7 @@ module phase_decode_hazard_tb;
         end
         for (int slot = 7; slot < 16; slot++)
             check(state(slot, 1, 0), state(slot + 1, 0, 0), $sformatf("first pass, rising edge into slot %0d", (slot + 1) % 16));
-        check(state(0, 0, 0), state(0, 0, 1), "primed set in slot 0");
+        check(state(0, 0, 0), state(0, 1, 1), "primed set on the falling edge in slot 0");
         $display("%s_hazards = %0d (%0d transitions)", view, hazards, transitions);
         $finish;
     end
