@@ -294,3 +294,30 @@ samples ran through with chgtol back at its default (6.7 % more time points to
 that instant) or with the step limited to a tenth of a clk period (5.8 % more),
 and stopped again unchanged. The dc bench now limits the step to a tenth of a
 clk period.
+
+Stock power grid too wide for the phase generator core
+------------------------------------------------------
+
+The first floorplan of the phase generator had a 45 um square core (40 %
+utilization), and the stock ihp-sg13g2 grid stopped with PDN-0185, because its
+pair of TopMetal1 straps at a 13.6 um offset needs about 54 um of core width.
+The core was widened to 61 um, which keeps the stock grid and leaves the cells
+at 26 % utilization.
+
+Flow slacks read as zero
+------------------------
+
+The first timing report of the routed phase generator printed every setup and
+hold slack as 0.000 ns and would have passed all four rows. OpenSTA's
+``worst_slack_cmd`` returns seconds, which three decimals round to zero. The
+report now converts with ``sta::format_time``, and the flow script fails on
+any slack outside ±1000 ns, which is what an untimed path set returns.
+
+Routed netlist not convertible to SPICE
+---------------------------------------
+
+The routed netlist of the phase generator lists its ports in alphabetical
+order and holds the clock tree's dummy load, an inverter with its output open,
+and ``gates_to_spice.py`` stopped on that open pin. The script now takes the
+port order from the synthesised netlist and gives an open output a net of its
+own, while an open input still stops it.

@@ -22,10 +22,22 @@ cd "$work"
 
 # The stock makefile runs from the work folder, so nothing lands in FLOW_HOME.
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
+rm -f "$work"/phase_gen_*.json
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish > "$work/flow.log" 2>&1 \
     || { tail -n 30 "$work/flow.log" >&2; fail "the flow stopped, see build/flow/flow.log"; }
 [ -f "$results/6_final.odb" ] || fail "no routed database"
+
+# The hazard test covers the synthesised gates, so the routed netlist may
+# only add buffers, clones and clock loads to them.
+lib=$platform_dir/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+for view in synthesised:$root/build/logic/phase_gen_gates.v routed:$results/6_final.v; do
+    yosys -q -l "$work/netlist_${view%%:*}.log" -p "read_liberty -lib $lib; read_verilog ${view#*:};
+        hierarchy -check -top phase_gen; flatten; write_json $work/netlist_${view%%:*}.json" \
+        || fail "yosys could not read the ${view%%:*} netlist"
+done
+python3 "$root/flow/compare_netlists.py" "$work/netlist_synthesised.json" "$work/netlist_routed.json" \
+    || fail "the routed netlist changes the synthesised gates"
 
 # last count of the detailed router
 violations=$(sed -n 's/.*Number of violations = \([0-9][0-9]*\).*/\1/p' "$logs/5_2_route.log" | tail -n 1)
@@ -53,4 +65,5 @@ for corner in slow fast; do
     done
 done
 
+mv "$work/netlist_routed.json" "$work/phase_gen_routed.json"
 echo "$figures"

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON gate netlist as SPICE subcircuits of the kit's standard cells."""
+"""Write a Yosys JSON gate netlist as SPICE subcircuits of the kit's standard cells.
+
+An optional fourth argument names a second JSON netlist whose modules give the
+port order, so a flow's netlist (ports sorted by name) keeps the pins of the
+synthesised one. An output pin left open gets a net of its own.
+"""
 
 import json
 import sys
@@ -33,24 +38,30 @@ def net_names(module):
     return names
 
 
-def port_nets(module, names):
-    order = []
-    for name, port in module["ports"].items():
-        order += [names[bit] for bit in port["bits"]]
-    return order
+def port_nets(module, names, order=None):
+    nets = []
+    for name in order or module["ports"]:
+        nets += [names[bit] for bit in module["ports"][name]["bits"]]
+    return nets
 
 
-def main(netlist_json, spice_library, output):
+def main(netlist_json, spice_library, output, reference_json=None):
     design = json.load(open(netlist_json))
     library = cell_pins(spice_library)
     modules = design["modules"]
+    reference = json.load(open(reference_json))["modules"] if reference_json else {}
     lines = [f"* {netlist_json} as kit standard cells, ports as in the gate netlist then vdd vss", ""]
 
     for module_name, module in modules.items():
         if module.get("attributes", {}).get("blackbox") or module_name.startswith("sg13g2_"):
             continue
         names = net_names(module)
-        lines.append(f".subckt {module_name} {' '.join(port_nets(module, names))} vdd vss")
+        order = None
+        if module_name in reference:
+            order = list(reference[module_name]["ports"])
+            if sorted(order) != sorted(module["ports"]):
+                raise SystemExit(f"{module_name} has other ports than in {reference_json}")
+        lines.append(f".subckt {module_name} {' '.join(port_nets(module, names, order))} vdd vss")
         for instance, cell in module["cells"].items():
             label = instance.lstrip("\\")
             if cell["type"] in library:
@@ -60,6 +71,11 @@ def main(netlist_json, spice_library, output):
                         connections.append("vdd")
                     elif pin == "VSS":
                         connections.append("vss")
+                    elif not cell["connections"].get(pin):
+                        ports = modules.get(cell["type"], {}).get("ports", {})
+                        if ports.get(pin, {}).get("direction") != "output":
+                            raise SystemExit(f"open input {instance}.{pin}")
+                        connections.append(f"{label}_{pin}_open")
                     else:
                         bit = cell["connections"][pin][0]
                         if isinstance(bit, str):
@@ -80,4 +96,4 @@ def main(netlist_json, spice_library, output):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    main(*sys.argv[1:5])
