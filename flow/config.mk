@@ -13,11 +13,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
 
 # Pins stay where synthesis put them, so the netlist check can match every
 # gate input to its driver.
 export SKIP_PIN_SWAP = 1
-export TNS_END_PERCENT = 100
 
 # floorplan
 # The core is as small as the stock grid allows, with a pair of TopMetal1
