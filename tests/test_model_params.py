@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+from texel_gauge import model_params
+from texel_gauge.measure import MeasurementError
+
+VREF = 0.6
+# (u, d) of the transfer bench's samples
+STATES = [
+    (0.6, 1), (0.0, -1), (-0.9, 1), (-1.0, -1), (-0.9, -1), (1.0, 1), (-0.6, -1), (-0.9, -1),
+    (0.9, 1), (-0.9, -1), (0.6, -1), (0.6, 1), (0.0, 1), (0.9, -1), (1.0, 1), (0.9, 1),
+    (-0.6, 1), (-1.0, -1), (0.6, -1), (-0.6, -1), (-1.0, -1), (1.0, 1), (0.0, 1),
+]
+
+
+def synthetic_transfer(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, late=0.01, dac=8e-4, reference=0.5999):
+    """Held ci1 voltages of an integrator that follows the fitted charge law exactly."""
+    u = np.array([state[0] for state in STATES]) * VREF
+    d = np.array([state[1] for state in STATES], dtype=float)
+    references = np.full(d.size, reference)
+    held, y = [], 0.0
+    d_before = d[0]
+    for n in range(d.size):
+        s = (u[n] - d[n] * references[n]) / VREF
+        g = k[0] + k[1] * s + k[2] * s * s
+        q = c + g * s - leak / 0.2 * y / VREF - k[0] * late * (d_before - d[n]) - k[0] * dac * d[n]
+        y += 0.2 * VREF * q
+        held.append(y)
+        d_before = d[n]
+    return 0.0, np.array(held), u, references, d
+
+
+def test_transfer_fit_recovers_known_law():
+    start, held, u, references, d = synthetic_transfer()
+    fit = model_params.fit_transfer(start, held, u, references, d, VREF)
+    assert fit["transfer_0"] == pytest.approx(1.0007, abs=1e-9)
+    assert fit["transfer_1"] == pytest.approx(-3e-4, abs=1e-9)
+    assert fit["transfer_2"] == pytest.approx(5e-4, abs=1e-9)
+    assert fit["charge"] == pytest.approx(2e-5, abs=1e-9)
+    assert fit["leak"] == pytest.approx(2e-3, abs=1e-9)
+    assert fit["late"] == pytest.approx(0.01, abs=1e-9)
+    assert fit["dac"] == pytest.approx(8e-4, abs=1e-9)
+    assert fit["residue_rms"] < 1e-9
+    assert fit["g_1.6"] == pytest.approx(1.0007 - 3e-4 * 1.6 + 5e-4 * 2.56, abs=1e-9)
+    assert fit["step_spread"] == pytest.approx(abs(-3e-4 * 1.2 - 5e-4 * (2.56 - 0.16)), abs=1e-9)
+
+
+def test_transfer_fit_sees_a_swapped_dac_sign():
+    start, held, u, references, d = synthetic_transfer(dac=0.0, late=0.0)
+    fit = model_params.fit_transfer(start, held, u, references, -d, VREF)
+    # the dac term takes up the two full steps of the wrong sign
+    assert abs(fit["dac"]) > 0.5
+
+
+def test_transfer_fit_needs_enough_samples_and_steps():
+    start, held, u, references, d = synthetic_transfer()
+    with pytest.raises(MeasurementError):
+        model_params.fit_transfer(start, held[:8], u[:8], references[:8], d[:8], VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_transfer(start, held, u, references[:-1], d, VREF)
+    same = np.full(d.size, 1.0)
+    with pytest.raises(MeasurementError):
+        model_params.fit_transfer(start, held, np.full(d.size, 0.36), references, same, VREF)
+
+
+def test_transfer_fit_refuses_a_missing_value():
+    start, held, u, references, d = synthetic_transfer()
+    held[5] = np.nan
+    with pytest.raises(MeasurementError):
+        model_params.fit_transfer(start, held, u, references, d, VREF)
+
+
+def test_reference_fit_recovers_known_terms():
+    u = np.array([0.0, 0.0, 0.6, -0.6, 0.0, 0.6, -0.6]) * VREF
+    d = np.array([-1, 1, -1, 1, -1, 1, -1], dtype=float)
+    references = VREF * (1 - 1.5e-4 + 2e-5 * u / VREF - 3e-6 * d)
+    fit = model_params.fit_reference(u, references, d, VREF)
+    assert fit["reference_0"] == pytest.approx(-1.5e-4, abs=1e-12)
+    assert fit["reference_u"] == pytest.approx(2e-5, abs=1e-12)
+    assert fit["reference_d"] == pytest.approx(-3e-6, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(np.zeros(7), references, np.ones(7), VREF)
+
+
+def test_dac_states_reject_an_undecided_level():
+    assert list(model_params.dac_states([1.2, 0.0], [0.0, 1.2], 1.2)) == [1.0, -1.0]
+    with pytest.raises(MeasurementError):
+        model_params.dac_states([1.2, 0.6], [0.0, 0.6], 1.2)
+    with pytest.raises(MeasurementError):
+        model_params.dac_states([1.2], [1.2], 1.2)
+
+
+def test_require_fails_on_a_missing_or_garbled_figure():
+    figures = {"held_0": 0.1, "held_1": float("nan")}
+    with pytest.raises(MeasurementError):
+        model_params.require(figures, ["held_0", "held_2"], "transfer")
+    with pytest.raises(MeasurementError):
+        model_params.series(figures, "held", 2, "transfer")
+
+
+def test_noise_estimate_sampling_term():
+    parts = model_params.noise_estimate(85.0, 60e-6, VREF)
+    kt = 1.380649e-23 * 358.15
+    assert parts["noise1_sampling"] == pytest.approx(0.2 * math.sqrt(4 * kt / 2e-12) / VREF, rel=1e-9)
+    assert parts["noise1_amplifier"] == pytest.approx(1e-4, rel=1e-9)
+    assert parts["noise1"] > parts["noise1_sampling"]
+    # 4kT/(Cs1 OSR) at 85 C against a -3 dBFS sine is 90.7 dB
+    inband = parts["noise1_sampling"] / 0.2 * VREF / math.sqrt(128)
+    assert 20 * math.log10(VREF / 2 / inband) == pytest.approx(90.7, abs=0.1)
+    with pytest.raises(MeasurementError):
+        model_params.noise_estimate(27.0, float("nan"), VREF)
+    with pytest.raises(MeasurementError):
+        model_params.noise_estimate(27.0, -1e-6, VREF)
+
+
+def test_corner_temperature_needs_one_temp_line(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x\n.temp -40\n")
+    assert model_params.corner_temperature(header) == -40
+    header.write_text(".lib x\n")
+    with pytest.raises(MeasurementError):
+        model_params.corner_temperature(header)

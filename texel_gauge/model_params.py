@@ -1,0 +1,363 @@
+"""Parameters of the real-number model from block benches at one corner and rate."""
+
+import math
+import os
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from texel_gauge import bench, spice
+from texel_gauge.measure import MeasurementError
+
+BENCHES = bench.ROOT / "benches"
+BOLTZMANN = 1.380649e-23
+
+A1, A2, B = 0.2, 0.25, 0.2
+CS1, CS2, CD2 = 2e-12, 0.5e-12, 0.1e-12
+AZ1, AZ2 = 2e-12, 0.5e-12
+HELD_LARGE_V = 0.2
+
+# comparator noise, hand figures of the strongarm's pmos input stage: about 8 fF on each
+# integration node, gm/id near 12 /V, and integration ends about 0.35 V up, where the
+# cross-coupled pmos turn on
+COMPARATOR_NODE_F = 8e-15
+COMPARATOR_GM_ID = 12.0
+COMPARATOR_SWING_V = 0.35
+
+PARTS = ("gain", "transfer", "reference", "noise", "comparator")
+
+
+def require(figures, names, bench_name):
+    """The named figures of a bench, each present and finite."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{bench_name} printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise MeasurementError(f"{bench_name} printed a non-finite {', '.join(bad)}")
+    return [figures[name] for name in names]
+
+
+def series(figures, prefix, count, bench_name):
+    return np.array(require(figures, [f"{prefix}_{k}" for k in range(count)], bench_name))
+
+
+def dac_states(dp, dn, vdd):
+    """+1 where the refp switch of side p was on, -1 where the refn one was."""
+    dp, dn = np.asarray(dp, dtype=float), np.asarray(dn, dtype=float)
+    high, low = 0.7 * vdd, 0.3 * vdd
+    positive = (dp > high) & (dn < low)
+    negative = (dn > high) & (dp < low)
+    if not np.all(positive | negative):
+        raise MeasurementError("a dac state is neither refp nor refn on side p")
+    return np.where(positive, 1.0, -1.0)
+
+
+def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
+    """Charge into ci1 per sample against the step, with leak and late dac charge fitted apart.
+
+    held are the differential ci1 voltages after each sample, inputs the differential input
+    each sample took, references the differential reference at the end of its dac slots and d
+    its dac state. In units of a1 vref the charge of sample n is fitted as
+
+        q(n) = c + k1 s + k2 s^2 + k3 s^3 + leak y(n-1) + late_term (d(n-1) - d(n)) + dac_term d(n)
+
+    with s = (u - d vref_actual) / vref, so g(s) = k1 + k2 s + k3 s^2 once c is taken out. The
+    dac term is charge that follows d alone (switch charge of the dac switches), which the
+    model carries as a relative change of the reference, dac = -dac_term / k1. The first
+    samples after the clear are left out.
+    """
+    held = np.asarray(held, dtype=float)
+    inputs, references, d = (np.asarray(x, dtype=float) for x in (inputs, references, d))
+    count = held.size
+    if not (inputs.size == references.size == d.size == count):
+        raise MeasurementError("transfer series differ in length")
+    if not np.all(np.isfinite(np.concatenate([[held_start], held, inputs, references]))):
+        raise MeasurementError("transfer series hold a non-finite value")
+    if not vref > 0:
+        raise MeasurementError(f"reference of {vref} V")
+
+    before = np.concatenate([[held_start], held[:-1]])
+    d_before = np.concatenate([[d[0]], d[:-1]])
+    rows = np.arange(max(skip, 1), count)
+    if rows.size < 12:
+        raise MeasurementError(f"{rows.size} samples to fit, 12 needed")
+    charge = (held - before)[rows] / (a1 * vref)
+    step = ((inputs - d * references) / vref)[rows]
+    design = np.column_stack(
+        [np.ones(rows.size), step, step**2, step**3, before[rows] / vref, (d_before - d)[rows], d[rows]]
+    )
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("the step sequence does not separate the fitted terms")
+    if np.unique(np.round(np.abs(step), 2)).size < 3:
+        raise MeasurementError("fewer than three step sizes to fit a cubic charge")
+    coefficients, *_ = np.linalg.lstsq(design, charge, rcond=None)
+    c, k1, k2, k3, leak, late_term, dac_term = (float(x) for x in coefficients)
+    residue = charge - design @ coefficients
+
+    def g(s):
+        return k1 + k2 * s + k3 * s * s
+
+    result = {
+        "transfer_0": k1,
+        "transfer_1": k2,
+        "transfer_2": k3,
+        "charge": c,
+        "leak": -a1 * leak,
+        "late": -late_term / k1,
+        "dac": -dac_term / k1,
+        "residue_rms": float(np.sqrt(np.mean(residue**2))),
+    }
+    for s in (0.1, 0.4, 1.0, 1.6):
+        result[f"g_{s:g}"] = g(s)
+        result[f"g_minus_{s:g}"] = g(-s)
+    result["step_spread"] = max(abs(g(1.6) - g(0.4)), abs(g(-1.6) - g(-0.4)))
+    return result
+
+
+def fit_reference(inputs, references, d, vref, skip=1):
+    """r(u, d) - 1 = r0 + ru u + rd d from the reference each dac state saw."""
+    inputs, references, d = (np.asarray(x, dtype=float) for x in (inputs, references, d))
+    if not (inputs.size == references.size == d.size):
+        raise MeasurementError("reference series differ in length")
+    if not np.all(np.isfinite(np.concatenate([inputs, references]))):
+        raise MeasurementError("reference series hold a non-finite value")
+    rows = np.arange(skip, inputs.size)
+    u = inputs[rows] / vref
+    design = np.column_stack([np.ones(rows.size), u, d[rows]])
+    if rows.size < 4 or np.linalg.matrix_rank(design) < 3:
+        raise MeasurementError("the reference states do not separate u and d")
+    relative = references[rows] / vref - 1.0
+    (r0, ru, rd), *_ = np.linalg.lstsq(design, relative, rcond=None)
+    return {"reference_0": float(r0), "reference_u": float(ru), "reference_d": float(rd)}
+
+
+def noise_estimate(temp_c, amplifier1_v, vref):
+    """Noise per sample added to y1 and y2 in units of vref, an estimate.
+
+    kT/C of both phases on both sides of each sampling capacitor, the first amplifier's
+    output noise from .noise, and kT/C left on the auto-zero capacitors (one gate a side
+    counted whole). The second amplifier is lvfia1 scaled to a quarter of its capacitance,
+    so its output noise is taken as twice the first one's.
+    """
+    if not amplifier1_v > 0 or not math.isfinite(amplifier1_v):
+        raise MeasurementError(f"amplifier noise of {amplifier1_v} V")
+    if not -60 <= temp_c <= 150:
+        raise MeasurementError(f"temperature of {temp_c} C")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    parts = {
+        "noise1_sampling": A1 * math.sqrt(4 * kt / CS1) / vref,
+        "noise1_amplifier": amplifier1_v / vref,
+        "noise1_autozero": A1 * math.sqrt(2 * kt / AZ1) / vref,
+        "noise2_sampling": A2 * math.sqrt(4 * kt / CS2 + (CD2 / CS2) ** 2 * 4 * kt / CD2) / vref,
+        "noise2_amplifier": 2 * amplifier1_v / vref,
+        "noise2_autozero": A2 * math.sqrt(2 * kt / AZ2) / vref,
+    }
+    for stage in ("noise1", "noise2"):
+        parts[stage] = math.sqrt(sum(v * v for k, v in parts.items() if k.startswith(stage + "_")))
+    return parts
+
+
+def comparator_noise(temp_c, vref):
+    """Input-referred rms noise of the strongarm from its integration nodes, an estimate."""
+    kt = BOLTZMANN * (temp_c + 273.15)
+    return math.sqrt(4 * kt / (COMPARATOR_NODE_F * COMPARATOR_GM_ID * COMPARATOR_SWING_V)) / vref
+
+
+def corner_temperature(header):
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    found = re.findall(r"^\.temp\s+(\S+)", Path(header).read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{header} gives the temperature {len(found)} times")
+    return float(found[0])
+
+
+class Runner:
+    def __init__(self, run):
+        self.run = run
+        self.folder = Path(run["folder"])
+        self.cpu = {}
+        self.header = run["header"]
+        # a bench that reads {fs} from the header gets it from the run where signoff sets none
+        if "SIGNOFF_DIR" in os.environ and "SIGNOFF_FS" not in os.environ:
+            wrapped = self.folder / "params_header.spice"
+            wrapped.write_text(f".include {run['header']}\n.param fs={run['fs']:g}\n")
+            self.header = wrapped
+
+    def __call__(self, deck, name, params=None, strict=True):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        text = bench.compose(deck, self.header, self.run["netlist"], folder, params)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        log = spice.run(text, folder, name=name)
+        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+        if strict and errors:
+            raise MeasurementError(f"{name}: {errors[0]}")
+        return spice.figures(log)
+
+
+def transfer(runner, vref, tolerance, name="transfer"):
+    samples = 23
+    figures = runner(
+        BENCHES / "transfer.sp", name, {"rate": f"{runner.run['fs']:g}", "samples": samples, "tol": f"{tolerance:g}"}
+    )
+    (held_start,) = require(figures, ["held_start"], name)
+    held = series(figures, "held", samples, name) + series(figures, "rest", samples, name)
+    inputs = series(figures, "input", samples, name)
+    references = series(figures, "reference", samples, name)
+    d = dac_states(series(figures, "dp", samples, name), series(figures, "dn", samples, name), runner.run["vdd"])
+    result = fit_transfer(held_start, held, inputs, references, d, vref)
+    bias_names = ["gate_pp", "gate_pn", "gate_np", "gate_nn", "top", "bottom", "pcasc", "ncasc"]
+    bias = dict(zip(bias_names, require(figures, [f"bias_{b}" for b in bias_names], name)))
+    return result, bias
+
+
+def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_check=False, offset_bench=False):
+    """Model parameters at the run's corner and rate, with the raw figures under other names."""
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise ValueError(f"no bench named {', '.join(sorted(unknown))}")
+    if not math.isfinite(run["fs"]):
+        raise MeasurementError("the run gives no sample rate")
+    if vref is None:
+        vref = float(os.environ.get("SIGNOFF_VREFP", 0.8)) - float(os.environ.get("SIGNOFF_VREFN", 0.2))
+    runner = Runner(run)
+    temp_c = corner_temperature(run["header"])
+    out = {"a1": A1, "a2": A2, "b": B}
+    notes = []
+
+    if "transfer" in parts or "noise" in parts:
+        fit, bias = transfer(runner, vref, tolerance)
+        out.update(
+            transfer1_0=fit["transfer_0"],
+            transfer1_1=fit["transfer_1"],
+            transfer1_2=fit["transfer_2"],
+            transfer2_0=1.0,
+            transfer2_1=0.0,
+            transfer2_2=0.0,
+            offset1=A1 * fit["charge"],
+            offset2=0.0,
+        )
+        for key, value in fit.items():
+            if not key.startswith("transfer_"):
+                out[f"transfer1_{key}"] = value
+        notes.append("transfer2 not measured, g2 taken as 1")
+        notes.append("offset1 is the constant charge of the transfer fit, held to held, which holds the auto-zero offset")
+        notes.append("offset2 not measured, taken as 0")
+        out["late"] = fit["late"] if late is None else late
+        if late is None:
+            notes.append("late taken from the transfer fit, not from a dc run")
+
+        if tolerance_check:
+            tight, _ = transfer(runner, vref, tolerance / 10, name="transfer_tight")
+            moves = {key: abs(tight[key] - fit[key]) for key in tight if key.startswith("g_") or key.startswith("transfer_")}
+            for key, value in tight.items():
+                out[f"transfer1_tight_{key}"] = value
+            out["transfer1_tolerance_move"] = max(moves.values())
+            out["transfer1_tolerance_charge_move"] = abs(tight["charge"] - fit["charge"])
+
+    if "gain" in parts:
+        figures = runner(BENCHES / "gain.sp", "gain", strict=False)
+        small_db, large_db, high_mv, low_mv = require(
+            figures, ["gain_db", "gain_large_db", "held_high_mv", "held_low_mv"], "gain"
+        )
+        out.update(
+            gain1_small=10 ** (small_db / 20),
+            gain1_large=10 ** (large_db / 20),
+            held_large=HELD_LARGE_V / vref,
+            gain1_small_db=small_db,
+            gain1_large_db=large_db,
+            gain1_held_high_mv=high_mv,
+            gain1_held_low_mv=low_mv,
+        )
+    if "gain1_small" in out:
+        out.update(gain2_small=out["gain1_small"], gain2_large=out["gain1_large"])
+        notes.append("gain2 not measured, lvfia1's figures taken for lvfia2")
+
+    if "reference" in parts:
+        samples = 7
+        figures = runner(BENCHES / "reference.sp", "reference", {"rate": f"{run['fs']:g}", "samples": samples})
+        inputs = series(figures, "input", samples, "reference")
+        first = vref - 1e-6 * series(figures, "drop1_uv", samples, "reference")
+        second = vref - 1e-6 * series(figures, "drop2_uv", samples, "reference")
+        d = dac_states(series(figures, "dp", samples, "reference"), series(figures, "dn", samples, "reference"), run["vdd"])
+        out.update(fit_reference(inputs, first, d, vref))
+        out["reference_0_drop"] = out["reference_0"]
+        # the dac's own charge acts as a larger reference in the loop equation
+        if "transfer1_dac" in out:
+            out["reference_0"] += out["transfer1_dac"]
+            notes.append("reference_0 holds the reference drop and the dac charge of the transfer fit")
+        second_fit = fit_reference(inputs, second, d, vref)
+        out["reference2_0"] = second_fit["reference_0"]
+        out["reference_spread"] = float(np.ptp(first / vref))
+
+    if "noise" in parts:
+        params = {key: f"{value:.6g}" for key, value in bias.items()}
+        params["rate"] = f"{run['fs']:g}"
+        figures = runner(BENCHES / "noise.sp", "noise", params)
+        amplifier_uv, output_dc = require(figures, ["noise_amplifier_uv", "noise_output_dc"], "noise")
+        if abs(output_dc) > 0.05:
+            raise MeasurementError(f"noise replica settles {output_dc:.3g} V away from balance")
+        estimate = noise_estimate(temp_c, amplifier_uv * 1e-6, vref)
+        out["noise1"], out["noise2"] = estimate.pop("noise1"), estimate.pop("noise2")
+        out.update({f"{key}_estimate": value for key, value in estimate.items()})
+        notes.append("noise1 and noise2 are estimates from .noise and kT/C")
+
+    if "comparator" in parts:
+        figures = runner(BENCHES / "comparator_offset.sp", "comparator")
+        bracket, flip_uv, resolution_uv = require(
+            figures, ["comparator_bracket", "comparator_flip_uv", "comparator_resolution_uv"], "comparator"
+        )
+        if bracket != 1:
+            raise MeasurementError("the comparator's offset lies outside the searched range")
+        out["comparator_offset"] = -flip_uv * 1e-6 / vref
+        out["comparator_noise"] = comparator_noise(temp_c, vref)
+        notes.append("comparator_noise is an estimate from kT/C of its integration nodes")
+
+    if offset_bench:
+        figures = runner(BENCHES / "offset.sp", "offset", strict=False)
+        rate = "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
+        (offset_mv,) = require(figures, [f"offset_mv_{rate}"], "offset")
+        out["offset1_offset_bench"] = offset_mv * 1e-3 * A1 / vref
+
+    for name, seconds in runner.cpu.items():
+        out[f"cpu_{name}_s"] = seconds
+    out["temperature_c"] = temp_c
+    out["fs"] = run["fs"]
+    return out, notes
+
+
+def main():
+    args, run = bench.setting(
+        __doc__,
+        extra=[
+            ("late", float, None),
+            ("parts", str, ",".join(PARTS)),
+            ("tolerance", float, 1e-4),
+            ("tolerance-check", int, 0),
+            ("offset-bench", int, 0),
+        ],
+    )
+    if not math.isfinite(run["fs"]):
+        run["fs"] = args.fs
+    parts = tuple(part for part in args.parts.split(",") if part)
+    result, notes = measure(
+        run,
+        late=args.late,
+        parts=parts,
+        tolerance=args.tolerance,
+        tolerance_check=bool(args.tolerance_check),
+        offset_bench=bool(args.offset_bench),
+    )
+    for note in notes:
+        print(f"# {note}")
+    for key, value in result.items():
+        print(f"{key} = {value:.8g}")
+
+
+if __name__ == "__main__":
+    main()
