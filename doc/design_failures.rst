@@ -294,3 +294,32 @@ samples ran through with chgtol back at its default (6.7 % more time points to
 that instant) or with the step limited to a tenth of a clk period (5.8 % more),
 and stopped again unchanged. The dc bench now limits the step to a tenth of a
 clk period.
+
+Step-dependent transfer read from a fit on the step alone
+---------------------------------------------------------
+
+The first transfer bench stepped the first integrator through s = u - d of
++-0.1, +-0.4 and +-1.6 and fitted its charge as a cubic in s with a leak and a
+late term. At tt, 2 MHz, on the schematic, it gave g(1.6) - g(0.4) = -1.7e-3,
+four times the 4e-4 that the SNDR budget allows, with 3.1e-4 of the step left
+unexplained, and the same at a reltol ten times tighter. Within the input range
+d always has the opposite sign of s, so a charge that follows d alone looks
+like an odd term of g(s) when only three step sizes are fitted. The bench now
+adds steps at s = 0 (u = d = +-1), +-1.0 and +-1.9, and the fit a term in d.
+With it the residue fell to 2.2e-5, the cubic term to -2e-5 and the spread of
+g(s) to 5.2e-5, and the d term read 8.7e-4 of a full dac step more than Cs1
+times the reference at the end of slot 6 (transfer bench, tt, 2 MHz, schematic
+lvfia1), and 7.3e-4 with a spread of 7.1e-5 on the extracted lvfia1
+(``signoff sim``, tt, 2 MHz). The charge is most likely the channel charge of the dac switches,
+which open with the amp line at the end of slot 6 with refp on one side and
+refn on the other, but the bench did not isolate it. The model carries it as
+part of r0, because it scales the dac step alone.
+
+Control-block errors leave ngspice's exit status at zero
+--------------------------------------------------------
+
+A first version of the transfer bench saved only the measured nodes, so the
+parameter nodes read in its control block were missing after the operating
+point. Every following command failed and ngspice still exited with status 0.
+The model parameter command now fails on any error line in the logs of its own
+benches and checks that each figure it reads is printed and finite.

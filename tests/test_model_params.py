@@ -43,7 +43,7 @@ def test_transfer_fit_recovers_known_law():
     assert fit["late"] == pytest.approx(0.01, abs=1e-9)
     assert fit["dac"] == pytest.approx(8e-4, abs=1e-9)
     assert fit["residue_rms"] < 1e-9
-    assert fit["g_1.6"] == pytest.approx(1.0007 - 3e-4 * 1.6 + 5e-4 * 2.56, abs=1e-9)
+    assert fit["g_1p6"] == pytest.approx(1.0007 - 3e-4 * 1.6 + 5e-4 * 2.56, abs=1e-9)
     assert fit["step_spread"] == pytest.approx(abs(-3e-4 * 1.2 - 5e-4 * (2.56 - 0.16)), abs=1e-9)
 
 

@@ -111,8 +111,9 @@ def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
         "residue_rms": float(np.sqrt(np.mean(residue**2))),
     }
     for s in (0.1, 0.4, 1.0, 1.6):
-        result[f"g_{s:g}"] = g(s)
-        result[f"g_minus_{s:g}"] = g(-s)
+        label = f"{s:g}".replace(".", "p")
+        result[f"g_{label}"] = g(s)
+        result[f"g_minus_{label}"] = g(-s)
     result["step_spread"] = max(abs(g(1.6) - g(0.4)), abs(g(-1.6) - g(-0.4)))
     return result
 
@@ -246,7 +247,7 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
             if not key.startswith("transfer_"):
                 out[f"transfer1_{key}"] = value
         notes.append("transfer2 not measured, g2 taken as 1")
-        notes.append("offset1 is the constant charge of the transfer fit, held to held, which holds the auto-zero offset")
+        notes.append("offset1 is a1 times the constant charge of the transfer fit, held to held, so it holds what the offset bench reads")
         notes.append("offset2 not measured, taken as 0")
         out["late"] = fit["late"] if late is None else late
         if late is None:
@@ -274,6 +275,7 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
             gain1_held_high_mv=high_mv,
             gain1_held_low_mv=low_mv,
         )
+    # lvfia2 has no gain bench of its own, so the model takes lvfia1's figures for it
     if "gain1_small" in out:
         out.update(gain2_small=out["gain1_small"], gain2_large=out["gain1_large"])
         notes.append("gain2 not measured, lvfia1's figures taken for lvfia2")
@@ -315,9 +317,11 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
         if bracket != 1:
             raise MeasurementError("the comparator's offset lies outside the searched range")
         out["comparator_offset"] = -flip_uv * 1e-6 / vref
+        out["comparator_resolution"] = resolution_uv * 1e-6 / vref
         out["comparator_noise"] = comparator_noise(temp_c, vref)
         notes.append("comparator_noise is an estimate from kT/C of its integration nodes")
 
+    # a cross-check only, because the transfer fit's constant already holds this offset
     if offset_bench:
         figures = runner(BENCHES / "offset.sp", "offset", strict=False)
         rate = "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
