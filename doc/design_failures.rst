@@ -323,3 +323,18 @@ parameter nodes read in its control block were missing after the operating
 point. Every following command failed and ngspice still exited with status 0.
 The model parameter command now fails on any error line in the logs of its own
 benches and checks that each figure it reads is printed and finite.
+
+Step-dependent transfer at 250 kHz from reservoir droop
+-------------------------------------------------------
+
+At 250 kHz the transfer bench reads a transfer that falls with the step,
+g(s) = 0.99938 - 1.3e-5 s - 2.5e-4 s^2 on the extracted lvfia1 (``signoff sim``,
+tt, 250 kHz), so g(1.6) - g(0.4) = -6.2e-4 against the 4e-4 of the SNDR budget.
+The schematic reads -5.5e-4 in the same bench, and at 2 MHz the spread stays
+below 7.1e-5. A scratch copy of the schematic with the reservoir at 160 pF in
+place of 40 pF brought the quadratic term from -2.2e-4 to +1.7e-5 and the spread
+to 4.2e-5 (transfer bench, tt, 250 kHz), so the cause is the droop of the
+reservoir under the dac charge, which lowers the end-of-amplification gain
+more at the lower bias of 250 kHz. lvfia1 was left as it is. The model carries
+the term in g(s), and a fix belongs to lvfia1 (a larger reservoir, or a gain
+at 250 kHz that depends less on the reservoir level).
