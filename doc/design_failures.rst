@@ -321,3 +321,47 @@ order and holds the clock tree's dummy load, an inverter with its output open,
 and ``gates_to_spice.py`` stopped on that open pin. The script now takes the
 port order from the synthesised netlist and gives an open output a net of its
 own, while an open input still stops it.
+
+Step-dependent transfer read from a fit on the step alone
+---------------------------------------------------------
+
+The first transfer bench stepped the first integrator through s = u - d of
++-0.1, +-0.4 and +-1.6 and fitted its charge as a cubic in s with a leak and a
+late term. At tt, 2 MHz, on the schematic, it gave g(1.6) - g(0.4) = -1.7e-3,
+four times the 4e-4 that the SNDR budget allows, with 3.1e-4 of the step left
+unexplained, and the same at a reltol ten times tighter. Within the input range
+d always has the opposite sign of s, so a charge that follows d alone looks
+like an odd term of g(s) when only three step sizes are fitted. The bench now
+adds steps at s = 0 (u = d = +-1), +-1.0 and +-1.9, and the fit a term in d.
+With it the residue fell to 2.2e-5, the cubic term to -2e-5 and the spread of
+g(s) to 5.2e-5, and the d term read 8.7e-4 of a full dac step more than Cs1
+times the reference at the end of slot 6 (transfer bench, tt, 2 MHz, schematic
+lvfia1), and 7.3e-4 with a spread of 7.1e-5 on the extracted lvfia1
+(``signoff sim``, tt, 2 MHz). The charge is most likely the channel charge of the dac switches,
+which open with the amp line at the end of slot 6 with refp on one side and
+refn on the other, but the bench did not isolate it. The model carries it as
+part of r0, because it scales the dac step alone.
+
+Control-block errors leave ngspice's exit status at zero
+--------------------------------------------------------
+
+A first version of the transfer bench saved only the measured nodes, so the
+parameter nodes read in its control block were missing after the operating
+point. Every following command failed and ngspice still exited with status 0.
+The model parameter command now fails on any error line in the logs of its own
+benches and checks that each figure it reads is printed and finite.
+
+Step-dependent transfer at 250 kHz from reservoir droop
+-------------------------------------------------------
+
+At 250 kHz the transfer bench reads a transfer that falls with the step,
+g(s) = 0.99938 - 1.3e-5 s - 2.5e-4 s^2 on the extracted lvfia1 (``signoff sim``,
+tt, 250 kHz), so g(1.6) - g(0.4) = -6.2e-4 against the 4e-4 of the SNDR budget.
+The schematic reads -5.5e-4 in the same bench, and at 2 MHz the spread stays
+below 7.1e-5. A scratch copy of the schematic with the reservoir at 160 pF in
+place of 40 pF brought the quadratic term from -2.2e-4 to +1.7e-5 and the spread
+to 4.2e-5 (transfer bench, tt, 250 kHz), so the cause is the droop of the
+reservoir under the dac charge, which lowers the end-of-amplification gain
+more at the lower bias of 250 kHz. lvfia1 was left as it is. The model carries
+the term in g(s), and a fix belongs to lvfia1 (a larger reservoir, or a gain
+at 250 kHz that depends less on the reservoir level).
