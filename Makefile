@@ -10,7 +10,7 @@ all: build
 
 -include mk/*.mk
 
-build: synth cosim layout
+build: synth cosim layout routed-spice
 
 test:
 	$(PYTHON) -m pytest -q tests

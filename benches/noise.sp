@@ -77,6 +77,9 @@ XLN yn vss cap_cmim w=25.8u l=25.8u
 
 XDUT xp xn yp yn vdd vss refp refn vcm res res_b amp amp_b rst rst_b az az_b lvfia1
 
+* voltage across both ci1, the part of the output noise that ci1 keeps when it opens
+Bci ci_across 0 v = v(yp) - v(xp) - v(yn) + v(xn)
+
 * the klu solver breaks .noise
 .option sparse
 
@@ -93,5 +96,9 @@ noise v(yp,yn) vin dec 20 $flo 10g
 setplot noise2
 let amplifier_uv = onoise_total * 1e6
 echo "noise_amplifier_uv = $&amplifier_uv"
+noise v(ci_across) vin dec 20 $flo 10g
+setplot noise4
+let stored_uv = onoise_total * 1e6
+echo "noise_stored_uv = $&stored_uv"
 .endc
 .end

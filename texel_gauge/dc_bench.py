@@ -6,13 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
-from texel_gauge import bench, loop_fit, measure, spice
+from texel_gauge import bench, loop_fit, measure, model, model_params, spice
 
 DECK = bench.ROOT / "benches" / "dc.sp"
 PROBES = ["bit", "ph_cmp", "ph_res1", "xcore.y1p", "xcore.y1n", "xcore.y2p", "xcore.y2n"]
 SLOT_TOLERANCE = 0.01
 # held outputs are read this share of a slot before the next stage samples them
 HELD_LEAD = 0.02
+
+# the model's noise draw, the same at every corner and input
+MODEL_SEED = 1
 
 # en is requested 8 clk periods into the run and launched on the next falling clk edge
 EN_CLOCKS = 10
@@ -45,7 +48,7 @@ def sample_period_edges(t, v, level, tclk, name):
     return edges
 
 
-def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
+def figures(t, waves, fs, dcin, vdd, samples=160, vref=0.6):
     """DC error, held integrator outputs and fitted loop coefficients from one run."""
     tclk = 1.0 / (16 * fs)
     strobes = sample_period_edges(t, waves["ph_cmp"], vdd / 2, tclk, "cmp")
@@ -74,7 +77,7 @@ def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
     y1_released = measure.sample(t, y1_wave, holds + tclk / 2)
     y2_released = measure.sample(t, y2_wave, strobes[1 : samples + 1] + tclk / 2)
 
-    # a short timing run keeps the same share of discarded samples
+    # the first eighth of the record is discarded, at any record length
     discard = 32 * samples // 256
     error = measure.dc_error_pct(bits, dcin, discard, samples)
     result = {
@@ -126,9 +129,29 @@ def reference():
     return float(os.environ.get("SIGNOFF_VREFP", 0.8)) - float(os.environ.get("SIGNOFF_VREFN", 0.2))
 
 
+def agreement(run, circuit, samples):
+    """The model at the run's own corner, rate and input, against the circuit's weighted mean.
+
+    The model takes its parameters from the block benches of this run and the late share of
+    the dac step from this run's own loop fit.
+    """
+    measured, _ = model_params.measure(run, late=circuit["fit_m"])
+    parameters = {name: measured[name] for name in model.CIRCUIT if name != "seed"}
+    stimulus = model.dc_stimulus(run["dcin"], samples)
+    bits = model.run({**parameters, "seed": MODEL_SEED, **stimulus}, Path(run["folder"]) / "model").bits
+    discard = 32 * samples // 256
+    mean = measure.weighted_mean(bits, discard, samples)
+    return {
+        "model_mean_fs": mean,
+        "model_error_pct": 100.0 * (mean - run["dcin"]),
+        "model_difference_pct": 100.0 * abs(mean - circuit["mean_fs"]),
+    }
+
+
 def main():
-    args, run = bench.setting(__doc__, extra=[("samples", int, 256)])
+    args, run = bench.setting(__doc__, extra=[("samples", int, 160)])
     result = simulate(run, args.samples)
+    result.update(agreement(run, result, args.samples))
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
 

@@ -26,7 +26,7 @@ COMPARATOR_NODE_F = 8e-15
 COMPARATOR_GM_ID = 12.0
 COMPARATOR_SWING_V = 0.35
 
-PARTS = ("gain", "transfer", "reference", "noise", "comparator")
+PARTS = ("gain", "transfer", "offset", "reference", "noise", "comparator")
 
 
 def require(figures, names, bench_name):
@@ -139,7 +139,7 @@ def noise_estimate(temp_c, amplifier1_v, vref):
     """Noise per sample added to y1 and y2 in units of vref, an estimate.
 
     kT/C of both phases on both sides of each sampling capacitor, the first amplifier's
-    output noise from .noise, and kT/C left on the auto-zero capacitors (one gate a side
+    noise across ci1 from .noise, and kT/C left on the auto-zero capacitors (one gate a side
     counted whole). The second amplifier is lvfia1 scaled to a quarter of its capacitance,
     so its output noise is taken as twice the first one's.
     """
@@ -217,7 +217,7 @@ def transfer(runner, vref, tolerance, name="transfer"):
     return result, bias
 
 
-def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_check=False, offset_bench=False):
+def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_check=False):
     """Model parameters at the run's corner and rate, with the raw figures under other names."""
     unknown = set(parts) - set(PARTS)
     if unknown:
@@ -240,14 +240,15 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
             transfer2_0=1.0,
             transfer2_1=0.0,
             transfer2_2=0.0,
-            offset1=A1 * fit["charge"],
             offset2=0.0,
         )
+        # the constant charge is fitted apart so that it leaves g1 alone; the offset bench
+        # gives o1, and this is its cross-check
+        out["offset1_transfer_constant"] = A1 * fit["charge"]
         for key, value in fit.items():
             if not key.startswith("transfer_"):
                 out[f"transfer1_{key}"] = value
         notes.append("transfer2 not measured, g2 taken as 1")
-        notes.append("offset1 is a1 times the constant charge of the transfer fit, held to held, so it holds what the offset bench reads")
         notes.append("offset2 not measured, taken as 0")
         out["late"] = fit["late"] if late is None else late
         if late is None:
@@ -301,10 +302,15 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
         params = {key: f"{value:.6g}" for key, value in bias.items()}
         params["rate"] = f"{run['fs']:g}"
         figures = runner(BENCHES / "noise.sp", "noise", params)
-        amplifier_uv, output_dc = require(figures, ["noise_amplifier_uv", "noise_output_dc"], "noise")
+        amplifier_uv, stored_uv, output_dc = require(
+            figures, ["noise_amplifier_uv", "noise_stored_uv", "noise_output_dc"], "noise"
+        )
         if abs(output_dc) > 0.05:
             raise MeasurementError(f"noise replica settles {output_dc:.3g} V away from balance")
-        estimate = noise_estimate(temp_c, amplifier_uv * 1e-6, vref)
+        # ci1 keeps only the noise across it when it opens; the rest of the output noise
+        # rides on x and leaves with the next reset of cs1 and the x node
+        out["noise1_output_estimate"] = amplifier_uv * 1e-6 / vref
+        estimate = noise_estimate(temp_c, stored_uv * 1e-6, vref)
         out["noise1"], out["noise2"] = estimate.pop("noise1"), estimate.pop("noise2")
         out.update({f"{key}_estimate": value for key, value in estimate.items()})
         notes.append("noise1 and noise2 are estimates from .noise and kT/C")
@@ -321,12 +327,13 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
         out["comparator_noise"] = comparator_noise(temp_c, vref)
         notes.append("comparator_noise is an estimate from kT/C of its integration nodes")
 
-    # a cross-check only, because the transfer fit's constant already holds this offset
-    if offset_bench:
+    # offset bench with nominal devices, both rates in one run
+    if "offset" in parts:
         figures = runner(BENCHES / "offset.sp", "offset", strict=False)
         rate = "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
         (offset_mv,) = require(figures, [f"offset_mv_{rate}"], "offset")
-        out["offset1_offset_bench"] = offset_mv * 1e-3 * A1 / vref
+        out["offset1"] = offset_mv * 1e-3 * A1 / vref
+        out["offset1_input_mv"] = offset_mv
 
     for name, seconds in runner.cpu.items():
         out[f"cpu_{name}_s"] = seconds
@@ -343,7 +350,6 @@ def main():
             ("parts", str, ",".join(PARTS)),
             ("tolerance", float, 1e-4),
             ("tolerance-check", int, 0),
-            ("offset-bench", int, 0),
         ],
     )
     if not math.isfinite(run["fs"]):
@@ -355,7 +361,6 @@ def main():
         parts=parts,
         tolerance=args.tolerance,
         tolerance_check=bool(args.tolerance_check),
-        offset_bench=bool(args.offset_bench),
     )
     for note in notes:
         print(f"# {note}")
