@@ -365,3 +365,19 @@ reservoir under the dac charge, which lowers the end-of-amplification gain
 more at the lower bias of 250 kHz. lvfia1 was left as it is. The model carries
 the term in g(s), and a fix belongs to lvfia1 (a larger reservoir, or a gain
 at 250 kHz that depends less on the reservoir level).
+
+Step-dependent transfer at ff_hot, 250 kHz
+------------------------------------------
+
+At ff_hot and 250 kHz the transfer bench reads g(s) = 0.99977 + 1.7e-4 s -
+2.0e-3 s^2 on the extracted lvfia1 (``signoff sim``, ff_hot, 250 kHz), a spread
+g(1.6) - g(0.4) of -5.1e-3, with 7.0e-4 of the step left unexplained by the
+fit. The 2 MHz run at the same corner reads a spread of 2.8e-4 and ss_cold at
+250 kHz 1.1e-3. Scratch runs of the schematic at ff, 1.32 V and 250 kHz read a
+spread of 6.5e-3 at 85 C, 5.8e-3 with a 160 pF reservoir and 7.7e-4 at 27 C
+(transfer bench), so most of it follows the temperature and not the reservoir.
+The likely cause is the leakage of the off switches into the floating gates,
+which the gain margin entry above describes, as the virtual-ground dip of a
+large step moves the gates. It was not isolated further and lvfia1 was left as
+it is. By the rule of the SNDR budget the spread gives a third harmonic near
+-64 dBc at a -3 dBFS tone.
