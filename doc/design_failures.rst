@@ -381,3 +381,28 @@ which the gain margin entry above describes, as the virtual-ground dip of a
 large step moves the gates. It was not isolated further and lvfia1 was left as
 it is. By the rule of the SNDR budget the spread gives a third harmonic near
 -64 dBc at a -3 dBFS tone.
+
+Model SNDR missed at 250 kHz
+----------------------------
+
+The model bench, with its parameters from the extracted lvfia1, read 82.9 and
+80.8 dB at tt, 84.4 and 77.6 dB at ss_cold and 83.2 and 65.8 dB at ff_hot, at
+2 MHz and 250 kHz (``signoff sim`` of the model bench, one corner a run). Every
+miss comes from the curvature of g(s) above. Three changes of lvfia1 were tried on the schematic with the
+transfer bench at ff_hot and 250 kHz, where the spread g(1.6) - g(0.4) reads
+6.5e-3 unchanged.
+
+1. Diode switches of the nmos gates (XANP, XANN) at 1 um in place of 2 um:
+   4.1e-3.
+2. Input nmos at 4u/2u in place of 8u/2u, which lifts the stored nmos gate
+   level by about 25 mV: 5.1e-3.
+3. The first change with the reservoir release switches at half width: 3.9e-3.
+
+Scratch runs that shrank one group of switches to 0.15 um placed the rest. The
+nmos diode switches at 0.15 um gave 3.0e-3 and the reservoir release switches
+at an eighth 4.6e-3. The gate precharge, cascode bias and cascode gate
+switches changed nothing, and a smaller virtual-ground switch of integrator1
+made it worse (1.0e-2). The leakage of every off switch on a floating node
+counts, and none of the attempts comes near the 4e-4 that 80 dB needs, so
+lvfia1 was left as it is and the row stays in the pending list. The earlier
+entries on the gain margin at ff_hot describe the same leakage.

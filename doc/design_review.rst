@@ -4,7 +4,8 @@ Design review
 Modulator architecture was reviewed against the specification before design
 work began, and a second reading added findings 10 and 11. A review of the
 first transistor-level cut added findings 12 to 14, and the repairs that
-followed it are findings 15 to 18. Each finding was worked as a concrete case. The last column names the test or run that covers it
+followed it are findings 15 to 18. Findings 19 to 21 came from a review of the
+model and flow sections of the plan before they were built. Each finding was worked as a concrete case. The last column names the test or run that covers it
 now.
 
 .. list-table::
@@ -188,3 +189,42 @@ now.
        The common-mode case is not mended yet.
      - ``signoff/crossed.toml`` (CI), README (Crossed corners), pending row
        ``crossed_input_cm_transfer``
+   * - 19
+     - The gain bench's charge ratio of the largest to the smallest DAC step
+       (0.9977 at ff_hot, 250 kHz), read as a gain linear in the step, gives a
+       third harmonic of -74 dBc and a model SNDR of 73.6 dB. A constant
+       charge error of 0.1 fC, or the solver's tolerance, gives the same
+       ratio.
+     - blocks model_sndr at 250 kHz
+     - A transfer bench runs 23 consecutive samples of integrator1 with steps
+       of 0, ±0.1, ±0.4, ±1.0, ±1.6 and ±1.9 Vref and fits the charge into
+       Ci1 to a cubic in the step with the constant charge, the leak, the late
+       share and a DAC term apart. At reltol 1e-5 against 1e-4 g(s) moved by
+       1.2e-6 (schematic, tt, 2 MHz). The apparent odd term was a DAC charge.
+       The step dependence is real at 250 kHz. Reservoir droop sets it at tt
+       and ss_cold, and leakage of off switches into the floating gates at
+       ff_hot, where the model reads 65.8 dB. The row stays pending.
+     - transfer bench inside every model and dc run (CI), model_sndr row,
+       ``tests/test_model_params.py``, pending row ``modulator:spec:model_sndr``
+   * - 20
+     - Summing the band from bin 0 counts the loop's offset as noise. An
+       offset of 20 µV takes the model's SNDR from 83.9 to 79.8 dB.
+     - blocks model_sndr
+     - The SNDR code (``texel_gauge/sndr.py``) leaves out bins 0 to 3, the
+       Blackman-Harris DC lobe, refuses a tone in bins 0 to 6, and reports
+       the mean of the record apart as dc.
+     - ``tests/test_sndr.py`` (a known DC offset leaves SNDR unchanged and
+       reads as dc, an inverted bitstream and a truncated record fail)
+   * - 21
+     - A generated clock on the counter bit that clocked the amp2 flag is a
+       clock on a divider's own output, which stops the tree builder, and the
+       same net is data for the counter and the decode. The flow would leave
+       no routed database.
+     - blocks route and slack rows
+     - The flag is a third falling-edge register on clk, set when the count
+       reads slot 0 while en is high. The flow places and routes the
+       project's own gate netlist, so the hazard test covers the routed
+       decode, and the flow script fails if a synthesised gate is lost or
+       changed in the routed netlist.
+     - flow bench (route, setup_slow, hold_slow, setup_fast, hold_fast rows,
+       CI), logic bench and reset test

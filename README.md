@@ -22,67 +22,17 @@ D(n+1) = sign(y2(n)), with a1 = b = 0.2 (Cs1 = 2 pF, Ci1 = 10 pF per side) and a
 
 ## Results
 
-Every figure below was made by `signoff run` inside `.ci/run` on a clean clone on 2026-12-20
-(the run of the Simulation budget table). Every bench that holds lvfia1 simulates its drawn
-layout, extracted by Magic with capacitance only, and the other blocks are schematics. No
-figure comes from the model yet. The worst value over the row's corners and inputs is given.
-Corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, -40 °C, worst-case passives) and ff_hot
-(1.32 V, 85 °C, best-case passives).
-
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| dc_2m, weighted mean error, 2 MHz | at most 1 %FS | 0.139 %FS | ss_cold, dcin -0.6 | extracted lvfia1 | met |
-| dc_2m_swing1, held y1 peak, 2 MHz | at most 400 mV | 284 mV | ss_cold, dcin +0.6 | extracted lvfia1 | met |
-| dc_2m_swing2, held y2 peak, 2 MHz | at most 400 mV | 155 mV | ss_cold, dcin +0.6 | extracted lvfia1 | met |
-| dc_250k, weighted mean error, 250 kHz | at most 0.5 %FS | 0.139 %FS | tt, dcin ±0.6 | extracted lvfia1 | met |
-| dc_250k_swing1, held y1 peak, 250 kHz | at most 400 mV | 260 mV | tt, dcin -0.6 | extracted lvfia1 | met |
-| dc_250k_swing2, held y2 peak, 250 kHz | at most 400 mV | 124 mV | tt, dcin -0.6 | extracted lvfia1 | met |
-| gain, lvfia1 at the end of amplification | at least 40 dB | 42.50 dB | ff_hot, 250 kHz | extracted lvfia1 | met |
-| energy_ratio, lvfia1, 250 kHz over 2 MHz | 0.8 to 1.5 | 0.970 to 0.997 | every corner | extracted lvfia1 | met |
-| offset, first integrator, 30 seeds | ±1 mV at 3 sigma | 0.611 mV (mean 0.005 mV, sigma 0.202 mV) | tt | extracted lvfia1 | met |
-| power, 1.2 V, 2 MHz | at most 50 µW | 28.1 µW | tt | extracted lvfia1 | met |
-| stability1, first integrator overshoot | at most 5 % | 0 % | every corner, both rates | extracted lvfia1 | met |
-| stability2, second integrator overshoot | at most 5 % | 0 % | every corner, both rates | extracted lvfia1 | met |
-| startup, cycles until both biases settle | at most 4 | 2 | ss_cold, 2 MHz | extracted lvfia1 | met |
-| logic_bench, failures of the phase generator bench | 0 | 0 | Icarus | RTL and gates | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL and gates | met |
-| model_sndr, agreement | | | | | model not built |
-| route, setup and hold slack | | | | | flow not built |
-
-The dc error is 0 at dcin 0 on every corner because the bitstream alternates exactly. The
-start-up row settles in one cycle everywhere but ss_cold at 2 MHz, where lvfia1's stored
-pmos bias moves by 1.6 mV after the first auto-zero. `doc/startup_biases.png` (made by `make
-plot-startup` from four runs of the start-up bench outside signoff on 2026-12-20) shows the
-four stored gate biases of both amplifiers against the auto-zero count at ss_cold and ff_hot.
-
-The mean and sigma of the offset come from the same 30 seeds. On the schematic, before the
-core was drawn, the same seeds read -0.753 mV at tt, -0.882 mV at ss_cold and -1.345 mV at
-ff_hot (`signoff sim` outside CI). The extracted core was run at tt only, where the locked row
-is judged, and the margin wanted elsewhere is listed in `signoff/pending`.
-
-The benches print more figures beside their rows, from the same run:
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| gain around a held output of ±0.2 V, 250 kHz | 44.89 dB | 45.00 dB | 42.11 dB |
-| charge into Ci1, smallest DAC step, 2 MHz (ideal 60 fC) | 59.92 fC | 59.91 fC | 59.93 fC |
-| charge into Ci1, largest DAC step, 2 MHz (ideal 960 fC) | 958.6 fC | 958.7 fC | 958.2 fC |
-| ratio of the two relative transfers, 250 kHz | 0.9991 | 0.9989 | 0.9982 |
-| lvfia1 energy per sample, 250 kHz | 7.22 pJ | 5.53 pJ | 9.00 pJ |
-| lvfia1 energy per sample, 2 MHz | 7.41 pJ | 5.69 pJ | 9.03 pJ |
-| y1 common mode at the first amplification, 2 MHz | 536 mV | 483 mV | 552 mV |
-| y2 common mode at the first amplification, 2 MHz | 492 mV | 523 mV | 442 mV |
-| comparator decision time, 1 mV at 0.5 V common mode | 0.44 ns | 1.39 ns | 0.27 ns |
-
-The power bench splits the 28.1 µW at tt into 7.5 µW for the phase generator (48 kit cells
-at transistor level, 32 MHz clock) and 20.9 µW for the analog core with its switch drivers.
-refp sources 7.38 µA and refn sinks 8.60 µA.
+`doc/datasheet.rst` gives the ports, operating conditions and timing of the IP, every row of
+the specification with its limit, worst figure, corner and source (model, schematic or
+extracted layout) and the run that made it, the real-number model with its parameters at
+each corner, and the plots. Rows not yet met, and every part not yet built, are listed in
+`signoff/pending`, which CI prints at the end of each run.
 
 ### Loop coefficients
 
 The dc bench fits the held outputs of each run against its own bitstream (samples 32 to 255)
 to y1(n) - y1(n-1) = a1 (u - (1 - m) D(n) - m D(n-1)) and y2(n) - y2(n-1) = a2 (y1(n) - b D(n)),
-each with a constant term. In the same CI run:
+each with a constant term. In the CI run of 2026-12-20 with the drawn core (256 samples a run):
 
 | Coefficient | Loop equation | 2 MHz, every corner and input | 250 kHz, tt |
 |---|---|---|---|
@@ -98,9 +48,6 @@ started from rest. In the loop equation itself, a first decision taken the other
 y2 = 0 gives 240 mV, and a later decision taken with y2 within a fraction of a millivolt of
 zero can lengthen a run of equal bits further, so the peak depends on the path that the
 solver's rounding picks, not on the coefficients.
-
-Rows not yet met, and every part not yet built, are listed in `signoff/pending`, which CI
-prints at the end of each run.
 
 ## Drawn core
 
@@ -199,7 +146,7 @@ nmos switches conduct. That is not mended yet and stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the whole modulator at the typical corner, 2 MHz, dc input +0.3 of full scale, 256 samples, and prints its figures |
+| `make run` | runs the whole modulator at the typical corner, 2 MHz, dc input +0.3 of full scale, 160 samples, with the model at the same corner and input, and prints its figures |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 | `make bench-NAME CORNER=tt` | runs one bench at one corner through signoff |
 | `make pilot` | the timed 16-sample whole-circuit run at ss_cold |
@@ -209,51 +156,21 @@ nmos switches conduct. That is not mended yet and stands in `signoff/pending`.
 | `make layout` | writes the drawn core, `build/gds/lvfia1.gds` (part of `make build`) |
 | `make plot-layout` | rewrites `doc/lvfia1_layout.png` from the drawn core |
 | `make plot-startup` | runs the start-up bench at ss_cold and ff_hot, both rates, outside signoff, and rewrites `doc/startup_biases.png` |
+| `make flow`, `make -s flow-bench` | places and routes the phase generator's gate netlist with the stock OpenROAD flow in `build/flow` and prints route violations and slow and fast slack |
+| `make routed-spice` | writes the routed phase generator as kit cells for the benches (part of `make build`) |
+| `make sndr-sweep PARAMS=file OUT=file` | sweeps the model's SNDR against input level and tone frequency on one parameter file |
+| `make record LABEL="..."` | copies the row tables and the model's parameters of a whole signoff run in `build/signoff` into `doc/results` |
+| `make datasheet-sweep`, `make plot-datasheet` | the SNDR sweep at the recorded worst corner, and the datasheet's plots from `doc/results` |
 
 The project needs `signoff`, the sign-off tool of the chip team, on the PATH, with ngspice,
-Icarus Verilog, Yosys, KLayout, Magic and netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Icarus Verilog, Yosys, OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout, Magic and netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
 The layout script needs the Python packages gdstk and klayout (`requirements.txt`). Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, which is not a sign-off.
 
-## Ports of modulator
+## Held outputs
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) analog and logic supply, -40 to 85 °C |
-| clk | input | master clock, 16 times the sample rate (32 MHz at 2 MHz, 4 MHz at 250 kHz) |
-| en | input | enable, active high, released between rising clk edges; low resets the phase generator, holds both Ci at their common-mode charge and clears the latch |
-| fs_sel | input | static rate select, 1 for 2 MHz and 0 for 250 kHz; no phase depends on it, because every phase is counted in clk periods |
-| inp, inn | input | differential input, 0.5 V common mode (0.4 to 0.6 V), full scale ±0.6 V differential |
-| refp, refn | input | 0.8 V and 0.2 V; each must be driven with a source resistance of 100 Ω or less |
-| bit | output | modulator output, valid from slot 1 to slot 13 of each sample |
-
-The reference source resistance matters because the DAC and the auto-zero precharge draw a
-signal-dependent charge from refp and refn. At 2 MHz the power bench measured 7.65 µA out of
-refp and 9.06 µA into refn at tt.
-
-## Timing
-
-One sample is 16 slots of one clk period. The phase generator (`rtl/phase_gen.sv`) decodes
-every phase from a 4-bit Gray counter and two falling-edge registers.
-
-| Slots | First integrator | Second integrator | Comparator |
-|---|---|---|---|
-| 0 | Cs1 opens, X1 side at the slot start, input side and reservoir at mid-slot | reset, gates precharged | deciding |
-| 1 | amplify u - D | auto-zero | D in use |
-| 2 to 6 | amplify | Cs2 tracks y1 | |
-| 7 | hold | Cs2 opens, X2 side at the slot start, y1 side and reservoir at mid-slot | |
-| 8 | reset, gates precharged | amplify y1 - bD | |
-| 9 | auto-zero | amplify | |
-| 10 to 13 | Cs1 tracks input | amplify | |
-| 14 | Cs1 tracks input | hold | strobe |
-| 15 | Cs1 tracks input | hold | deciding |
-
-After en rises the generator starts in slot 7, so lvfia1 is reset and auto-zeroed in slots 8
-and 9 before its first amplification, and a flag register clocked by the counter holds amp2
-off until lvfia2 has been auto-zeroed once.
-
-Cs2 keeps the y1 of the instant its X2 side opens, at the start of slot 7, and the comparator
+The slot table of the phases is in the datasheet. Cs2 keeps the y1 of the instant its X2 side opens, at the start of slot 7, and the comparator
 decides on the y2 of the strobe, at the start of slot 14. The held outputs that the swing rows
 judge and the loop fit uses are read 0.02 slot before those edges. After them each amplifier
 releases its output, which then floats and takes the channel charge of its switches. In a
@@ -263,18 +180,14 @@ readings apart as `int1_released_peak_mv` and `int2_released_peak_mv`.
 
 ## Simulation budget
 
-The dc rows need twelve 256-sample runs of the whole circuit, every analog block as
+The dc rows need twelve 160-sample runs of the whole circuit, every analog block as
 transistors and the synthesised phase generator co-simulated in Icarus through d_cosim with
 a digital clock. Every phase edge lies on a clk edge, only the seven measured nodes are saved,
 and the time step is limited to a tenth of a clk period. A pulse source on a resistor of its
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
-step rejected across an edge ended one run with "timestep too small". The breakpoints raised
-the time points per clk period from 22.5 to 56 and a 256-sample run at 2 MHz from 920 to
-1010 s to 1410 to 1575 s of CPU (the two CI runs of 2026-12-20 before the core was drawn),
-with fewer Newton iterations per point. The extracted lvfia1 (53 transistors as Magic sees
-them, with every finger and dummy apart, and 305 wiring capacitors) and the shorter step
-limit raised it again, to 2181 to 2337 s at 2 MHz and 2629 to 2653 s at 250 kHz, at about the
-same number of time points per clk period (the CI run of 2026-12-20 with the drawn core).
+step rejected across an edge ended one run with "timestep too small". The extracted lvfia1
+(53 transistors as Magic sees them, with every finger and dummy apart, and 305 wiring
+capacitors) costs about 8.5 s of CPU per sample at 2 MHz and 10.3 s at 250 kHz.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
 in the others, tt, 2 MHz, dcin +0.3). After each edge the step is set by the charge error of
@@ -288,29 +201,29 @@ samples, because some decisions are taken with y2 within 0.5 mV of zero. The wei
 stays within 0.02 % FS of it, but the held peaks follow the path (242 to 308 mV for y1 at tt,
 2 MHz, dcin +0.6, read in the middle of slot 7 before the held reads moved).
 
-| Figure, CI run on a clean clone with the drawn core, 2026-12-20, 8 cores | Value |
-|---|---|
-| one 256-sample dc run on the extracted core, CPU time | 2181 to 2337 s at 2 MHz, 2629 to 2653 s at 250 kHz |
-| time points per clk period, Newton iterations per point | 58.9 to 66.7, 2.51 to 2.58 |
-| one start-up run (10 samples after 16 us of reset), CPU time | 177 to 189 s |
-| whole `.ci/run`, wall time | 108 minutes (6477 s) |
-| whole `.ci/run`, CPU time (user and system, every process) | 691 minutes (685.8 user, 5.0 system), 468 of them in the twelve dc runs |
-| projected wall time on 2 cores | about 345 minutes, above CI's 120-minute limit |
+With 256 samples a run, the CI run of 2026-12-20 with the drawn core took 108 minutes on 8
+cores (691 CPU-minutes, 468 of them in the twelve dc runs), and the landing run of the same
+sources 120 minutes, at CI's limit, before the model and the flow joined it. Three changes
+made room for them. The dc record is 160 samples, 20 of them discarded, which cuts each run by
+about 37 %. The loop equation in numpy (241 inputs from -0.6 to 0.6) shows that the weighted
+mean of 160 samples resolves the input to 0.1 % FS at any input and to 0.04 % FS at the locked
+inputs, against 0.03 % FS at 256 samples. The gain bench simulates lvfia1 alone, without the
+two integrators that measured the charge of the smallest and largest DAC step (the transfer
+bench does that now), which cut it from about 270 s to 50 s a run. The model bench takes the
+late share of the DAC step from the transfer bench and runs no short dc run. The parameter
+benches of the model cost about 4 CPU-minutes a run on the extracted core (transfer 65 s,
+offset 62 s, gain 48 s, reference 48 s, comparator 8 s, noise 1 s, `signoff sim` of the model
+bench at every corner), and every dc run repeats them for its agreement figure.
 
-The dc bench allows 90 minutes a run. The whole run stays far above the 30 minutes that CI aims
-at because of the twelve whole-circuit runs, which take two thirds of its CPU, and on a 2-core
-machine it would not finish within CI's limit. That projection divides the CPU time above by
-two and is not a run on 2 cores.
+## Open items
 
-## Parts not built yet
-
-These parts are specified and listed in `signoff/pending`, each with its rule.
-
-| Part | Rule it must meet |
-|---|---|
-| real-number model (SystemVerilog, Icarus) | SNDR of at least 80 dB at -3 dBFS and OSR 128 at the worst corner and both rates, with its parameters from the corner benches, and a weighted mean within 0.3 % FS of the transistors on the dc bench. It must carry the signal-dependent drop of refp and refn across their 100 Ω source resistance. |
-| phase generator flow (OpenROAD) | routed with no violation, no negative setup or hold slack at the slow and fast corners with a 5 % derate. The flag register that holds amp2 off is clocked by a counter bit today and becomes a third falling-edge register on clk first, so that the flow needs no generated clock. |
-| planted fault of the model | one circuit fault that moves a figure of the model, caught by the model's SNDR row or the agreement row. |
+Two items stay open in `signoff/pending`. The model's SNDR misses the 80 dB row at 250 kHz at
+every corner but tt, because the transfer of the first integrator falls with the step
+(reservoir droop at tt and ss_cold, leakage of the off switches on the floating gates at
+ff_hot). The planted fault that must move a figure of the model is written
+(`tests/faults/lvfia1_reservoir_three_units.patch`) and moves the model's SNDR at tt,
+250 kHz from 80.8 to 70.5 dB, but signoff counts a fault as caught only on a row that passes
+without it, so it becomes a `[[fault]]` once the SNDR row is met.
 
 ## Layout of the repository
 
@@ -319,9 +232,11 @@ These parts are specified and listed in `signoff/pending`, each with its rule.
 | `circuits/` | one hand-written SPICE subcircuit per block |
 | `layout/` | the layout script of the drawn core |
 | `rtl/` | the phase generator |
+| `model/` | the real-number model of the modulator and its ideal parameter file |
+| `flow/` | the OpenROAD flow settings and script of the phase generator |
 | `benches/` | ngspice benches, one per figure group |
 | `texel_gauge/` | measurement code run by the command benches |
 | `scripts/` | sizing sweeps, synthesis and netlist conversion |
 | `signoff/` | the sign-off configurations (`modulator.toml`, `lvfia.toml` for the drawn core and `crossed.toml` for the crossed corners), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, logic benches and planted faults |
-| `doc/` | design review, design failures, the generated sizing tables, the start-up plot and the picture of the drawn core |
+| `doc/` | the datasheet with its plots and recorded results (`doc/results`, generated), design review, design failures, the generated sizing tables |
