@@ -165,13 +165,20 @@ netlist of kit cells at transistor level, or its gate netlist co-simulated in
 Icarus in the dc and start-up benches. The model takes its parameters from
 benches of the extracted lvfia1 in the same run.
 
-The model's rows, from the runs named in the table's first line:
+Every row below was judged by ``signoff run`` in the run named in the table's
+first line. The status column is signoff's own wording, in which a bench that
+also holds schematic blocks reads as met on the schematic even where lvfia1 is
+its extracted layout.
 
-.. include:: results/table_model.rst
+.. include:: results/table_modulator.rst
 
 The drawn core alone, judged in ``signoff/lvfia.toml``:
 
 .. include:: results/table_lvfia.rst
+
+The crossings of the operating ranges, judged in ``signoff/crossed.toml``:
+
+.. include:: results/table_crossed.rst
 
 The model's SNDR row is not met at 250 kHz. It stands in the pending list with
 the attempts made on it (see Model below).
@@ -226,7 +233,7 @@ f_B/10), OSR 128, and bins 0 to 3 left out. The mean of the record is reported
 apart. The noise terms are estimates, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
-.. list-table:: Model at each corner, from the model bench runs recorded in doc/results/model.csv
+.. list-table:: Model at each corner, from the CI run recorded in doc/results/model.csv
    :header-rows: 1
 
    * - Corner, rate
@@ -303,8 +310,8 @@ Amplifier and start-up
 .. figure:: lvfia1_corners.png
 
    Gain of the extracted lvfia1 at both rates and its energy ratio (250 kHz
-   over 2 MHz) at each corner, from the signoff run of ``signoff/lvfia.toml``
-   recorded in ``doc/results/rows.csv``.
+   over 2 MHz) at each corner, from the CI run recorded in
+   ``doc/results/rows.csv``.
 
 .. figure:: startup_biases.png
 

@@ -402,7 +402,11 @@ Scratch runs that shrank one group of switches to 0.15 um placed the rest. The
 nmos diode switches at 0.15 um gave 3.0e-3 and the reservoir release switches
 at an eighth 4.6e-3. The gate precharge, cascode bias and cascode gate
 switches changed nothing, and a smaller virtual-ground switch of integrator1
-made it worse (1.0e-2). The leakage of every off switch on a floating node
-counts, and none of the attempts comes near the 4e-4 that 80 dB needs, so
+made it worse (1.0e-2). A T-switch in place of each nmos diode switch, its
+middle node held at vss outside auto-zero, gave 5.4e-3, so the channel of that
+switch is not the main path. The gate's own junctions are a likely one, because
+the stored nmos gate level is only about 90 mV above vss at ff_hot and 250 kHz
+and the dip of X at a large step takes it near vss. The leakage of every off
+switch on a floating node counts, and none of the attempts comes near the 4e-4 that 80 dB needs, so
 lvfia1 was left as it is and the row stays in the pending list. The earlier
 entries on the gain margin at ff_hot describe the same leakage.

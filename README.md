@@ -81,19 +81,20 @@ and the largest difference between partners. `signoff/modulator.toml` and
 the integrators and the modulator core themselves, because a listed parent would bring its
 children's schematics with it.
 
-In the CI run `signoff/lvfia.toml` read:
+In the CI run of 2026-12-20 at e187962 `signoff/lvfia.toml` read:
 
 | Row or check | Limit | Worst | Where |
 |---|---|---|---|
 | DRC, kit's KLayout deck | no error | no error | |
 | LVS, Magic and netgen | match | match | |
-| gain, extracted | at least 40 dB | 42.50 dB (43.99 dB on the schematic) | ff_hot, 250 kHz |
+| gain, extracted | at least 40 dB | 42.49 dB (43.99 dB on the schematic) | ff_hot, 250 kHz |
 | energy_ratio, extracted | 0.8 to 1.5 | 0.970 to 0.997 | every corner |
 | offset, extracted, 30 seeds | ±1 mV at 3 sigma | 0.611 mV (mean 0.005 mV, -0.602 mV at minus 3 sigma) | tt |
 | coupling, largest difference between partners | at most 0.2 fF | 0.0018 fF | |
 | planted layout fault (the nmos half of the pmos gates' diode switch drawn at 0.13 µm) | caught | caught by LVS | |
 
-Summed from the extracted netlist of the same CI run, partners differ more in their capacitance
+Summed from the extracted netlist of the CI run of 2026-12-20 at 4cf02b1 (the layout has not changed
+since), partners differ more in their capacitance
 to nets that are not switched lines: up to 0.15 fF between each gate and its own inverter's drain, and 0.38 fF between ndrain_p and ndrain_n on
 rbot, because the drains of the interdigitated input units run on tracks of their own. The
 extracted wiring adds about 60 fF to each floating gate, 24 fF to each output, 21 fF to each
@@ -121,7 +122,8 @@ everywhere.
 | tt_bcs | tt, 1.2 V, 27 °C, best-case | 46.32 dB | 46.35 dB | 0.981 | 0.98 ns |
 
 The input common mode was moved to 0.4 V and 0.6 V at ss_cold and ff_hot on the gain bench,
-whose two integrator1 instances see the common-mode step at X1. Gain did not move. The charge
+whose two integrator1 instances saw the common-mode step at X1 until the transfer bench took
+over that measurement. Gain did not move. The charge
 moved into Ci1 by the smallest and the largest DAC step, relative to its ideal value, was:
 
 | Corner, rate | 0.4 V small | 0.4 V large | 0.6 V small | 0.6 V large |
@@ -132,7 +134,7 @@ moved into Ci1 by the smallest and the largest DAC step, relative to its ideal v
 | ff_hot, 2 MHz | 1.0002 | 0.9992 | 1.0000 | 0.9981 |
 
 Since the core was drawn, `signoff/crossed.toml` simulates the extracted lvfia1. In the CI run
-its lowest gain was 43.80 dB and its lowest large-signal gain 43.60 dB (ff_low_hot, 250 kHz,
+of 2026-12-20 at e187962 its lowest gain was 43.78 dB and its lowest large-signal gain 43.58 dB (ff_low_hot, 250 kHz,
 against 45.57 and 45.25 dB on the schematic), the energy ratio 0.968 to 1.000 and the
 decision time at most 1.60 ns (fs_low_hot). No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
 at ff_low_hot (41.1 dB) and ss_high_cold (41.9 dB), within 2 dB of the row, and the input pair
@@ -187,7 +189,8 @@ and the time step is limited to a tenth of a clk period. A pulse source on a res
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The extracted lvfia1
 (53 transistors as Magic sees them, with every finger and dummy apart, and 305 wiring
-capacitors) costs about 8.5 s of CPU per sample at 2 MHz and 10.3 s at 250 kHz.
+capacitors) costs 6.7 to 8.0 s of CPU per sample at 2 MHz and 8.7 to 9.0 s at 250 kHz in the
+CI run below.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
 in the others, tt, 2 MHz, dcin +0.3). After each edge the step is set by the charge error of
@@ -214,6 +217,20 @@ late share of the DAC step from the transfer bench and runs no short dc run. The
 benches of the model cost about 4 CPU-minutes a run on the extracted core (transfer 65 s,
 offset 62 s, gain 48 s, reference 48 s, comparator 8 s, noise 1 s, `signoff sim` of the model
 bench at every corner), and every dc run repeats them for its agreement figure.
+
+| Figure, CI run of 2026-12-20 at e187962 on a clean clone, 8 cores | Value |
+|---|---|
+| one 160-sample dc run on the extracted core, transient only, CPU time | 1071 to 1275 s at 2 MHz, 1394 to 1445 s at 250 kHz |
+| time points per clk period, Newton iterations per point | 58.3 to 65.9, 2.52 to 2.59 |
+| parameter benches of one model or dc run, CPU time (mean of the six model runs) | 208 s (transfer 59, offset 52, gain 49, reference 41, comparator 6.5, noise 0.9) |
+| one start-up run (10 samples after 16 us of reset), CPU time | 150 to 188 s |
+| whole `.ci/run`, wall time | 62 minutes (3717 s) |
+| whole `.ci/run`, CPU time (user and system, every process) | 446 minutes (442.4 user, 3.6 system) |
+| projected wall time on 2 cores | about 223 minutes, above CI's 120-minute limit |
+
+The dc bench allows 90 minutes a run. The whole run is still twice the 30 minutes that CI aims
+at, and on a 2-core machine it would not finish within CI's limit. That projection divides
+the CPU time above by two and is not a run on 2 cores.
 
 ## Open items
 
