@@ -5,8 +5,9 @@ Modulator architecture was reviewed against the specification before design
 work began, and a second reading added findings 10 and 11. A review of the
 first transistor-level cut added findings 12 to 14, and the repairs that
 followed it are findings 15 to 18. Findings 19 to 21 came from a review of the
-model and flow sections of the plan before they were built. Each finding was worked as a concrete case. The last column names the test or run that covers it
-now.
+Model and Phase generator flow sections of the modulator architecture before
+they were built. Each finding was worked as a concrete case. The last column
+names the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1

@@ -30,18 +30,23 @@ each corner, and the plots. Rows not yet met, and every part not yet built, are 
 
 ### Loop coefficients
 
-The dc bench fits the held outputs of each run against its own bitstream (samples 32 to 255)
+The dc bench fits the held outputs of each run against its own bitstream (samples 20 to 159)
 to y1(n) - y1(n-1) = a1 (u - (1 - m) D(n) - m D(n-1)) and y2(n) - y2(n-1) = a2 (y1(n) - b D(n)),
-each with a constant term. In the CI run of 2026-12-20 with the drawn core (256 samples a run):
+each with a constant term. In the CI run of 2026-12-20 at e187962 (160 samples a run):
 
 | Coefficient | Loop equation | 2 MHz, every corner and input | 250 kHz, tt |
 |---|---|---|---|
 | a1, from the input (dcin ±0.6) | 0.2 | 0.199 to 0.199 | 0.201 to 0.201 |
-| a1, from the DAC | 0.2 | 0.199 to 0.199 | 0.201 to 0.201 |
-| m, late share of the DAC step | 0 | 0.0009 to 0.0026 | 0.0100 to 0.0132 |
-| a2 | 0.25 | 0.252 to 0.257 | 0.253 to 0.258 |
+| a1, from the DAC | 0.2 | 0.199 to 0.200 | 0.201 to 0.201 |
+| m, late share of the DAC step | 0 | 0.0010 to 0.0026 | 0.0100 to 0.0133 |
+| a2 | 0.25 | 0.251 to 0.257 | 0.253 to 0.258 |
 | b | 0.2 | 0.191 to 0.197 | 0.189 to 0.194 |
-| rms left over, y1 and y2 | | 0.16 and 0.33 mV or less | 0.38 and 0.40 mV or less |
+| rms left over, y1 and y2 | | 0.16 and 0.33 mV or less | 0.37 and 0.38 mV or less |
+
+The late share m that the dc bench fits is its own input to the model for the agreement row.
+The model bench takes m from the transfer bench of integrator1 alone, which reads 1.7e-4 to
+7.3e-4, because a short whole-circuit run for it, as the Model section of the modulator
+architecture has it, would double the cost of each model run.
 
 The held y1 peak at ±0.6 FS (up to 284 mV) is above the 192 mV of the noiseless loop equation
 started from rest. In the loop equation itself, a first decision taken the other way at
