@@ -406,7 +406,10 @@ made it worse (1.0e-2). A T-switch in place of each nmos diode switch, its
 middle node held at vss outside auto-zero, gave 5.4e-3, so the channel of that
 switch is not the main path. The gate's own junctions are a likely one, because
 the stored nmos gate level is only about 90 mV above vss at ff_hot and 250 kHz
-and the dip of X at a large step takes it near vss. The leakage of every off
-switch on a floating node counts, and none of the attempts comes near the 4e-4 that 80 dB needs, so
+and the dip of X at a large step takes it near vss. With every auto-zero diode
+switch at 0.15 um the spread read 2.5e-3, and with the reservoir release
+switches at an eighth as well 2.0e-3, so a fifth of the effect lies outside
+those switches and was not found. The leakage of every off switch on a floating
+node counts, and none of the attempts comes near the 4e-4 that 80 dB needs, so
 lvfia1 was left as it is and the row stays in the pending list. The earlier
 entries on the gain margin at ff_hot describe the same leakage.
