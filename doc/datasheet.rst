@@ -156,7 +156,9 @@ its 160 samples after en.
 Performance
 -----------
 
-Each row below is a locked limit of the specification. Corners are tt (1.2 V,
+The rows of the modulator are the locked limits of the specification. The
+coupling row of the drawn core and the rows at the crossings are the project's
+own. Corners are tt (1.2 V,
 27 °C), ss_cold (ss, 1.08 V, -40 °C, worst-case passives) and ff_hot (ff,
 1.32 V, 85 °C, best-case passives). Every bench that holds lvfia1 simulates
 its drawn layout, extracted with capacitance only. The other blocks are
@@ -165,8 +167,8 @@ netlist of kit cells at transistor level, or its gate netlist co-simulated in
 Icarus in the dc and start-up benches. The model takes its parameters from
 benches of the extracted lvfia1 in the same run.
 
-Every row below was judged by ``signoff run`` in the run named in the table's
-first line. The status column is signoff's own wording, in which a bench that
+Each table was judged by ``signoff run`` in the run named in its first line.
+The status column is signoff's own wording, in which a bench that
 also holds schematic blocks reads as met on the schematic even where lvfia1 is
 its extracted layout.
 
