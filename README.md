@@ -229,7 +229,7 @@ bench at every corner), and every dc run repeats them for its agreement figure.
 | time points per clk period, Newton iterations per point | 58.3 to 65.9, 2.52 to 2.59 |
 | parameter benches of one model or dc run, CPU time (mean of the six model runs) | 208 s (transfer 59, offset 52, gain 49, reference 41, comparator 6.5, noise 0.9) |
 | one start-up run (10 samples after 16 us of reset), CPU time | 150 to 188 s |
-| whole `.ci/run`, wall time | 62 minutes (3717 s) |
+| whole `.ci/run`, wall time | 62 minutes (3717 s); 69 minutes (4119 s) in a second run at 46c60b3, whose row tables were identical |
 | whole `.ci/run`, CPU time (user and system, every process) | 446 minutes (442.4 user, 3.6 system) |
 | projected wall time on 2 cores | about 223 minutes, above CI's 120-minute limit |
 
