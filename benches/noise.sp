@@ -17,12 +17,17 @@ lvfia1 output noise in the integrator loop at its end-of-auto-zero bias
 .param ncasc=0.62
 .param hold=10g
 
-* supplies and references
-Vvdd vdd 0 {vdd}
+* supplies and references through their source resistance, as in the transient benches
+Vvdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 1
+Cvdd vdd 0 1n
 Vvss vss 0 0
-Vrefp refp 0 {vrefp}
-Vrefn refn 0 {vrefn}
-Vvcm vcm 0 {(vrefp+vrefn)/2}
+Vrefp refp_src 0 {vrefp}
+Rrefp refp_src refp 100
+Vrefn refn_src 0 {vrefn}
+Rrefn refn_src refn 100
+Vvcm vcm_src 0 {(vrefp+vrefn)/2}
+Rvcm vcm_src vcm 100
 Vflo flo_node 0 {rate/16}
 
 * amplification slots: reservoir released, cascodes on, reset and auto-zero off

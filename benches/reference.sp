@@ -152,7 +152,7 @@ Rdpb2 dpb2_s dp2_b 100
 Rdn2 dn2_s dn2 100
 Rdnb2 dnb2_s dn2_b 100
 
-* comparator input with wiring
+* comparator input and wiring, as capacitance, because the comparator draws nothing from the references
 XLP y2p vss cparasitic c=20f
 XLN y2n vss cparasitic c=20f
 

@@ -288,11 +288,17 @@ analysis and its devices are silent in transient.
      - -65.9
      - 65.8
 
+After that run the noise bench got the same source resistances on its supply
+and references as the transient benches. The noise estimate moved by less than
+1e-5 of itself, and the SNDR at tt and 2 MHz moved from 82.9 to 82.45 dB
+(``signoff sim`` of the model bench at every corner, 2026-12-20), because the
+seeded noise draw is a different one. The other five figures did not change.
+
 At 2 MHz the model meets the 80 dB row at every corner. At 250 kHz the
 transfer of the first integrator falls with the step. At tt and ss_cold the
 reservoir droops under the DAC charge, and at ff_hot the off switches on the
 floating gates leak. The third harmonic then sets the SNDR. The ideal loop
-reads 86.15 dB at the same tone, so the 86 dB stretch row needs a change of
+reads 86.15 dB at the same tone (``tests/test_model.py``), so the 86 dB stretch row needs a change of
 loop as well.
 
 .. figure:: model_spectrum.png
@@ -326,7 +332,7 @@ Phase generator
 
 ``rtl/phase_gen.sv`` counts slots in a 4-bit Gray counter and decodes every
 phase from it and three falling-edge registers, so no output can glitch when
-one counter bit changes. Yosys maps it onto sg13g2_stdcell (48 cells). The
+one counter bit changes. Yosys maps it onto 48 cells of sg13g2_stdcell (``make synth``, 2026-12-20). The
 stock OpenROAD flow places and routes that gate netlist at 32 MHz on a 96 µm
 square die, and ``flow/run.sh`` reports the route and the slack at the slow
 (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners, each loaded alone,

@@ -388,8 +388,10 @@ Model SNDR missed at 250 kHz
 The model bench, with its parameters from the extracted lvfia1, read 82.9 and
 80.8 dB at tt, 84.4 and 77.6 dB at ss_cold and 83.2 and 65.8 dB at ff_hot, at
 2 MHz and 250 kHz (``signoff sim`` of the model bench, one corner a run). Every
-miss comes from the curvature of g(s) above. Three changes of lvfia1 were tried on the schematic with the
-transfer bench at ff_hot and 250 kHz, where the spread g(1.6) - g(0.4) reads
+miss comes from the curvature of g(s) above. Three changes of lvfia1 were
+tried on the schematic with the transfer bench at ff_hot and 250 kHz, run
+outside signoff (``python3 -m texel_gauge.model_params --corner ff_hot --fs
+250e3 --parts transfer``, 2026-12-20), where the spread g(1.6) - g(0.4) reads
 6.5e-3 unchanged.
 
 1. Diode switches of the nmos gates (XANP, XANN) at 1 um in place of 2 um:
@@ -413,3 +415,37 @@ those switches and was not found. The leakage of every off switch on a floating
 node counts, and none of the attempts comes near the 4e-4 that 80 dB needs, so
 lvfia1 was left as it is and the row stays in the pending list. The earlier
 entries on the gain margin at ff_hot describe the same leakage.
+
+Model noise taken at the amplifier output
+-----------------------------------------
+
+The first noise estimate added the whole output noise of lvfia1 from
+``.noise`` to y1 each sample, 1.0e-4 Vref at tt and 250 kHz, and with it the
+model's noise floor alone came near 80 dB by a hand estimate. Only the noise across Ci1 stays in
+the integrator when Ci1 opens. The rest rides on X and leaves with the next
+reset of Cs1 and X. The noise bench now also reports the voltage across both
+Ci1 through a behavioural probe of its own, and the model takes that part,
+1.9e-5 Vref at the same corner (``signoff sim`` of the model bench,
+2026-12-20).
+
+CI at its time limit
+--------------------
+
+With the drawn core the CI run took 108 minutes on 8 cores, and its landing
+run 7194 s, 6 s under CI's limit, before the model and the flow were added.
+The twelve 256-sample dc runs took two thirds of the CPU, and the gain bench
+simulated two integrators beside the amplifier in each of its six runs. The
+dc record is now 160 samples and the gain bench simulates lvfia1 alone, and
+with the model, its parameter benches and the flow the CI run of e187962 took
+62 minutes.
+
+Planted model fault not caught
+------------------------------
+
+The first planted fault for the model drew the output-plate switches of Ci1
+at the size of the clear switches (1u/2u in place of 8u/16u). On a patched
+copy the model bench read 80.8 and 82.7 dB at tt (250 kHz and 2 MHz) against
+80.8 and 82.9 dB without it, because the switch only lowered g by a constant
+(1.1e-3) and left the curvature alone. A reservoir of three units in place of
+five raises the curvature and takes the 250 kHz figure to 70.5 dB, and that
+patch was kept.

@@ -213,11 +213,13 @@ With 256 samples a run, the CI run of 2026-12-20 with the drawn core took 108 mi
 cores (691 CPU-minutes, 468 of them in the twelve dc runs), and the landing run of the same
 sources 120 minutes, at CI's limit, before the model and the flow joined it. Three changes
 made room for them. The dc record is 160 samples, 20 of them discarded, which cuts each run by
-about 37 %. The loop equation in numpy (241 inputs from -0.6 to 0.6) shows that the weighted
+about 37 %. A scratch run of the loop equation in numpy on 2026-12-20 (241 inputs from -0.6 to
+0.6, not committed) shows that the weighted
 mean of 160 samples resolves the input to 0.1 % FS at any input and to 0.04 % FS at the locked
 inputs, against 0.03 % FS at 256 samples. The gain bench simulates lvfia1 alone, without the
 two integrators that measured the charge of the smallest and largest DAC step (the transfer
-bench does that now), which cut it from about 270 s to 50 s a run. The model bench takes the
+bench does that now), which cut it from about 270 s a run (`signoff sim` of the parameter
+benches at tt before the change) to 49 s (mean of the model runs in the CI run below). The model bench takes the
 late share of the DAC step from the transfer bench and runs no short dc run. The parameter
 benches of the model cost about 4 CPU-minutes a run on the extracted core (transfer 65 s,
 offset 62 s, gain 48 s, reference 48 s, comparator 8 s, noise 1 s, `signoff sim` of the model
@@ -244,7 +246,8 @@ every corner but tt, because the transfer of the first integrator falls with the
 (reservoir droop at tt and ss_cold, leakage of the off switches on the floating gates at
 ff_hot). The planted fault that must move a figure of the model is written
 (`tests/faults/lvfia1_reservoir_three_units.patch`) and moves the model's SNDR at tt,
-250 kHz from 80.8 to 70.5 dB, but signoff counts a fault as caught only on a row that passes
+250 kHz from 80.8 to 70.5 dB (`signoff sim` of the model bench on a patched copy, 2026-12-20),
+but signoff counts a fault as caught only on a row that passes
 without it, so it becomes a `[[fault]]` once the SNDR row is met.
 
 ## Layout of the repository
