@@ -3,18 +3,18 @@
 module modulator_model;
 
   localparam real PI = 3.141592653589793;
-  localparam integer NAMES = 30;
+  localparam integer NAMES = 33;
   // $dist_normal returns integers, so noise is drawn in millionths of its rms
   localparam integer NOISE_STEPS = 1000000;
 
   // parameters, in units of Vref where they are voltages
   real a1, a2, b;
   real gain1_small, gain1_large, gain2_small, gain2_large, held_large;
-  real transfer1_0, transfer1_1, transfer1_2;
+  real transfer1_0, transfer1_1, transfer1_2, transfer1_state, transfer1_cross;
   real transfer2_0, transfer2_1, transfer2_2;
   real late;
   real offset1, offset2, noise1, noise2;
-  real reference_0, reference_u, reference_d;
+  real reference_0, reference_u, reference_d, reference_y;
   real comparator_offset, comparator_noise;
   real dc, amplitude, bin, length;
   integer seed, samples;
@@ -50,25 +50,28 @@ module modulator_model;
         "transfer1_0": begin transfer1_0 = v; index = 8; end
         "transfer1_1": begin transfer1_1 = v; index = 9; end
         "transfer1_2": begin transfer1_2 = v; index = 10; end
-        "transfer2_0": begin transfer2_0 = v; index = 11; end
-        "transfer2_1": begin transfer2_1 = v; index = 12; end
-        "transfer2_2": begin transfer2_2 = v; index = 13; end
-        "late": begin late = v; index = 14; end
-        "offset1": begin offset1 = v; index = 15; end
-        "offset2": begin offset2 = v; index = 16; end
-        "noise1": begin noise1 = v; index = 17; end
-        "noise2": begin noise2 = v; index = 18; end
-        "reference_0": begin reference_0 = v; index = 19; end
-        "reference_u": begin reference_u = v; index = 20; end
-        "reference_d": begin reference_d = v; index = 21; end
-        "comparator_offset": begin comparator_offset = v; index = 22; end
-        "comparator_noise": begin comparator_noise = v; index = 23; end
-        "seed": begin seed = $rtoi(v); index = 24; end
-        "dc": begin dc = v; index = 25; end
-        "amplitude": begin amplitude = v; index = 26; end
-        "bin": begin bin = v; index = 27; end
-        "length": begin length = v; index = 28; end
-        "samples": begin samples = $rtoi(v); index = 29; end
+        "transfer1_state": begin transfer1_state = v; index = 11; end
+        "transfer1_cross": begin transfer1_cross = v; index = 12; end
+        "transfer2_0": begin transfer2_0 = v; index = 13; end
+        "transfer2_1": begin transfer2_1 = v; index = 14; end
+        "transfer2_2": begin transfer2_2 = v; index = 15; end
+        "late": begin late = v; index = 16; end
+        "offset1": begin offset1 = v; index = 17; end
+        "offset2": begin offset2 = v; index = 18; end
+        "noise1": begin noise1 = v; index = 19; end
+        "noise2": begin noise2 = v; index = 20; end
+        "reference_0": begin reference_0 = v; index = 21; end
+        "reference_u": begin reference_u = v; index = 22; end
+        "reference_d": begin reference_d = v; index = 23; end
+        "reference_y": begin reference_y = v; index = 24; end
+        "comparator_offset": begin comparator_offset = v; index = 25; end
+        "comparator_noise": begin comparator_noise = v; index = 26; end
+        "seed": begin seed = $rtoi(v); index = 27; end
+        "dc": begin dc = v; index = 28; end
+        "amplitude": begin amplitude = v; index = 29; end
+        "bin": begin bin = v; index = 30; end
+        "length": begin length = v; index = 31; end
+        "samples": begin samples = $rtoi(v); index = 32; end
         default: fail($sformatf("unknown parameter %0s", key));
       endcase
       if (given[index]) fail($sformatf("parameter %0s given twice", key));
@@ -91,25 +94,28 @@ module modulator_model;
       8: parameter_name = "transfer1_0";
       9: parameter_name = "transfer1_1";
       10: parameter_name = "transfer1_2";
-      11: parameter_name = "transfer2_0";
-      12: parameter_name = "transfer2_1";
-      13: parameter_name = "transfer2_2";
-      14: parameter_name = "late";
-      15: parameter_name = "offset1";
-      16: parameter_name = "offset2";
-      17: parameter_name = "noise1";
-      18: parameter_name = "noise2";
-      19: parameter_name = "reference_0";
-      20: parameter_name = "reference_u";
-      21: parameter_name = "reference_d";
-      22: parameter_name = "comparator_offset";
-      23: parameter_name = "comparator_noise";
-      24: parameter_name = "seed";
-      25: parameter_name = "dc";
-      26: parameter_name = "amplitude";
-      27: parameter_name = "bin";
-      28: parameter_name = "length";
-      29: parameter_name = "samples";
+      11: parameter_name = "transfer1_state";
+      12: parameter_name = "transfer1_cross";
+      13: parameter_name = "transfer2_0";
+      14: parameter_name = "transfer2_1";
+      15: parameter_name = "transfer2_2";
+      16: parameter_name = "late";
+      17: parameter_name = "offset1";
+      18: parameter_name = "offset2";
+      19: parameter_name = "noise1";
+      20: parameter_name = "noise2";
+      21: parameter_name = "reference_0";
+      22: parameter_name = "reference_u";
+      23: parameter_name = "reference_d";
+      24: parameter_name = "reference_y";
+      25: parameter_name = "comparator_offset";
+      26: parameter_name = "comparator_noise";
+      27: parameter_name = "seed";
+      28: parameter_name = "dc";
+      29: parameter_name = "amplitude";
+      30: parameter_name = "bin";
+      31: parameter_name = "length";
+      32: parameter_name = "samples";
       default: parameter_name = "";
     endcase
   endfunction
@@ -140,8 +146,10 @@ module modulator_model;
     end
   endfunction
 
-  function automatic real transfer(input real t0, input real t1, input real t2, input real s);
-    transfer = t0 + t1 * s + t2 * s * s;
+  // charge transferred over charge wanted, g(s, y)
+  function automatic real transfer(input real t0, input real t1, input real t2, input real ty,
+                                   input real s, input real y);
+    transfer = t0 + t1 * s + t2 * s * s + ty * y;
   endfunction
 
   function automatic real gaussian(input real rms);
@@ -206,15 +214,16 @@ module modulator_model;
       nc = gaussian(comparator_noise);
       y1_last = y1;
       y2_last = y2;
-      r = 1.0 + reference_0 + reference_u * u + reference_d * d;
+      r = 1.0 + reference_0 + reference_u * u + reference_d * d + reference_y * y1_last;
 
       s1 = u - r * ((1.0 - late) * d + late * d_last);
-      y1 = (1.0 - leak(a1, gain1_small, gain1_large, y1_last)) * y1_last
-           + transfer(transfer1_0, transfer1_1, transfer1_2, s1) * a1 * s1 + offset1 + n1;
+      y1 = (1.0 - leak(a1, gain1_small, gain1_large, y1_last) + transfer1_state) * y1_last
+           + transfer(transfer1_0, transfer1_1, transfer1_2, transfer1_cross, s1, y1_last) * a1 * s1
+           + offset1 + n1;
 
       s2 = y1 - b * r * d;
       y2 = (1.0 - leak(a2, gain2_small, gain2_large, y2_last)) * y2_last
-           + transfer(transfer2_0, transfer2_1, transfer2_2, s2) * a2 * s2 + offset2 + n2;
+           + transfer(transfer2_0, transfer2_1, transfer2_2, 0.0, s2, y2_last) * a2 * s2 + offset2 + n2;
 
       d_next = (y2 + comparator_offset + nc >= 0.0) ? 1 : -1;
 

@@ -20,6 +20,34 @@ def tone_params(samples, **changes):
     return {**model.IDEAL, **changes, **model.tone_stimulus(), "samples": samples}
 
 
+def leak(a, at_small, at_large, y, held_large):
+    if at_small == 0.0 and at_large == 0.0:
+        return 0.0
+    gain = at_small + (at_large - at_small) * (y / held_large) ** 2
+    return a / np.maximum(gain, 1.0)
+
+
+def predicted_states(params, u, bits, y1, y2):
+    """y1(n) and y2(n) of the model's equations, each from the run's own state before it."""
+    p = params
+    d = np.concatenate([[1.0], bits[:-1]])
+    d_last = np.concatenate([[1.0, 1.0], bits[:-2]])
+    y1_last = np.concatenate([[0.0], y1[:-1]])
+    y2_last = np.concatenate([[0.0], y2[:-1]])
+
+    r = 1.0 + p["reference_0"] + p["reference_u"] * u + p["reference_d"] * d + p["reference_y"] * y1_last
+    s1 = u - r * ((1.0 - p["late"]) * d + p["late"] * d_last)
+    g1 = p["transfer1_0"] + p["transfer1_1"] * s1 + p["transfer1_2"] * s1 ** 2 + p["transfer1_cross"] * y1_last
+    p1 = 1.0 - leak(p["a1"], p["gain1_small"], p["gain1_large"], y1_last, p["held_large"]) + p["transfer1_state"]
+    y1_next = p1 * y1_last + g1 * p["a1"] * s1 + p["offset1"]
+
+    s2 = y1 - p["b"] * r * d
+    g2 = p["transfer2_0"] + p["transfer2_1"] * s2 + p["transfer2_2"] * s2 ** 2
+    p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"])
+    y2_next = p2 * y2_last + g2 * p["a2"] * s2 + p["offset2"]
+    return y1_next, y2_next
+
+
 @pytest.fixture(scope="module")
 def ideal_run(tmp_path_factory):
     return model.sndr_run(model.IDEAL, tmp_path_factory.mktemp("ideal"), states=True)
@@ -116,6 +144,72 @@ def test_finite_gain_of_40_db_costs_little_sndr(tmp_path):
     assert 83.0 <= figures.sndr_db <= 87.0
 
 
+# terms of the feedforward capacitor
+
+FAST_BIN = 2049
+FEEDFORWARD = {"transfer1_state": -0.004, "transfer1_cross": 0.003, "reference_y": 0.02}
+# every other term away from ideal as well, so that the new ones are checked among them
+REAL = {
+    "gain1_small": 130.0, "gain1_large": 120.0, "gain2_small": 130.0, "gain2_large": 120.0,
+    "transfer1_0": 0.9998, "transfer1_1": 2e-4, "transfer1_2": -2e-3, "transfer2_0": 0.999,
+    "transfer2_1": 1e-4, "transfer2_2": -1e-3, "late": 7e-4, "offset1": 1.5e-4, "offset2": -2e-4,
+    "reference_0": 1.2e-3, "reference_u": -4e-4, "reference_d": 3e-4,
+}
+
+
+def fast_tone_run(folder, samples=1024, **changes):
+    # a tone of 16 cycles in 512 samples takes the steps and held states over their whole range
+    params = {**model.IDEAL, **changes, **model.tone_stimulus(), "bin": FAST_BIN, "samples": samples}
+    result = model.run(params, folder, states=True)
+    u = tone_input(AMPLITUDE, FAST_BIN, sndr.LENGTH, samples)
+    return params, u, result
+
+
+@pytest.mark.parametrize("name", sorted(FEEDFORWARD))
+def test_feedforward_term_moves_the_states_as_its_equation_says(tmp_path, name):
+    value = FEEDFORWARD[name]
+    params, u, result = fast_tone_run(tmp_path / "with", **{name: value})
+    _, _, ideal = fast_tone_run(tmp_path / "ideal")
+    y1, y2 = predicted_states(params, u, result.bits, result.y1, result.y2)
+    assert np.max(np.abs(result.y1 - y1)) < 1e-12
+    assert np.max(np.abs(result.y2 - y2)) < 1e-12
+
+    # the term is what moved the run: without it the same steps predict other states
+    y1_without, _ = predicted_states({**params, name: 0.0}, u, result.bits, result.y1, result.y2)
+    assert np.max(np.abs(result.y1 - y1_without)) > 1e-5
+    assert np.max(np.abs(result.y1 - ideal.y1)) > 1e-4
+
+
+def test_feedforward_terms_among_every_other_term(tmp_path):
+    params, u, result = fast_tone_run(tmp_path, **REAL, **FEEDFORWARD)
+    y1, y2 = predicted_states(params, u, result.bits, result.y1, result.y2)
+    assert np.max(np.abs(result.y1 - y1)) < 1e-12
+    assert np.max(np.abs(result.y2 - y2)) < 1e-12
+
+
+@pytest.mark.parametrize("state", [-0.004, 0.004])
+def test_state_term_moves_the_mean_by_state_times_y1_over_a1(tmp_path, state):
+    # A bounded y1 needs state mean(y1) + a1 (u - mean D) = 0, like an offset that follows y1.
+    samples = 16384
+    result = model.run(dc_params(0.3, samples, transfer1_state=state), tmp_path, states=True)
+    y1_last = np.concatenate([[0.0], result.y1[:-1]])
+    mean = result.bits.mean()
+    assert mean == pytest.approx(0.3 + state * y1_last.mean() / 0.2, abs=3e-4)
+    assert (mean - 0.3) * state > 0.0 and abs(mean - 0.3) > 8e-4
+
+
+def test_reference_following_y1_scales_the_dac(tmp_path):
+    # at a dc input the loop balances u against the mean of (1 + ry y1) D
+    samples = 16384
+    reference_y = 0.05
+    result = model.run(dc_params(0.3, samples, reference_y=reference_y), tmp_path, states=True)
+    d = np.concatenate([[1.0], result.bits[:-1]])
+    y1_last = np.concatenate([[0.0], result.y1[:-1]])
+    balance = np.mean((1.0 + reference_y * y1_last) * d)
+    assert balance == pytest.approx(0.3, abs=3e-4)
+    assert 0.3 - result.bits.mean() > 3e-3
+
+
 # seeds
 
 def test_same_seed_same_bits_and_another_seed_other_bits(tmp_path):
@@ -129,6 +223,17 @@ def test_same_seed_same_bits_and_another_seed_other_bits(tmp_path):
     assert not np.array_equal(first, quiet)
 
 
+def test_runs_on_one_compile_keep_their_own_parameter_files(tmp_path):
+    noisy = {"noise1": 2e-4, "noise2": 2e-4, "comparator_noise": 1e-3}
+    binary = model.compile_model(tmp_path / "shared")
+    shared = [model.run(dc_params(0.3, 4096, seed=seed, **noisy), tmp_path / "shared" / f"seed_{seed}",
+                        binary=binary) for seed in (11, 12)]
+    fresh = model.run(dc_params(0.3, 4096, seed=12, **noisy), tmp_path / "fresh")
+    assert np.array_equal(shared[1].bits, fresh.bits)
+    assert not np.array_equal(shared[0].bits, shared[1].bits)
+    assert model.read_params(tmp_path / "shared" / "seed_11" / "model.params")["seed"] == 11
+    assert not (tmp_path / "shared" / "seed_11" / "modulator_model.vvp").exists()
+
 # refused parameters and runs
 
 def test_relative_run_folder(tmp_path, monkeypatch):
@@ -136,10 +241,11 @@ def test_relative_run_folder(tmp_path, monkeypatch):
     assert model.run(dc_params(0.5, 64), "run").bits.size == 64
 
 
-def test_missing_parameter_fails(tmp_path):
+@pytest.mark.parametrize("name", ["late", "transfer1_state", "transfer1_cross", "reference_y"])
+def test_missing_parameter_fails(tmp_path, name):
     params = dc_params(0.0, 64)
-    del params["late"]
-    with pytest.raises(ModelError, match="missing parameter late"):
+    del params[name]
+    with pytest.raises(ModelError, match=f"missing parameter {name}$"):
         model.run(params, tmp_path)
 
 

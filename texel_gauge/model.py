@@ -14,10 +14,10 @@ SOURCE = Path(__file__).resolve().parent.parent / "model" / "modulator_model.sv"
 CIRCUIT = (
     "a1", "a2", "b",
     "gain1_small", "gain1_large", "gain2_small", "gain2_large", "held_large",
-    "transfer1_0", "transfer1_1", "transfer1_2",
+    "transfer1_0", "transfer1_1", "transfer1_2", "transfer1_state", "transfer1_cross",
     "transfer2_0", "transfer2_1", "transfer2_2",
     "late", "offset1", "offset2", "noise1", "noise2",
-    "reference_0", "reference_u", "reference_d",
+    "reference_0", "reference_u", "reference_d", "reference_y",
     "comparator_offset", "comparator_noise", "seed",
 )
 STIMULUS = ("dc", "amplitude", "bin", "length", "samples")
@@ -31,9 +31,10 @@ IDEAL = {
     "gain1_small": 0.0, "gain1_large": 0.0, "gain2_small": 0.0, "gain2_large": 0.0,
     "held_large": 1.0 / 3.0,
     "transfer1_0": 1.0, "transfer1_1": 0.0, "transfer1_2": 0.0,
+    "transfer1_state": 0.0, "transfer1_cross": 0.0,
     "transfer2_0": 1.0, "transfer2_1": 0.0, "transfer2_2": 0.0,
     "late": 0.0, "offset1": 0.0, "offset2": 0.0, "noise1": 0.0, "noise2": 0.0,
-    "reference_0": 0.0, "reference_u": 0.0, "reference_d": 0.0,
+    "reference_0": 0.0, "reference_u": 0.0, "reference_d": 0.0, "reference_y": 0.0,
     "comparator_offset": 0.0, "comparator_noise": 0.0, "seed": 1,
 }
 
@@ -118,28 +119,37 @@ def tone_stimulus(level_dbfs=SNDR_LEVEL_DBFS, bin=SNDR_BIN):
     }
 
 
-def run(params, folder, states=False):
-    """Compile the model into folder, run it on params and return its outputs.
-
-    Each call compiles afresh, so runs share nothing but the source.
-    """
+def compile_model(folder):
+    """Compile the model into folder and return the path of its binary."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "modulator_model.vvp"
-    params_path = folder / "model.params"
-    bits_path = folder / "bits.txt"
-    states_path = folder / "states.txt"
-    for stale in (binary, bits_path, states_path):
-        stale.unlink(missing_ok=True)
-    write_params(params, params_path)
-
-    # compile
+    binary.unlink(missing_ok=True)
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-o", str(binary), str(SOURCE)],
         capture_output=True, text=True, timeout=TIMEOUT_S,
     )
     if compiled.returncode != 0 or not binary.exists():
         raise ModelError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+    return binary
+
+
+def run(params, folder, states=False, binary=None):
+    """Run the model on params in folder and return its outputs.
+
+    Without a binary the model is compiled into folder first. A binary from
+    compile_model() can serve several runs, each in its own folder and from
+    its own parameter file.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "model.params"
+    bits_path = folder / "bits.txt"
+    states_path = folder / "states.txt"
+    for stale in (params_path, bits_path, states_path):
+        stale.unlink(missing_ok=True)
+    write_params(params, params_path)
+    binary = compile_model(folder) if binary is None else Path(binary).resolve()
 
     # simulate
     command = ["vvp", "-n", str(binary), f"+params={params_path}", f"+bits={bits_path}"]
@@ -171,12 +181,12 @@ def run(params, folder, states=False):
     return Run(bits=bits, y1=y1, y2=y2, log=log)
 
 
-def sndr_run(params, folder, level_dbfs=SNDR_LEVEL_DBFS, bin=SNDR_BIN, states=False):
+def sndr_run(params, folder, level_dbfs=SNDR_LEVEL_DBFS, bin=SNDR_BIN, states=False, binary=None):
     """Run the SNDR record on the circuit parameters and measure it.
 
     Returns the figures and the model run.
     """
     stimulus = tone_stimulus(level_dbfs, bin)
-    result = run({**params, **stimulus}, folder, states=states)
+    result = run({**params, **stimulus}, folder, states=states, binary=binary)
     tone = sndr.Tone(bin=bin, amplitude=stimulus["amplitude"], length=stimulus["length"])
     return sndr.analyse_bitstream(result.bits, tone), result
