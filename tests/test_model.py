@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from ideal_loop import ideal_loop, tone_input
-from texel_gauge import model, sndr
+from texel_gauge import model, model_bench, sndr
+from texel_gauge.measure import MeasurementError
 from texel_gauge.model import ModelError
 
 AMPLITUDE = 10.0 ** (-3.0 / 20.0)
@@ -233,6 +234,31 @@ def test_runs_on_one_compile_keep_their_own_parameter_files(tmp_path):
     assert not np.array_equal(shared[0].bits, shared[1].bits)
     assert model.read_params(tmp_path / "shared" / "seed_11" / "model.params")["seed"] == 11
     assert not (tmp_path / "shared" / "seed_11" / "modulator_model.vvp").exists()
+
+
+def test_model_bench_takes_the_lowest_sndr_over_its_seeds(tmp_path):
+    parameters = {**model.IDEAL, "noise1": 3.6e-4}
+    del parameters["seed"]
+    seeds = (1, 2, 3)
+    figures, result, seed, mean_db = model_bench.lowest_over_seeds(parameters, tmp_path, seeds=seeds)
+
+    tone = sndr.Tone(bin=model.SNDR_BIN, amplitude=AMPLITUDE)
+    each = [sndr.analyse_bitstream(np.loadtxt(tmp_path / f"seed_{k}" / "bits.txt"), tone).sndr_db for k in seeds]
+    print("sndr_db by seed: " + ", ".join(f"{k}: {value:.2f}" for k, value in zip(seeds, each)))
+    assert max(each) > min(each)
+    assert figures.sndr_db == min(each)
+    assert seed == seeds[each.index(min(each))]
+    assert mean_db == pytest.approx(sum(each) / len(each), abs=1e-9)
+    assert model.read_params(tmp_path / f"seed_{seed}" / "model.params")["seed"] == seed
+    assert np.array_equal(result.y1, np.loadtxt(tmp_path / f"seed_{seed}" / "states.txt")[:, 0])
+
+
+def test_model_bench_refuses_parameters_without_the_feedforward_terms():
+    measured = {name: value for name, value in model.IDEAL.items() if name != "reference_y"}
+    with pytest.raises(MeasurementError, match="reference_y"):
+        model_bench.circuit_parameters(measured)
+    assert model_bench.SEEDS == tuple(range(1, 9))
+
 
 # refused parameters and runs
 
