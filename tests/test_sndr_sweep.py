@@ -52,3 +52,27 @@ def test_parameter_file_without_a_circuit_parameter_fails(tmp_path):
     del params["noise1"]
     with pytest.raises(model.ModelError, match="noise1"):
         sndr_sweep.sweep(params, tmp_path, levels=(-3,), bins=())
+
+
+FEEDFORWARD = ("transfer1_state", "transfer1_cross", "reference_y")
+
+
+def test_parameter_file_of_an_older_model_fails_before_any_run(tmp_path):
+    # a file recorded before the feedforward terms existed, such as doc/results/worst.params
+    older = tmp_path / "older.params"
+    model.write_params({name: value for name, value in model.IDEAL.items() if name not in FEEDFORWARD}, older)
+    with pytest.raises(SystemExit) as stopped:
+        sndr_sweep.main(["--params", str(older), "--output", str(tmp_path / "sweep.csv"),
+                         "--work", str(tmp_path / "work")])
+    assert all(name in str(stopped.value.code) for name in FEEDFORWARD)
+    assert not (tmp_path / "work").exists() and not (tmp_path / "sweep.csv").exists()
+
+
+def test_parameter_file_with_the_feedforward_terms_reaches_the_model(tmp_path):
+    path = tmp_path / "corner.params"
+    values = {"transfer1_state": -2e-4, "transfer1_cross": 1e-3, "reference_y": 5e-3}
+    model.write_params({**model.IDEAL, **values}, path)
+    points = sndr_sweep.sweep(model.read_params(path), tmp_path / "work", levels=(-3,), bins=())
+    assert points[0]["status"] == "ok"
+    written = model.read_params(tmp_path / "work" / "point_00" / "model.params")
+    assert {name: written[name] for name in values} == values

@@ -68,10 +68,15 @@ def peak(rows):
     return max(measured, key=lambda row: row["sndr_db"])
 
 
-def sweep(params, work, levels=LEVELS_DBFS, bins=BINS, progress=None):
+def check(params):
+    """Every circuit parameter of the model, so that no point of the sweep starts without one."""
     missing = [name for name in model.CIRCUIT if name not in params]
     if missing:
         raise model.ModelError("parameter file lacks " + ", ".join(missing))
+
+
+def sweep(params, work, levels=LEVELS_DBFS, bins=BINS, progress=None):
+    check(params)
     circuit = {name: params[name] for name in model.CIRCUIT}
     points = [("level", level, model.SNDR_BIN) for level in sorted(set(levels))]
     points += [("frequency", model.SNDR_LEVEL_DBFS, bin) for bin in bins]
@@ -108,7 +113,11 @@ def main(argv=None):
     parser.add_argument("--work", default="build/sndr_sweep", help="folder for the model runs")
     args = parser.parse_args(argv)
 
-    params = model.read_params(args.params)
+    try:
+        params = model.read_params(args.params)
+        check(params)
+    except model.ModelError as error:
+        raise SystemExit(f"sndr_sweep: {args.params}: {error}") from None
     Path(args.work).mkdir(parents=True, exist_ok=True)
     work = tempfile.mkdtemp(prefix="run_", dir=args.work)
 
