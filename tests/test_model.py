@@ -159,7 +159,7 @@ REAL = {
 
 
 def fast_tone_run(folder, samples=1024, **changes):
-    # a tone of 16 cycles in 512 samples takes the steps and held states over their whole range
+    # 32 cycles in 1,024 samples take the steps and held states over their whole range
     params = {**model.IDEAL, **changes, **model.tone_stimulus(), "bin": FAST_BIN, "samples": samples}
     result = model.run(params, folder, states=True)
     u = tone_input(AMPLITUDE, FAST_BIN, sndr.LENGTH, samples)
