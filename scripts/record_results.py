@@ -45,8 +45,9 @@ def model_runs(folder):
             if equals and not name.startswith("#"):
                 figures[name.strip()] = float(value)
         missing = [name for name in model.CIRCUIT if name != "seed" and f"parameter_{name}" not in figures]
-        if missing or "sndr_db" not in figures:
-            raise SystemExit(f"{log} lacks {', '.join(missing) or 'sndr_db'}")
+        missing += [name for name in ("sndr_db", "sndr_seed") if name not in figures]
+        if missing:
+            raise SystemExit(f"{log} lacks {', '.join(missing)}")
         runs[(match["corner"], float(match["fs"]))] = figures
     if not runs:
         raise SystemExit(f"no model runs under {folder}")
@@ -115,7 +116,8 @@ def main():
     # parameter file of the corner and rate with the lowest model SNDR, for the sweep
     worst = min(runs, key=lambda key: runs[key]["sndr_db"])
     params = {name: runs[worst][f"parameter_{name}"] for name in model.CIRCUIT if name != "seed"}
-    params["seed"] = 1
+    # the seed of the lowest of the model bench's records, so the spectrum shows the row's figure
+    params["seed"] = int(runs[worst]["sndr_seed"])
     path = args.output / "worst.params"
     model.write_params(params, path)
     path.write_text(f"{stamp}, {worst[0]} at {worst[1]:g} Hz\n" + path.read_text())
