@@ -1,4 +1,4 @@
-* first integrator, lvfia1 with its sampling, dac and integrating capacitors
+* first integrator, lvfia1 with its sampling, dac, integrating and feedforward capacitors
 .subckt integrator1 inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b
 
 xamp xp xn yp yn vdd vss refp refn vcm res res_b amp amp_b rst rst_b az az_b lvfia1
@@ -9,7 +9,7 @@ XCSP xp sp cap_cmim w=36.4u l=36.4u
 XCSN xn sn cap_cmim w=36.4u l=36.4u
 
 * input and dac side of cs1
-* 4u/8u at l=0.3u stay under 4.4 kohm from 0 to vdd at ss_cold, 9 ns against 200 ns of tracking
+* 4u/8u at l=0.3u stay under 4.4 kohm from 0 to vdd at ss_cold, 15 ns with cs1 and cff against 200 ns of tracking
 XTIP sp inp tr tr_b vdd vss tgate wn=4u wp=8u l=0.3u
 XTIN sn inn tr tr_b vdd vss tgate wn=4u wp=8u l=0.3u
 * 3u/6u pass refp and refn below 2 kohm at ss_cold
@@ -42,6 +42,20 @@ XTAXN cxn xn amp amp_b vdd vss tgate wn=4u wp=8u l=0.3u
 XTAYP cyp yp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 XTAYN cyn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 
+* feedforward capacitors, bottom plate on the other side's input plate
+* 31.6u square is 1.5 pF, so the reference carries much of the output step and x dips less
+XCFP cfp sn cap_cmim w=31.6u l=31.6u
+XCFN cfn sp cap_cmim w=31.6u l=31.6u
+
+* cff top plate to the output during amp, to vcm in the x-hold phase
+* it opens with x at the start of slot 0 and stays off the output in slot 7, while cs2 samples y1
+* 8u/16u like the ci1 output switch, so the feedforward reaches y1 as fast as ci1 does
+XTFYP cfp yp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYN cfn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+* 2u/4u stays under 9 kohm at vcm at ss_cold, 14 ns against eight slots
+XTFVP cfp vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
+XTFVN cfn vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
+
 * clear, output plate to vcm and x plate to refn
 * 1u/2u, the hold is static while en is low
 XTCYP cyp vcm clr clr_b vdd vss tgate wn=1u wp=2u l=0.3u
@@ -58,4 +72,6 @@ XWCXP cxp vss cparasitic c=20f
 XWCXN cxn vss cparasitic c=20f
 XWCYP cyp vss cparasitic c=20f
 XWCYN cyn vss cparasitic c=20f
+XWCFP cfp vss cparasitic c=20f
+XWCFN cfn vss cparasitic c=20f
 .ends integrator1
