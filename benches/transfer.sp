@@ -1,12 +1,14 @@
 first integrator charge transfer against the step
 
-* t = 0 is the start of slot 8. Twenty-three samples of one transient step the input and the
-* dac through s = u - d in units of vref, and ci1 keeps its charge from sample to sample, so the
-* fit takes the held output of the sample before as a leak term. Within the input range d is
-* always the opposite sign of s, so the steps at u = d (s = 0) are what separate a dac charge
-* that follows d from an odd term of g(s).
+* t = 0 is the start of slot 8. The samples of one transient step the input and the dac through
+* s = u - d in units of vref, and ci1 keeps its charge from sample to sample. The held value walks
+* out to about +-0.31 V differential, as in a -3 dBFS record, and steps of up to 1.71 are taken
+* near rest and near both held extremes, so the fit separates a state term and a cross term of
+* step and state from g(s). Within the input range d is always the opposite sign of s, so the
+* steps at u = d (s = 0) are what separate a dac charge that follows d from an odd term of g(s).
+* The stimulus lines are written by scripts/transfer_stimulus.py from its list of samples.
 .param rate=2e6
-.param samples=23
+.param samples=22
 .param tol=1e-4
 .param period={1/rate} ts={1/(16*rate)} edge=0.5n
 .param vin=0.5
@@ -62,96 +64,62 @@ Rtrb trb_s tr_b 100
 Rclr clr_s clr 100
 Rclrb clrb_s clr_b 100
 
-* input changes in slot 4, while cs1 is on the dac, and the dac switch of each sample follows d
-* (u, d) of each sample: (+0.6, +1) (+0, -1) (-0.9, +1) (-1, -1) (-0.9, -1) (+1, +1) (-0.6, -1) (-0.9, -1) (+0.9, +1) (-0.9, -1) (+0.6, -1) (+0.6, +1) (+0, +1) (+0.9, -1) (+1, +1) (+0.9, +1) (-0.6, +1) (-1, -1) (+0.6, -1) (-0.6, -1) (-1, -1) (+1, +1) (+0, +1)
+* stimulus written by scripts/transfer_stimulus.py
+* (u, d) of each sample: (+0.71, -1) (+0, +1) (+0.71, -1) (+0, +1) (-0.3, -1) (-0.6, -1) (-0.71, +1) (+0.71, -1) (-1, -1) (+1, +1) (+1, +1) (+1, +1) (+0, +1) (-0.71, +1) (+0.71, -1) (-0.71, +1) (-0.71, +1) (+0.3, +1) (-1, -1) (+1, +1) (+0.71, -1) (+0, +1)
 Vinp inp_s 0 pwl(
-+ 0 {vin+0.6*(vrefp-vrefn)/2} {12*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {12*ts+edge} {vin+0*(vrefp-vrefn)/2} {28*ts} {vin+0*(vrefp-vrefn)/2}
-+ {28*ts+edge} {vin-0.9*(vrefp-vrefn)/2} {44*ts} {vin-0.9*(vrefp-vrefn)/2}
-+ {44*ts+edge} {vin-1*(vrefp-vrefn)/2} {60*ts} {vin-1*(vrefp-vrefn)/2}
-+ {60*ts+edge} {vin-0.9*(vrefp-vrefn)/2} {76*ts} {vin-0.9*(vrefp-vrefn)/2}
-+ {76*ts+edge} {vin+1*(vrefp-vrefn)/2} {92*ts} {vin+1*(vrefp-vrefn)/2}
-+ {92*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {108*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {108*ts+edge} {vin-0.9*(vrefp-vrefn)/2} {124*ts} {vin-0.9*(vrefp-vrefn)/2}
-+ {124*ts+edge} {vin+0.9*(vrefp-vrefn)/2} {140*ts} {vin+0.9*(vrefp-vrefn)/2}
-+ {140*ts+edge} {vin-0.9*(vrefp-vrefn)/2} {156*ts} {vin-0.9*(vrefp-vrefn)/2}
-+ {156*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {188*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {188*ts+edge} {vin+0*(vrefp-vrefn)/2} {204*ts} {vin+0*(vrefp-vrefn)/2}
-+ {204*ts+edge} {vin+0.9*(vrefp-vrefn)/2} {220*ts} {vin+0.9*(vrefp-vrefn)/2}
-+ {220*ts+edge} {vin+1*(vrefp-vrefn)/2} {236*ts} {vin+1*(vrefp-vrefn)/2}
-+ {236*ts+edge} {vin+0.9*(vrefp-vrefn)/2} {252*ts} {vin+0.9*(vrefp-vrefn)/2}
-+ {252*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {268*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {268*ts+edge} {vin-1*(vrefp-vrefn)/2} {284*ts} {vin-1*(vrefp-vrefn)/2}
-+ {284*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {300*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {300*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {316*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {316*ts+edge} {vin-1*(vrefp-vrefn)/2} {332*ts} {vin-1*(vrefp-vrefn)/2}
-+ {332*ts+edge} {vin+1*(vrefp-vrefn)/2} {348*ts} {vin+1*(vrefp-vrefn)/2}
-+ {348*ts+edge} {vin+0*(vrefp-vrefn)/2})
++ 0 {vin+0.71*(vrefp-vrefn)/2} {12*ts} {vin+0.71*(vrefp-vrefn)/2} {12*ts+edge} {vin+0*(vrefp-vrefn)/2} {28*ts} {vin+0*(vrefp-vrefn)/2}
++ {28*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {44*ts} {vin+0.71*(vrefp-vrefn)/2} {44*ts+edge} {vin+0*(vrefp-vrefn)/2} {60*ts} {vin+0*(vrefp-vrefn)/2}
++ {60*ts+edge} {vin-0.3*(vrefp-vrefn)/2} {76*ts} {vin-0.3*(vrefp-vrefn)/2} {76*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {92*ts} {vin-0.6*(vrefp-vrefn)/2}
++ {92*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {108*ts} {vin-0.71*(vrefp-vrefn)/2} {108*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {124*ts} {vin+0.71*(vrefp-vrefn)/2}
++ {124*ts+edge} {vin-1*(vrefp-vrefn)/2} {140*ts} {vin-1*(vrefp-vrefn)/2} {140*ts+edge} {vin+1*(vrefp-vrefn)/2} {156*ts} {vin+1*(vrefp-vrefn)/2}
++ {156*ts+edge} {vin+1*(vrefp-vrefn)/2} {172*ts} {vin+1*(vrefp-vrefn)/2} {172*ts+edge} {vin+1*(vrefp-vrefn)/2} {188*ts} {vin+1*(vrefp-vrefn)/2}
++ {188*ts+edge} {vin+0*(vrefp-vrefn)/2} {204*ts} {vin+0*(vrefp-vrefn)/2} {204*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {220*ts} {vin-0.71*(vrefp-vrefn)/2}
++ {220*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {236*ts} {vin+0.71*(vrefp-vrefn)/2} {236*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {252*ts} {vin-0.71*(vrefp-vrefn)/2}
++ {252*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {268*ts} {vin-0.71*(vrefp-vrefn)/2} {268*ts+edge} {vin+0.3*(vrefp-vrefn)/2} {284*ts} {vin+0.3*(vrefp-vrefn)/2}
++ {284*ts+edge} {vin-1*(vrefp-vrefn)/2} {300*ts} {vin-1*(vrefp-vrefn)/2} {300*ts+edge} {vin+1*(vrefp-vrefn)/2} {316*ts} {vin+1*(vrefp-vrefn)/2}
++ {316*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {332*ts} {vin+0.71*(vrefp-vrefn)/2} {332*ts+edge} {vin+0*(vrefp-vrefn)/2})
 Vinn inn_s 0 pwl(
-+ 0 {vin-0.6*(vrefp-vrefn)/2} {12*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {12*ts+edge} {vin-0*(vrefp-vrefn)/2} {28*ts} {vin-0*(vrefp-vrefn)/2}
-+ {28*ts+edge} {vin+0.9*(vrefp-vrefn)/2} {44*ts} {vin+0.9*(vrefp-vrefn)/2}
-+ {44*ts+edge} {vin+1*(vrefp-vrefn)/2} {60*ts} {vin+1*(vrefp-vrefn)/2}
-+ {60*ts+edge} {vin+0.9*(vrefp-vrefn)/2} {76*ts} {vin+0.9*(vrefp-vrefn)/2}
-+ {76*ts+edge} {vin-1*(vrefp-vrefn)/2} {92*ts} {vin-1*(vrefp-vrefn)/2}
-+ {92*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {108*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {108*ts+edge} {vin+0.9*(vrefp-vrefn)/2} {124*ts} {vin+0.9*(vrefp-vrefn)/2}
-+ {124*ts+edge} {vin-0.9*(vrefp-vrefn)/2} {140*ts} {vin-0.9*(vrefp-vrefn)/2}
-+ {140*ts+edge} {vin+0.9*(vrefp-vrefn)/2} {156*ts} {vin+0.9*(vrefp-vrefn)/2}
-+ {156*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {188*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {188*ts+edge} {vin-0*(vrefp-vrefn)/2} {204*ts} {vin-0*(vrefp-vrefn)/2}
-+ {204*ts+edge} {vin-0.9*(vrefp-vrefn)/2} {220*ts} {vin-0.9*(vrefp-vrefn)/2}
-+ {220*ts+edge} {vin-1*(vrefp-vrefn)/2} {236*ts} {vin-1*(vrefp-vrefn)/2}
-+ {236*ts+edge} {vin-0.9*(vrefp-vrefn)/2} {252*ts} {vin-0.9*(vrefp-vrefn)/2}
-+ {252*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {268*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {268*ts+edge} {vin+1*(vrefp-vrefn)/2} {284*ts} {vin+1*(vrefp-vrefn)/2}
-+ {284*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {300*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {300*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {316*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {316*ts+edge} {vin+1*(vrefp-vrefn)/2} {332*ts} {vin+1*(vrefp-vrefn)/2}
-+ {332*ts+edge} {vin-1*(vrefp-vrefn)/2} {348*ts} {vin-1*(vrefp-vrefn)/2}
-+ {348*ts+edge} {vin-0*(vrefp-vrefn)/2})
++ 0 {vin-0.71*(vrefp-vrefn)/2} {12*ts} {vin-0.71*(vrefp-vrefn)/2} {12*ts+edge} {vin-0*(vrefp-vrefn)/2} {28*ts} {vin-0*(vrefp-vrefn)/2}
++ {28*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {44*ts} {vin-0.71*(vrefp-vrefn)/2} {44*ts+edge} {vin-0*(vrefp-vrefn)/2} {60*ts} {vin-0*(vrefp-vrefn)/2}
++ {60*ts+edge} {vin+0.3*(vrefp-vrefn)/2} {76*ts} {vin+0.3*(vrefp-vrefn)/2} {76*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {92*ts} {vin+0.6*(vrefp-vrefn)/2}
++ {92*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {108*ts} {vin+0.71*(vrefp-vrefn)/2} {108*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {124*ts} {vin-0.71*(vrefp-vrefn)/2}
++ {124*ts+edge} {vin+1*(vrefp-vrefn)/2} {140*ts} {vin+1*(vrefp-vrefn)/2} {140*ts+edge} {vin-1*(vrefp-vrefn)/2} {156*ts} {vin-1*(vrefp-vrefn)/2}
++ {156*ts+edge} {vin-1*(vrefp-vrefn)/2} {172*ts} {vin-1*(vrefp-vrefn)/2} {172*ts+edge} {vin-1*(vrefp-vrefn)/2} {188*ts} {vin-1*(vrefp-vrefn)/2}
++ {188*ts+edge} {vin-0*(vrefp-vrefn)/2} {204*ts} {vin-0*(vrefp-vrefn)/2} {204*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {220*ts} {vin+0.71*(vrefp-vrefn)/2}
++ {220*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {236*ts} {vin-0.71*(vrefp-vrefn)/2} {236*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {252*ts} {vin+0.71*(vrefp-vrefn)/2}
++ {252*ts+edge} {vin+0.71*(vrefp-vrefn)/2} {268*ts} {vin+0.71*(vrefp-vrefn)/2} {268*ts+edge} {vin-0.3*(vrefp-vrefn)/2} {284*ts} {vin-0.3*(vrefp-vrefn)/2}
++ {284*ts+edge} {vin+1*(vrefp-vrefn)/2} {300*ts} {vin+1*(vrefp-vrefn)/2} {300*ts+edge} {vin-1*(vrefp-vrefn)/2} {316*ts} {vin-1*(vrefp-vrefn)/2}
++ {316*ts+edge} {vin-0.71*(vrefp-vrefn)/2} {332*ts} {vin-0.71*(vrefp-vrefn)/2} {332*ts+edge} {vin-0*(vrefp-vrefn)/2})
 Vdp dp_s 0 pwl(
-+ 0 {0} {9*ts} {0} {9*ts+edge} {vdd} {15*ts} {vdd} {15*ts+edge} {0} {41*ts} {0}
-+ {41*ts+edge} {vdd} {47*ts} {vdd} {47*ts+edge} {0} {89*ts} {0} {89*ts+edge} {vdd}
-+ {95*ts} {vdd} {95*ts+edge} {0} {137*ts} {0} {137*ts+edge} {vdd} {143*ts} {vdd}
-+ {143*ts+edge} {0} {185*ts} {0} {185*ts+edge} {vdd} {191*ts} {vdd} {191*ts+edge} {0}
-+ {201*ts} {0} {201*ts+edge} {vdd} {207*ts} {vdd} {207*ts+edge} {0} {233*ts} {0}
-+ {233*ts+edge} {vdd} {239*ts} {vdd} {239*ts+edge} {0} {249*ts} {0} {249*ts+edge} {vdd}
-+ {255*ts} {vdd} {255*ts+edge} {0} {265*ts} {0} {265*ts+edge} {vdd} {271*ts} {vdd}
-+ {271*ts+edge} {0} {345*ts} {0} {345*ts+edge} {vdd} {351*ts} {vdd} {351*ts+edge} {0}
-+ {361*ts} {0} {361*ts+edge} {vdd} {367*ts} {vdd} {367*ts+edge} {0})
++ 0 {0} {25*ts} {0} {25*ts+edge} {vdd} {31*ts} {vdd} {31*ts+edge} {0}
++ {57*ts} {0} {57*ts+edge} {vdd} {63*ts} {vdd} {63*ts+edge} {0} {105*ts} {0} {105*ts+edge} {vdd} {111*ts} {vdd} {111*ts+edge} {0}
++ {153*ts} {0} {153*ts+edge} {vdd} {159*ts} {vdd} {159*ts+edge} {0} {169*ts} {0} {169*ts+edge} {vdd} {175*ts} {vdd} {175*ts+edge} {0}
++ {185*ts} {0} {185*ts+edge} {vdd} {191*ts} {vdd} {191*ts+edge} {0} {201*ts} {0} {201*ts+edge} {vdd} {207*ts} {vdd} {207*ts+edge} {0}
++ {217*ts} {0} {217*ts+edge} {vdd} {223*ts} {vdd} {223*ts+edge} {0} {249*ts} {0} {249*ts+edge} {vdd} {255*ts} {vdd} {255*ts+edge} {0}
++ {265*ts} {0} {265*ts+edge} {vdd} {271*ts} {vdd} {271*ts+edge} {0} {281*ts} {0} {281*ts+edge} {vdd} {287*ts} {vdd} {287*ts+edge} {0}
++ {313*ts} {0} {313*ts+edge} {vdd} {319*ts} {vdd} {319*ts+edge} {0} {345*ts} {0} {345*ts+edge} {vdd} {351*ts} {vdd} {351*ts+edge} {0})
 Vdpb dpb_s 0 pwl(
-+ 0 {vdd} {9*ts} {vdd} {9*ts+edge} {0} {15*ts} {0} {15*ts+edge} {vdd} {41*ts} {vdd}
-+ {41*ts+edge} {0} {47*ts} {0} {47*ts+edge} {vdd} {89*ts} {vdd} {89*ts+edge} {0}
-+ {95*ts} {0} {95*ts+edge} {vdd} {137*ts} {vdd} {137*ts+edge} {0} {143*ts} {0}
-+ {143*ts+edge} {vdd} {185*ts} {vdd} {185*ts+edge} {0} {191*ts} {0} {191*ts+edge} {vdd}
-+ {201*ts} {vdd} {201*ts+edge} {0} {207*ts} {0} {207*ts+edge} {vdd} {233*ts} {vdd}
-+ {233*ts+edge} {0} {239*ts} {0} {239*ts+edge} {vdd} {249*ts} {vdd} {249*ts+edge} {0}
-+ {255*ts} {0} {255*ts+edge} {vdd} {265*ts} {vdd} {265*ts+edge} {0} {271*ts} {0}
-+ {271*ts+edge} {vdd} {345*ts} {vdd} {345*ts+edge} {0} {351*ts} {0} {351*ts+edge} {vdd}
-+ {361*ts} {vdd} {361*ts+edge} {0} {367*ts} {0} {367*ts+edge} {vdd})
++ 0 {vdd} {25*ts} {vdd} {25*ts+edge} {0} {31*ts} {0} {31*ts+edge} {vdd}
++ {57*ts} {vdd} {57*ts+edge} {0} {63*ts} {0} {63*ts+edge} {vdd} {105*ts} {vdd} {105*ts+edge} {0} {111*ts} {0} {111*ts+edge} {vdd}
++ {153*ts} {vdd} {153*ts+edge} {0} {159*ts} {0} {159*ts+edge} {vdd} {169*ts} {vdd} {169*ts+edge} {0} {175*ts} {0} {175*ts+edge} {vdd}
++ {185*ts} {vdd} {185*ts+edge} {0} {191*ts} {0} {191*ts+edge} {vdd} {201*ts} {vdd} {201*ts+edge} {0} {207*ts} {0} {207*ts+edge} {vdd}
++ {217*ts} {vdd} {217*ts+edge} {0} {223*ts} {0} {223*ts+edge} {vdd} {249*ts} {vdd} {249*ts+edge} {0} {255*ts} {0} {255*ts+edge} {vdd}
++ {265*ts} {vdd} {265*ts+edge} {0} {271*ts} {0} {271*ts+edge} {vdd} {281*ts} {vdd} {281*ts+edge} {0} {287*ts} {0} {287*ts+edge} {vdd}
++ {313*ts} {vdd} {313*ts+edge} {0} {319*ts} {0} {319*ts+edge} {vdd} {345*ts} {vdd} {345*ts+edge} {0} {351*ts} {0} {351*ts+edge} {vdd})
 Vdn dn_s 0 pwl(
-+ 0 {0} {25*ts} {0} {25*ts+edge} {vdd} {31*ts} {vdd} {31*ts+edge} {0} {57*ts} {0}
-+ {57*ts+edge} {vdd} {63*ts} {vdd} {63*ts+edge} {0} {73*ts} {0} {73*ts+edge} {vdd}
-+ {79*ts} {vdd} {79*ts+edge} {0} {105*ts} {0} {105*ts+edge} {vdd} {111*ts} {vdd}
-+ {111*ts+edge} {0} {121*ts} {0} {121*ts+edge} {vdd} {127*ts} {vdd} {127*ts+edge} {0}
-+ {153*ts} {0} {153*ts+edge} {vdd} {159*ts} {vdd} {159*ts+edge} {0} {169*ts} {0}
-+ {169*ts+edge} {vdd} {175*ts} {vdd} {175*ts+edge} {0} {217*ts} {0} {217*ts+edge} {vdd}
-+ {223*ts} {vdd} {223*ts+edge} {0} {281*ts} {0} {281*ts+edge} {vdd} {287*ts} {vdd}
-+ {287*ts+edge} {0} {297*ts} {0} {297*ts+edge} {vdd} {303*ts} {vdd} {303*ts+edge} {0}
-+ {313*ts} {0} {313*ts+edge} {vdd} {319*ts} {vdd} {319*ts+edge} {0} {329*ts} {0}
-+ {329*ts+edge} {vdd} {335*ts} {vdd} {335*ts+edge} {0})
++ 0 {0} {9*ts} {0} {9*ts+edge} {vdd} {15*ts} {vdd} {15*ts+edge} {0}
++ {41*ts} {0} {41*ts+edge} {vdd} {47*ts} {vdd} {47*ts+edge} {0} {73*ts} {0} {73*ts+edge} {vdd} {79*ts} {vdd} {79*ts+edge} {0}
++ {89*ts} {0} {89*ts+edge} {vdd} {95*ts} {vdd} {95*ts+edge} {0} {121*ts} {0} {121*ts+edge} {vdd} {127*ts} {vdd} {127*ts+edge} {0}
++ {137*ts} {0} {137*ts+edge} {vdd} {143*ts} {vdd} {143*ts+edge} {0} {233*ts} {0} {233*ts+edge} {vdd} {239*ts} {vdd} {239*ts+edge} {0}
++ {297*ts} {0} {297*ts+edge} {vdd} {303*ts} {vdd} {303*ts+edge} {0} {329*ts} {0} {329*ts+edge} {vdd} {335*ts} {vdd} {335*ts+edge} {0})
 Vdnb dnb_s 0 pwl(
-+ 0 {vdd} {25*ts} {vdd} {25*ts+edge} {0} {31*ts} {0} {31*ts+edge} {vdd} {57*ts} {vdd}
-+ {57*ts+edge} {0} {63*ts} {0} {63*ts+edge} {vdd} {73*ts} {vdd} {73*ts+edge} {0}
-+ {79*ts} {0} {79*ts+edge} {vdd} {105*ts} {vdd} {105*ts+edge} {0} {111*ts} {0}
-+ {111*ts+edge} {vdd} {121*ts} {vdd} {121*ts+edge} {0} {127*ts} {0} {127*ts+edge} {vdd}
-+ {153*ts} {vdd} {153*ts+edge} {0} {159*ts} {0} {159*ts+edge} {vdd} {169*ts} {vdd}
-+ {169*ts+edge} {0} {175*ts} {0} {175*ts+edge} {vdd} {217*ts} {vdd} {217*ts+edge} {0}
-+ {223*ts} {0} {223*ts+edge} {vdd} {281*ts} {vdd} {281*ts+edge} {0} {287*ts} {0}
-+ {287*ts+edge} {vdd} {297*ts} {vdd} {297*ts+edge} {0} {303*ts} {0} {303*ts+edge} {vdd}
-+ {313*ts} {vdd} {313*ts+edge} {0} {319*ts} {0} {319*ts+edge} {vdd} {329*ts} {vdd}
-+ {329*ts+edge} {0} {335*ts} {0} {335*ts+edge} {vdd})
++ 0 {vdd} {9*ts} {vdd} {9*ts+edge} {0} {15*ts} {0} {15*ts+edge} {vdd}
++ {41*ts} {vdd} {41*ts+edge} {0} {47*ts} {0} {47*ts+edge} {vdd} {73*ts} {vdd} {73*ts+edge} {0} {79*ts} {0} {79*ts+edge} {vdd}
++ {89*ts} {vdd} {89*ts+edge} {0} {95*ts} {0} {95*ts+edge} {vdd} {121*ts} {vdd} {121*ts+edge} {0} {127*ts} {0} {127*ts+edge} {vdd}
++ {137*ts} {vdd} {137*ts+edge} {0} {143*ts} {0} {143*ts+edge} {vdd} {233*ts} {vdd} {233*ts+edge} {0} {239*ts} {0} {239*ts+edge} {vdd}
++ {297*ts} {vdd} {297*ts+edge} {0} {303*ts} {0} {303*ts+edge} {vdd} {329*ts} {vdd} {329*ts+edge} {0} {335*ts} {0} {335*ts+edge} {vdd})
+* end of stimulus
+
 Rinp inp_s inp 100
 Rinn inn_s inn 100
 Rdp dp_s dp 100

@@ -1,4 +1,6 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,15 +9,16 @@ from texel_gauge import model_params
 from texel_gauge.measure import MeasurementError
 
 VREF = 0.6
-# (u, d) of the transfer bench's samples
+# (u, d) of the transfer bench's samples, as scripts/transfer_stimulus.py writes them
 STATES = [
-    (0.6, 1), (0.0, -1), (-0.9, 1), (-1.0, -1), (-0.9, -1), (1.0, 1), (-0.6, -1), (-0.9, -1),
-    (0.9, 1), (-0.9, -1), (0.6, -1), (0.6, 1), (0.0, 1), (0.9, -1), (1.0, 1), (0.9, 1),
-    (-0.6, 1), (-1.0, -1), (0.6, -1), (-0.6, -1), (-1.0, -1), (1.0, 1), (0.0, 1),
+    (0.71, -1), (0.0, 1), (0.71, -1), (0.0, 1), (-0.3, -1), (-0.6, -1), (-0.71, 1), (0.71, -1),
+    (-1.0, -1), (1.0, 1), (1.0, 1), (1.0, 1), (0.0, 1), (-0.71, 1), (0.71, -1), (-0.71, 1),
+    (-0.71, 1), (0.3, 1), (-1.0, -1), (1.0, 1), (0.71, -1), (0.0, 1),
 ]
+LAW = dict(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, cross=-4e-4, late=0.01, dac=8e-4)
 
 
-def synthetic_transfer(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, late=0.01, dac=8e-4, reference=0.5999):
+def synthetic_transfer(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, cross=-4e-4, late=0.01, dac=8e-4, reference=0.5999):
     """Held ci1 voltages of an integrator that follows the fitted charge law exactly."""
     u = np.array([state[0] for state in STATES]) * VREF
     d = np.array([state[1] for state in STATES], dtype=float)
@@ -24,7 +27,7 @@ def synthetic_transfer(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, late=0.01, da
     d_before = d[0]
     for n in range(d.size):
         s = (u[n] - d[n] * references[n]) / VREF
-        g = k[0] + k[1] * s + k[2] * s * s
+        g = k[0] + k[1] * s + k[2] * s * s + cross * y / VREF
         q = c + g * s - leak / 0.2 * y / VREF - k[0] * late * (d_before - d[n]) - k[0] * dac * d[n]
         y += 0.2 * VREF * q
         held.append(y)
@@ -32,19 +35,44 @@ def synthetic_transfer(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, late=0.01, da
     return 0.0, np.array(held), u, references, d
 
 
+def test_transfer_sequence_matches_the_stimulus_script():
+    script = Path(__file__).resolve().parents[1] / "scripts" / "transfer_stimulus.py"
+    spec = importlib.util.spec_from_file_location("transfer_stimulus", script)
+    stimulus = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stimulus)
+    assert stimulus.SAMPLES == STATES
+    deck = (script.parents[1] / "benches" / "transfer.sp").read_text()
+    assert "\n".join(stimulus.stimulus(STATES)) in deck
+    assert f".param samples={len(STATES)}" in deck
+
+
 def test_transfer_fit_recovers_known_law():
     start, held, u, references, d = synthetic_transfer()
+    assert np.max(np.abs(held)) > 0.3
     fit = model_params.fit_transfer(start, held, u, references, d, VREF)
     assert fit["transfer_0"] == pytest.approx(1.0007, abs=1e-9)
     assert fit["transfer_1"] == pytest.approx(-3e-4, abs=1e-9)
     assert fit["transfer_2"] == pytest.approx(5e-4, abs=1e-9)
     assert fit["charge"] == pytest.approx(2e-5, abs=1e-9)
     assert fit["leak"] == pytest.approx(2e-3, abs=1e-9)
+    assert fit["cross"] == pytest.approx(-4e-4, abs=1e-9)
     assert fit["late"] == pytest.approx(0.01, abs=1e-9)
     assert fit["dac"] == pytest.approx(8e-4, abs=1e-9)
     assert fit["residue_rms"] < 1e-9
     assert fit["g_1p6"] == pytest.approx(1.0007 - 3e-4 * 1.6 + 5e-4 * 2.56, abs=1e-9)
     assert fit["step_spread"] == pytest.approx(abs(-3e-4 * 1.2 - 5e-4 * (2.56 - 0.16)), abs=1e-9)
+
+
+def test_transfer_fit_held_spread_grows_with_the_cross_term():
+    start, held, u, references, d = synthetic_transfer(k=(1.0, 0.0, 0.0), cross=0.0)
+    flat = model_params.fit_transfer(start, held, u, references, d, VREF)
+    assert flat["step_spread"] == pytest.approx(0.0, abs=1e-9)
+    assert flat["held_spread"] == pytest.approx(0.0, abs=1e-9)
+    start, held, u, references, d = synthetic_transfer(k=(1.0, 0.0, 0.0), cross=1e-3)
+    crossed = model_params.fit_transfer(start, held, u, references, d, VREF)
+    assert crossed["step_spread"] == pytest.approx(0.0, abs=1e-9)
+    # g at the two held extremes of 0.31 V differential
+    assert crossed["held_spread"] == pytest.approx(2 * 1e-3 * 0.31 / VREF, abs=1e-9)
 
 
 def test_transfer_fit_sees_a_swapped_dac_sign():
@@ -57,7 +85,7 @@ def test_transfer_fit_sees_a_swapped_dac_sign():
 def test_transfer_fit_needs_enough_samples_and_steps():
     start, held, u, references, d = synthetic_transfer()
     with pytest.raises(MeasurementError):
-        model_params.fit_transfer(start, held[:8], u[:8], references[:8], d[:8], VREF)
+        model_params.fit_transfer(start, held[:12], u[:12], references[:12], d[:12], VREF)
     with pytest.raises(MeasurementError):
         model_params.fit_transfer(start, held, u, references[:-1], d, VREF)
     same = np.full(d.size, 1.0)
@@ -65,11 +93,61 @@ def test_transfer_fit_needs_enough_samples_and_steps():
         model_params.fit_transfer(start, held, np.full(d.size, 0.36), references, same, VREF)
 
 
-def test_transfer_fit_refuses_a_missing_value():
+def test_transfer_fit_needs_held_extremes_of_both_signs():
     start, held, u, references, d = synthetic_transfer()
-    held[5] = np.nan
+    # the same charges from a held value that never goes below zero
     with pytest.raises(MeasurementError):
-        model_params.fit_transfer(start, held, u, references, d, VREF)
+        model_params.fit_transfer(start, held - np.min(held), u, references, d, VREF)
+
+
+def test_transfer_fit_refuses_a_missing_or_garbled_value():
+    start, held, u, references, d = synthetic_transfer()
+    for series in (held, u, references):
+        garbled = series.copy()
+        garbled[5] = np.nan
+        arguments = [held, u, references]
+        arguments[[held is series, u is series, references is series].index(True)] = garbled
+        with pytest.raises(MeasurementError):
+            model_params.fit_transfer(start, *arguments, d, VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_transfer(float("inf"), held, u, references, d, VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_transfer(start, held, u, references, d, 0.0)
+
+
+def test_transfer_reads_every_sample_of_the_bench():
+    start, held, u, references, d = synthetic_transfer()
+    figures = {"held_start": start}
+    for n in range(len(STATES)):
+        figures.update({
+            f"held_{n}": held[n], f"rest_{n}": 0.0, f"input_{n}": u[n], f"reference_{n}": references[n],
+            f"dp_{n}": 1.2 if d[n] > 0 else 0.0, f"dn_{n}": 0.0 if d[n] > 0 else 1.2,
+        })
+    figures.update({f"bias_{name}": 0.5 for name in
+                    ("gate_pp", "gate_pn", "gate_np", "gate_nn", "top", "bottom", "pcasc", "ncasc")})
+
+    class Runner:
+        run = {"fs": 250e3, "vdd": 1.2}
+
+        def __init__(self, figures):
+            self.figures = figures
+
+        def __call__(self, deck, name, params=None, strict=True):
+            assert params["samples"] == len(STATES)
+            return self.figures
+
+    fit, _ = model_params.transfer(Runner(figures), VREF, 1e-4)
+    assert fit["cross"] == pytest.approx(-4e-4, abs=1e-9)
+    del figures[f"held_{len(STATES) - 1}"]
+    with pytest.raises(MeasurementError):
+        model_params.transfer(Runner(figures), VREF, 1e-4)
+    figures[f"held_{len(STATES) - 1}"] = float("nan")
+    with pytest.raises(MeasurementError):
+        model_params.transfer(Runner(figures), VREF, 1e-4)
+    figures[f"held_{len(STATES) - 1}"] = held[-1]
+    figures["dp_3"] = 0.6
+    with pytest.raises(MeasurementError):
+        model_params.transfer(Runner(figures), VREF, 1e-4)
 
 
 def test_reference_fit_recovers_known_terms():

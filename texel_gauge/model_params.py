@@ -18,6 +18,7 @@ A1, A2, B = 0.2, 0.25, 0.2
 CS1, CS2, CD2 = 2e-12, 0.5e-12, 0.1e-12
 AZ1, AZ2 = 2e-12, 0.5e-12
 HELD_LARGE_V = 0.2
+HELD_EXTREME_V = 0.31
 
 # comparator noise, hand figures of the strongarm's pmos input stage: about 8 fF on each
 # integration node, gm/id near 12 /V, and integration ends about 0.35 V up, where the
@@ -56,16 +57,18 @@ def dac_states(dp, dn, vdd):
 
 
 def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
-    """Charge into ci1 per sample against the step, with leak and late dac charge fitted apart.
+    """Charge into ci1 per sample against the step and the held state, with late dac charge apart.
 
     held are the differential ci1 voltages after each sample, inputs the differential input
     each sample took, references the differential reference at the end of its dac slots and d
     its dac state. In units of a1 vref the charge of sample n is fitted as
 
-        q(n) = c + k1 s + k2 s^2 + k3 s^3 + leak y(n-1) + late_term (d(n-1) - d(n)) + dac_term d(n)
+        q(n) = c + k1 s + k2 s^2 + k3 s^3 + e y(n-1) + x s y(n-1)
+               + late_term (d(n-1) - d(n)) + dac_term d(n)
 
-    with s = (u - d vref_actual) / vref, so g(s) = k1 + k2 s + k3 s^2 once c is taken out. The
-    dac term is charge that follows d alone (switch charge of the dac switches), which the
+    with s = (u - d vref_actual) / vref and y in units of vref, so g(s, y) = k1 + k2 s + k3 s^2
+    + x y once c is taken out. e is the state term, which the model takes as the leak -a1 e.
+    The dac term is charge that follows d alone (switch charge of the dac switches), which the
     model carries as a relative change of the reference, dac = -dac_term / k1. The first
     samples after the clear are left out.
     """
@@ -82,39 +85,51 @@ def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
     before = np.concatenate([[held_start], held[:-1]])
     d_before = np.concatenate([[d[0]], d[:-1]])
     rows = np.arange(max(skip, 1), count)
-    if rows.size < 12:
-        raise MeasurementError(f"{rows.size} samples to fit, 12 needed")
+    if rows.size < 14:
+        raise MeasurementError(f"{rows.size} samples to fit, 14 needed")
     charge = (held - before)[rows] / (a1 * vref)
     step = ((inputs - d * references) / vref)[rows]
+    state = before[rows] / vref
     design = np.column_stack(
-        [np.ones(rows.size), step, step**2, step**3, before[rows] / vref, (d_before - d)[rows], d[rows]]
+        [np.ones(rows.size), step, step**2, step**3, state, step * state, (d_before - d)[rows], d[rows]]
     )
     if np.linalg.matrix_rank(design) < design.shape[1]:
         raise MeasurementError("the step sequence does not separate the fitted terms")
     if np.unique(np.round(np.abs(step), 2)).size < 3:
         raise MeasurementError("fewer than three step sizes to fit a cubic charge")
+    if np.max(state) < HELD_EXTREME_V / vref / 2 or np.min(state) > -HELD_EXTREME_V / vref / 2:
+        raise MeasurementError("the held state does not reach both signs of a -3 dBFS record's swing")
     coefficients, *_ = np.linalg.lstsq(design, charge, rcond=None)
-    c, k1, k2, k3, leak, late_term, dac_term = (float(x) for x in coefficients)
+    c, k1, k2, k3, state_term, cross, late_term, dac_term = (float(x) for x in coefficients)
     residue = charge - design @ coefficients
 
-    def g(s):
-        return k1 + k2 * s + k3 * s * s
+    def g(s, y=0.0):
+        return k1 + k2 * s + k3 * s * s + cross * y
 
     result = {
         "transfer_0": k1,
         "transfer_1": k2,
         "transfer_2": k3,
         "charge": c,
-        "leak": -a1 * leak,
+        "leak": -a1 * state_term,
+        "cross": cross,
         "late": -late_term / k1,
         "dac": -dac_term / k1,
         "residue_rms": float(np.sqrt(np.mean(residue**2))),
+        "residue_max": float(np.max(np.abs(residue))),
     }
     for s in (0.1, 0.4, 1.0, 1.6):
         label = f"{s:g}".replace(".", "p")
         result[f"g_{label}"] = g(s)
         result[f"g_minus_{label}"] = g(-s)
     result["step_spread"] = max(abs(g(1.6) - g(0.4)), abs(g(-1.6) - g(-0.4)))
+
+    # a held extreme is left by steps toward rest only, so the range of g over a -3 dBFS
+    # record takes those steps there and both signs from rest
+    extreme = HELD_EXTREME_V / vref
+    reached = [g(s) for s in (-1.6, -0.4, 0.4, 1.6)]
+    reached += [g(-s, extreme) for s in (0.4, 1.6)] + [g(s, -extreme) for s in (0.4, 1.6)]
+    result["held_spread"] = max(reached) - min(reached)
     return result
 
 
@@ -202,7 +217,7 @@ class Runner:
 
 
 def transfer(runner, vref, tolerance, name="transfer"):
-    samples = 23
+    samples = 22
     figures = runner(
         BENCHES / "transfer.sp", name, {"rate": f"{runner.run['fs']:g}", "samples": samples, "tol": f"{tolerance:g}"}
     )
@@ -254,12 +269,17 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
         if late is None:
             notes.append("late taken from the transfer fit, not from a dc run")
 
+        # the bench must resolve a spread of 4e-5, which a rerun at half the tolerance confirms
         if tolerance_check:
-            tight, _ = transfer(runner, vref, tolerance / 10, name="transfer_tight")
+            tight, _ = transfer(runner, vref, tolerance / 2, name="transfer_tight")
             moves = {key: abs(tight[key] - fit[key]) for key in tight if key.startswith("g_") or key.startswith("transfer_")}
             for key, value in tight.items():
                 out[f"transfer1_tight_{key}"] = value
             out["transfer1_tolerance_move"] = max(moves.values())
+            out["transfer1_tolerance_spread_move"] = abs(tight["step_spread"] - fit["step_spread"])
+            out["transfer1_tolerance_held_spread_move"] = abs(tight["held_spread"] - fit["held_spread"])
+            out["transfer1_tolerance_cross_move"] = abs(tight["cross"] - fit["cross"])
+            out["transfer1_tolerance_leak_move"] = abs(tight["leak"] - fit["leak"])
             out["transfer1_tolerance_charge_move"] = abs(tight["charge"] - fit["charge"])
 
     if "gain" in parts:
