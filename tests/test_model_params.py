@@ -18,7 +18,9 @@ STATES = [
 LAW = dict(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, cross=-4e-4, late=0.01, dac=8e-4)
 
 
-def synthetic_transfer(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, cross=-4e-4, late=0.01, dac=8e-4, reference=0.5999):
+def synthetic_transfer(
+    c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, cross=-4e-4, late=0.01, dac=8e-4, cubic=0.0, reference=0.5999
+):
     """Held ci1 voltages of an integrator that follows the fitted charge law exactly."""
     u = np.array([state[0] for state in STATES]) * VREF
     d = np.array([state[1] for state in STATES], dtype=float)
@@ -29,6 +31,7 @@ def synthetic_transfer(c=2e-5, k=(1.0007, -3e-4, 5e-4), leak=2e-3, cross=-4e-4, 
         s = (u[n] - d[n] * references[n]) / VREF
         g = k[0] + k[1] * s + k[2] * s * s + cross * y / VREF
         q = c + g * s - leak / 0.2 * y / VREF - k[0] * late * (d_before - d[n]) - k[0] * dac * d[n]
+        q += cubic * (y / VREF) ** 3
         y += 0.2 * VREF * q
         held.append(y)
         d_before = d[n]
@@ -73,6 +76,15 @@ def test_transfer_fit_held_spread_grows_with_the_cross_term():
     assert crossed["step_spread"] == pytest.approx(0.0, abs=1e-9)
     # g at the two held extremes of 0.31 V differential
     assert crossed["held_spread"] == pytest.approx(2 * 1e-3 * 0.31 / VREF, abs=1e-9)
+
+
+def test_transfer_fit_shows_a_cubic_state_charge_apart():
+    start, held, u, references, d = synthetic_transfer(k=(1.0, 0.0, 0.0), cross=0.0, cubic=-2e-3)
+    fit = model_params.fit_transfer(start, held, u, references, d, VREF)
+    assert fit["state_cubic"] == pytest.approx(-2e-3, abs=1e-9)
+    assert fit["step_spread_state_cubic"] == pytest.approx(0.0, abs=1e-9)
+    # the fit without the cubic term reads part of it as a step-dependent transfer
+    assert fit["step_spread"] > 1e-6
 
 
 def test_transfer_fit_sees_a_swapped_dac_sign():

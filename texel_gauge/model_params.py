@@ -130,6 +130,16 @@ def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
     reached = [g(s) for s in (-1.6, -0.4, 0.4, 1.6)]
     reached += [g(-s, extreme) for s in (0.4, 1.6)] + [g(s, -extreme) for s in (0.4, 1.6)]
     result["held_spread"] = max(reached) - min(reached)
+
+    # the amplifier's gain falls at a large held output, which leaves a y^3 charge that the
+    # linear state term cannot take; the same fit with y^3 apart shows how far that moves g
+    extended = np.column_stack([design, state**3])
+    if np.linalg.matrix_rank(extended) == extended.shape[1]:
+        (_, _, k2_cubic, k3_cubic, *_, state_cubic), *_ = np.linalg.lstsq(extended, charge, rcond=None)
+        result["state_cubic"] = float(state_cubic)
+        result["step_spread_state_cubic"] = float(
+            max(abs(k2_cubic * 1.2 + k3_cubic * 2.4), abs(-k2_cubic * 1.2 + k3_cubic * 2.4))
+        )
     return result
 
 
