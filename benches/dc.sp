@@ -1,8 +1,7 @@
 texel-gauge modulator with a dc input, phase generator co-simulated
 
-* 160 samples resolve the weighted mean of the ideal loop to 0.1 % FS at any input, and the
-* locked inputs to 0.04 % FS, well inside the rows and the model agreement
-.param samples=160
+* the specification's record, 256 samples after en with the first 32 discarded
+.param samples=256
 .param tclk={1/(16*fs)}
 .param ten={8*tclk}
 .param tstop={ten + 0.5*tclk + (samples + 2)*16*tclk}

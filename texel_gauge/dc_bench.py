@@ -48,7 +48,7 @@ def sample_period_edges(t, v, level, tclk, name):
     return edges
 
 
-def figures(t, waves, fs, dcin, vdd, samples=160, vref=0.6):
+def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
     """DC error, held integrator outputs and fitted loop coefficients from one run."""
     tclk = 1.0 / (16 * fs)
     strobes = sample_period_edges(t, waves["ph_cmp"], vdd / 2, tclk, "cmp")
@@ -149,7 +149,7 @@ def agreement(run, circuit, samples):
 
 
 def main():
-    args, run = bench.setting(__doc__, extra=[("samples", int, 160)])
+    args, run = bench.setting(__doc__, extra=[("samples", int, 256)])
     result = simulate(run, args.samples)
     result.update(agreement(run, result, args.samples))
     for key, value in result.items():
