@@ -2,6 +2,10 @@ first integrator input-referred offset after auto-zero
 
 * t = 0 is the start of slot 8, and d alternates every sample, so the dac charge cancels over two
 .param rate=2e6
+* 0 runs both rates, and a rate in hertz runs that rate alone
+.param single_rate=0
+* d of the first amplification, +1 where the refp switch of side p is on
+.param first=1
 .param period={1/rate} ts={1/(16*rate)} edge=0.5n
 .param vin=0.5 a1=0.2
 
@@ -35,10 +39,10 @@ Vtr tr_s 0 PULSE(0 {vdd} {2*ts} {edge} {edge} {6.5*ts-edge} {period})
 Vtrb trb_s 0 PULSE({vdd} 0 {2*ts} {edge} {edge} {6.5*ts-edge} {period})
 Vclr clr_s 0 PULSE({vdd} 0 {8*ts} {edge} {edge} {1} {2})
 Vclrb clrb_s 0 PULSE(0 {vdd} {8*ts} {edge} {edge} {1} {2})
-Vdp dp_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {6*ts-edge} {2*period})
-Vdpb dpb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {6*ts-edge} {2*period})
-Vdn dn_s 0 PULSE(0 {vdd} {9*ts+period} {edge} {edge} {6*ts-edge} {2*period})
-Vdnb dnb_s 0 PULSE({vdd} 0 {9*ts+period} {edge} {edge} {6*ts-edge} {2*period})
+Vdp dp_s 0 PULSE(0 {vdd} {9*ts+(first > 0 ? 0 : period)} {edge} {edge} {6*ts-edge} {2*period})
+Vdpb dpb_s 0 PULSE({vdd} 0 {9*ts+(first > 0 ? 0 : period)} {edge} {edge} {6*ts-edge} {2*period})
+Vdn dn_s 0 PULSE(0 {vdd} {9*ts+(first > 0 ? period : 0)} {edge} {edge} {6*ts-edge} {2*period})
+Vdnb dnb_s 0 PULSE({vdd} 0 {9*ts+(first > 0 ? period : 0)} {edge} {edge} {6*ts-edge} {2*period})
 Rres res_s res 100
 Rresb resb_s res_b 100
 Ramp amp_s amp 100
@@ -67,35 +71,55 @@ XLN yn vss cap_cmim w=25.8u l=25.8u
 
 XINT inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b integrator1
 
+.csparam single_rate={single_rate}
+
 .control
 set num_threads=1
 save v(yp) v(yn)
+let single = single_rate
+set single = $&single
 
 * held y1 in slot 7 after the first and the fifth amplification
+* With d alternating, y1 alternates between 0 and one sign, so a term that follows the held
+* output reads as offset. d therefore starts at +1 in one run and at -1 in the other, and
+* their mean is the offset and half their difference that held-output term.
+set worst = 0
 foreach rate 2e6 250e3
-  alterparam rate=$rate
-  reset
-  let ts = 1 / (16 * $rate)
-  let t_first = 15.5 * ts
-  let t_last = 15.5 * ts + 4 / $rate
-  let t_stop = 16 * ts + 4 / $rate
-  let tstep = 1 / (16 * 150 * $rate)
-  tran $&tstep $&t_stop
-  let yd = v(yp) - v(yn)
-  meas tran y_first find yd at=$&t_first
-  meas tran y_last find yd at=$&t_last
-  let offset = (y_last - y_first) / (4 * 0.2) * 1e3
-  set offset_$rate = $&offset
-  echo "offset_mv_$rate = $&offset"
+  let wanted = ($single eq 0) | (abs($single - $rate) lt 1)
+  if wanted
+    let ts = 1 / (16 * $rate)
+    let t_first = 15.5 * ts
+    let t_last = 15.5 * ts + 4 / $rate
+    let t_stop = 16 * ts + 4 / $rate
+    let tstep = 1 / (16 * 150 * $rate)
+    set t_first = $&t_first
+    set t_last = $&t_last
+    set t_stop = $&t_stop
+    set tstep = $&tstep
+    foreach first 1 -1
+      alterparam rate=$rate
+      alterparam first=$first
+      reset
+      tran $tstep $t_stop
+      let yd = v(yp) - v(yn)
+      meas tran y_first find yd at=$t_first
+      meas tran y_last find yd at=$t_last
+      let run_offset = (y_last - y_first) / (4 * 0.2) * 1e3
+      if $first > 0
+        set up = $&run_offset
+      else
+        set down = $&run_offset
+      end
+    end
+    let offset = ($up + $down) / 2
+    let state = ($up - $down) / 2
+    echo "offset_mv_$rate = $&offset"
+    echo "offset_state_mv_$rate = $&state"
+    if abs(offset) > abs($worst)
+      set worst = $&offset
+    end
+  end
 end
-
-let off_2m = $offset_2e6
-let off_250k = $offset_250e3
-if abs(off_250k) > abs(off_2m)
-  let offset_mv = off_250k
-else
-  let offset_mv = off_2m
-end
-echo "offset_mv = $&offset_mv"
+echo "offset_mv = $worst"
 .endc
 .end
