@@ -11,6 +11,8 @@ lvfia1 open-loop gain at the end of amplification
 .param period={1/fs} ts={1/(16*fs)} edge=0.5n
 .param samples=2
 .param vin=0.5 step=10m held=0
+* time steps per slot, at most
+.param slot_steps=150
 .param tend={samples*period}
 .param tgain={(samples-1)*period+15*ts-1n}
 .param taz={(samples-1)*period+1.95*ts}
@@ -30,7 +32,7 @@ Vheldn heldn_src 0 {(vrefp+vrefn)/2-held/2}
 Rheldn heldn_src heldn 100
 Vtime tgain_node 0 {tgain}
 Vtend tend_node 0 {tend}
-Vtstep tstep_node 0 {ts/150}
+Vtstep tstep_node 0 {ts/slot_steps}
 Vtaz taz_node 0 {taz}
 
 * phases
