@@ -8,6 +8,8 @@ reference seen by the dac switches under the loads of both integrators
 .param rate=2e6
 .param samples=7
 .param tol=1e-4
+* time steps per slot, at most
+.param slot_steps=50
 .param period={1/rate} ts={1/(16*rate)} edge=0.5n
 .param vin=0.5
 .param tstop={(samples-1)*period+16*ts}
@@ -31,6 +33,7 @@ Vts ts_node 0 {ts}
 Vtol tol_node 0 {tol}
 Vsamples samples_node 0 {samples}
 Vvref vref_node 0 {vrefp-vrefn}
+Vslot_steps slot_steps_node 0 {slot_steps}
 
 * phases
 Vres res_s 0 PULSE({vdd} 0 {8.5*ts} {edge} {edge} {6.5*ts-edge} {period})
@@ -89,58 +92,111 @@ Rxhb2 xhb2_s xh2_b 100
 Rtr2 tr2_s tr2 100
 Rtrb2 trb2_s tr2_b 100
 
-* input changes in slot 4 and the dac switches of both integrators follow d of the sample
-* (u, d) of each sample: (+0, -1) (+0, +1) (+0.6, -1) (-0.6, +1) (+0, -1) (+0.6, +1) (-0.6, -1)
+* input changes in slot 4, and the dac switches of both integrators follow d of the sample
+* The held y1 swings to both signs and back, so that a reference term that follows it separates
+* from the u and d terms.
+.param u0=0.6 u1=-0.6 u2=0.6 u3=-0.6 u4=-0.6 u5=0.6 u6=-0.6
+.param d0=-1 d1=-1 d2=1 d3=1 d4=1 d5=1 d6=-1
 Vinp inp_s 0 pwl(
-+ 0 {vin+0*(vrefp-vrefn)/2} {28*ts} {vin+0*(vrefp-vrefn)/2}
-+ {28*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {44*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {44*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {60*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {60*ts+edge} {vin+0*(vrefp-vrefn)/2} {76*ts} {vin+0*(vrefp-vrefn)/2}
-+ {76*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {92*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {92*ts+edge} {vin-0.6*(vrefp-vrefn)/2})
++ 0 {vin+u0*(vrefp-vrefn)/2} {12*ts} {vin+u0*(vrefp-vrefn)/2} {12*ts+edge} {vin+u1*(vrefp-vrefn)/2}
++ {28*ts} {vin+u1*(vrefp-vrefn)/2} {28*ts+edge} {vin+u2*(vrefp-vrefn)/2} {44*ts} {vin+u2*(vrefp-vrefn)/2}
++ {44*ts+edge} {vin+u3*(vrefp-vrefn)/2} {60*ts} {vin+u3*(vrefp-vrefn)/2} {60*ts+edge} {vin+u4*(vrefp-vrefn)/2}
++ {76*ts} {vin+u4*(vrefp-vrefn)/2} {76*ts+edge} {vin+u5*(vrefp-vrefn)/2} {92*ts} {vin+u5*(vrefp-vrefn)/2}
++ {92*ts+edge} {vin+u6*(vrefp-vrefn)/2})
 Vinn inn_s 0 pwl(
-+ 0 {vin-0*(vrefp-vrefn)/2} {28*ts} {vin-0*(vrefp-vrefn)/2}
-+ {28*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {44*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {44*ts+edge} {vin+0.6*(vrefp-vrefn)/2} {60*ts} {vin+0.6*(vrefp-vrefn)/2}
-+ {60*ts+edge} {vin-0*(vrefp-vrefn)/2} {76*ts} {vin-0*(vrefp-vrefn)/2}
-+ {76*ts+edge} {vin-0.6*(vrefp-vrefn)/2} {92*ts} {vin-0.6*(vrefp-vrefn)/2}
-+ {92*ts+edge} {vin+0.6*(vrefp-vrefn)/2})
++ 0 {vin-u0*(vrefp-vrefn)/2} {12*ts} {vin-u0*(vrefp-vrefn)/2} {12*ts+edge} {vin-u1*(vrefp-vrefn)/2}
++ {28*ts} {vin-u1*(vrefp-vrefn)/2} {28*ts+edge} {vin-u2*(vrefp-vrefn)/2} {44*ts} {vin-u2*(vrefp-vrefn)/2}
++ {44*ts+edge} {vin-u3*(vrefp-vrefn)/2} {60*ts} {vin-u3*(vrefp-vrefn)/2} {60*ts+edge} {vin-u4*(vrefp-vrefn)/2}
++ {76*ts} {vin-u4*(vrefp-vrefn)/2} {76*ts+edge} {vin-u5*(vrefp-vrefn)/2} {92*ts} {vin-u5*(vrefp-vrefn)/2}
++ {92*ts+edge} {vin-u6*(vrefp-vrefn)/2})
 Vdp dp_s 0 pwl(
-+ 0 {0} {25*ts} {0} {25*ts+edge} {vdd} {31*ts} {vdd} {31*ts+edge} {0} {57*ts} {0}
-+ {57*ts+edge} {vdd} {63*ts} {vdd} {63*ts+edge} {0} {89*ts} {0} {89*ts+edge} {vdd}
-+ {95*ts} {vdd} {95*ts+edge} {0})
++ 0 0 {9*ts} 0 {9*ts+edge} {d0 > 0 ? vdd : 0}
++ {15*ts} {d0 > 0 ? vdd : 0} {15*ts+edge} 0 {25*ts} 0
++ {25*ts+edge} {d1 > 0 ? vdd : 0} {31*ts} {d1 > 0 ? vdd : 0} {31*ts+edge} 0
++ {41*ts} 0 {41*ts+edge} {d2 > 0 ? vdd : 0} {47*ts} {d2 > 0 ? vdd : 0}
++ {47*ts+edge} 0 {57*ts} 0 {57*ts+edge} {d3 > 0 ? vdd : 0}
++ {63*ts} {d3 > 0 ? vdd : 0} {63*ts+edge} 0 {73*ts} 0
++ {73*ts+edge} {d4 > 0 ? vdd : 0} {79*ts} {d4 > 0 ? vdd : 0} {79*ts+edge} 0
++ {89*ts} 0 {89*ts+edge} {d5 > 0 ? vdd : 0} {95*ts} {d5 > 0 ? vdd : 0}
++ {95*ts+edge} 0 {105*ts} 0 {105*ts+edge} {d6 > 0 ? vdd : 0}
++ {111*ts} {d6 > 0 ? vdd : 0} {111*ts+edge} 0)
 Vdpb dpb_s 0 pwl(
-+ 0 {vdd} {25*ts} {vdd} {25*ts+edge} {0} {31*ts} {0} {31*ts+edge} {vdd} {57*ts} {vdd}
-+ {57*ts+edge} {0} {63*ts} {0} {63*ts+edge} {vdd} {89*ts} {vdd} {89*ts+edge} {0}
-+ {95*ts} {0} {95*ts+edge} {vdd})
++ 0 {vdd} {9*ts} {vdd} {9*ts+edge} {d0 > 0 ? 0 : vdd}
++ {15*ts} {d0 > 0 ? 0 : vdd} {15*ts+edge} {vdd} {25*ts} {vdd}
++ {25*ts+edge} {d1 > 0 ? 0 : vdd} {31*ts} {d1 > 0 ? 0 : vdd} {31*ts+edge} {vdd}
++ {41*ts} {vdd} {41*ts+edge} {d2 > 0 ? 0 : vdd} {47*ts} {d2 > 0 ? 0 : vdd}
++ {47*ts+edge} {vdd} {57*ts} {vdd} {57*ts+edge} {d3 > 0 ? 0 : vdd}
++ {63*ts} {d3 > 0 ? 0 : vdd} {63*ts+edge} {vdd} {73*ts} {vdd}
++ {73*ts+edge} {d4 > 0 ? 0 : vdd} {79*ts} {d4 > 0 ? 0 : vdd} {79*ts+edge} {vdd}
++ {89*ts} {vdd} {89*ts+edge} {d5 > 0 ? 0 : vdd} {95*ts} {d5 > 0 ? 0 : vdd}
++ {95*ts+edge} {vdd} {105*ts} {vdd} {105*ts+edge} {d6 > 0 ? 0 : vdd}
++ {111*ts} {d6 > 0 ? 0 : vdd} {111*ts+edge} {vdd})
 Vdn dn_s 0 pwl(
-+ 0 {0} {9*ts} {0} {9*ts+edge} {vdd} {15*ts} {vdd} {15*ts+edge} {0} {41*ts} {0}
-+ {41*ts+edge} {vdd} {47*ts} {vdd} {47*ts+edge} {0} {73*ts} {0} {73*ts+edge} {vdd}
-+ {79*ts} {vdd} {79*ts+edge} {0} {105*ts} {0} {105*ts+edge} {vdd} {111*ts} {vdd}
-+ {111*ts+edge} {0})
++ 0 0 {9*ts} 0 {9*ts+edge} {d0 < 0 ? vdd : 0}
++ {15*ts} {d0 < 0 ? vdd : 0} {15*ts+edge} 0 {25*ts} 0
++ {25*ts+edge} {d1 < 0 ? vdd : 0} {31*ts} {d1 < 0 ? vdd : 0} {31*ts+edge} 0
++ {41*ts} 0 {41*ts+edge} {d2 < 0 ? vdd : 0} {47*ts} {d2 < 0 ? vdd : 0}
++ {47*ts+edge} 0 {57*ts} 0 {57*ts+edge} {d3 < 0 ? vdd : 0}
++ {63*ts} {d3 < 0 ? vdd : 0} {63*ts+edge} 0 {73*ts} 0
++ {73*ts+edge} {d4 < 0 ? vdd : 0} {79*ts} {d4 < 0 ? vdd : 0} {79*ts+edge} 0
++ {89*ts} 0 {89*ts+edge} {d5 < 0 ? vdd : 0} {95*ts} {d5 < 0 ? vdd : 0}
++ {95*ts+edge} 0 {105*ts} 0 {105*ts+edge} {d6 < 0 ? vdd : 0}
++ {111*ts} {d6 < 0 ? vdd : 0} {111*ts+edge} 0)
 Vdnb dnb_s 0 pwl(
-+ 0 {vdd} {9*ts} {vdd} {9*ts+edge} {0} {15*ts} {0} {15*ts+edge} {vdd} {41*ts} {vdd}
-+ {41*ts+edge} {0} {47*ts} {0} {47*ts+edge} {vdd} {73*ts} {vdd} {73*ts+edge} {0}
-+ {79*ts} {0} {79*ts+edge} {vdd} {105*ts} {vdd} {105*ts+edge} {0} {111*ts} {0}
-+ {111*ts+edge} {vdd})
++ 0 {vdd} {9*ts} {vdd} {9*ts+edge} {d0 < 0 ? 0 : vdd}
++ {15*ts} {d0 < 0 ? 0 : vdd} {15*ts+edge} {vdd} {25*ts} {vdd}
++ {25*ts+edge} {d1 < 0 ? 0 : vdd} {31*ts} {d1 < 0 ? 0 : vdd} {31*ts+edge} {vdd}
++ {41*ts} {vdd} {41*ts+edge} {d2 < 0 ? 0 : vdd} {47*ts} {d2 < 0 ? 0 : vdd}
++ {47*ts+edge} {vdd} {57*ts} {vdd} {57*ts+edge} {d3 < 0 ? 0 : vdd}
++ {63*ts} {d3 < 0 ? 0 : vdd} {63*ts+edge} {vdd} {73*ts} {vdd}
++ {73*ts+edge} {d4 < 0 ? 0 : vdd} {79*ts} {d4 < 0 ? 0 : vdd} {79*ts+edge} {vdd}
++ {89*ts} {vdd} {89*ts+edge} {d5 < 0 ? 0 : vdd} {95*ts} {d5 < 0 ? 0 : vdd}
++ {95*ts+edge} {vdd} {105*ts} {vdd} {105*ts+edge} {d6 < 0 ? 0 : vdd}
++ {111*ts} {d6 < 0 ? 0 : vdd} {111*ts+edge} {vdd})
 Vdp2 dp2_s 0 pwl(
-+ 0 {0} {32*ts} {0} {32*ts+edge} {vdd} {38*ts} {vdd} {38*ts+edge} {0} {64*ts} {0}
-+ {64*ts+edge} {vdd} {70*ts} {vdd} {70*ts+edge} {0} {96*ts} {0} {96*ts+edge} {vdd}
-+ {102*ts} {vdd} {102*ts+edge} {0})
++ 0 0 {16*ts} 0 {16*ts+edge} {d0 > 0 ? vdd : 0}
++ {22*ts} {d0 > 0 ? vdd : 0} {22*ts+edge} 0 {32*ts} 0
++ {32*ts+edge} {d1 > 0 ? vdd : 0} {38*ts} {d1 > 0 ? vdd : 0} {38*ts+edge} 0
++ {48*ts} 0 {48*ts+edge} {d2 > 0 ? vdd : 0} {54*ts} {d2 > 0 ? vdd : 0}
++ {54*ts+edge} 0 {64*ts} 0 {64*ts+edge} {d3 > 0 ? vdd : 0}
++ {70*ts} {d3 > 0 ? vdd : 0} {70*ts+edge} 0 {80*ts} 0
++ {80*ts+edge} {d4 > 0 ? vdd : 0} {86*ts} {d4 > 0 ? vdd : 0} {86*ts+edge} 0
++ {96*ts} 0 {96*ts+edge} {d5 > 0 ? vdd : 0} {102*ts} {d5 > 0 ? vdd : 0}
++ {102*ts+edge} 0 {112*ts} 0 {112*ts+edge} {d6 > 0 ? vdd : 0}
++ {118*ts} {d6 > 0 ? vdd : 0} {118*ts+edge} 0)
 Vdpb2 dpb2_s 0 pwl(
-+ 0 {vdd} {32*ts} {vdd} {32*ts+edge} {0} {38*ts} {0} {38*ts+edge} {vdd} {64*ts} {vdd}
-+ {64*ts+edge} {0} {70*ts} {0} {70*ts+edge} {vdd} {96*ts} {vdd} {96*ts+edge} {0}
-+ {102*ts} {0} {102*ts+edge} {vdd})
++ 0 {vdd} {16*ts} {vdd} {16*ts+edge} {d0 > 0 ? 0 : vdd}
++ {22*ts} {d0 > 0 ? 0 : vdd} {22*ts+edge} {vdd} {32*ts} {vdd}
++ {32*ts+edge} {d1 > 0 ? 0 : vdd} {38*ts} {d1 > 0 ? 0 : vdd} {38*ts+edge} {vdd}
++ {48*ts} {vdd} {48*ts+edge} {d2 > 0 ? 0 : vdd} {54*ts} {d2 > 0 ? 0 : vdd}
++ {54*ts+edge} {vdd} {64*ts} {vdd} {64*ts+edge} {d3 > 0 ? 0 : vdd}
++ {70*ts} {d3 > 0 ? 0 : vdd} {70*ts+edge} {vdd} {80*ts} {vdd}
++ {80*ts+edge} {d4 > 0 ? 0 : vdd} {86*ts} {d4 > 0 ? 0 : vdd} {86*ts+edge} {vdd}
++ {96*ts} {vdd} {96*ts+edge} {d5 > 0 ? 0 : vdd} {102*ts} {d5 > 0 ? 0 : vdd}
++ {102*ts+edge} {vdd} {112*ts} {vdd} {112*ts+edge} {d6 > 0 ? 0 : vdd}
++ {118*ts} {d6 > 0 ? 0 : vdd} {118*ts+edge} {vdd})
 Vdn2 dn2_s 0 pwl(
-+ 0 {0} {16*ts} {0} {16*ts+edge} {vdd} {22*ts} {vdd} {22*ts+edge} {0} {48*ts} {0}
-+ {48*ts+edge} {vdd} {54*ts} {vdd} {54*ts+edge} {0} {80*ts} {0} {80*ts+edge} {vdd}
-+ {86*ts} {vdd} {86*ts+edge} {0} {112*ts} {0} {112*ts+edge} {vdd} {118*ts} {vdd}
-+ {118*ts+edge} {0})
++ 0 0 {16*ts} 0 {16*ts+edge} {d0 < 0 ? vdd : 0}
++ {22*ts} {d0 < 0 ? vdd : 0} {22*ts+edge} 0 {32*ts} 0
++ {32*ts+edge} {d1 < 0 ? vdd : 0} {38*ts} {d1 < 0 ? vdd : 0} {38*ts+edge} 0
++ {48*ts} 0 {48*ts+edge} {d2 < 0 ? vdd : 0} {54*ts} {d2 < 0 ? vdd : 0}
++ {54*ts+edge} 0 {64*ts} 0 {64*ts+edge} {d3 < 0 ? vdd : 0}
++ {70*ts} {d3 < 0 ? vdd : 0} {70*ts+edge} 0 {80*ts} 0
++ {80*ts+edge} {d4 < 0 ? vdd : 0} {86*ts} {d4 < 0 ? vdd : 0} {86*ts+edge} 0
++ {96*ts} 0 {96*ts+edge} {d5 < 0 ? vdd : 0} {102*ts} {d5 < 0 ? vdd : 0}
++ {102*ts+edge} 0 {112*ts} 0 {112*ts+edge} {d6 < 0 ? vdd : 0}
++ {118*ts} {d6 < 0 ? vdd : 0} {118*ts+edge} 0)
 Vdnb2 dnb2_s 0 pwl(
-+ 0 {vdd} {16*ts} {vdd} {16*ts+edge} {0} {22*ts} {0} {22*ts+edge} {vdd} {48*ts} {vdd}
-+ {48*ts+edge} {0} {54*ts} {0} {54*ts+edge} {vdd} {80*ts} {vdd} {80*ts+edge} {0}
-+ {86*ts} {0} {86*ts+edge} {vdd} {112*ts} {vdd} {112*ts+edge} {0} {118*ts} {0}
-+ {118*ts+edge} {vdd})
++ 0 {vdd} {16*ts} {vdd} {16*ts+edge} {d0 < 0 ? 0 : vdd}
++ {22*ts} {d0 < 0 ? 0 : vdd} {22*ts+edge} {vdd} {32*ts} {vdd}
++ {32*ts+edge} {d1 < 0 ? 0 : vdd} {38*ts} {d1 < 0 ? 0 : vdd} {38*ts+edge} {vdd}
++ {48*ts} {vdd} {48*ts+edge} {d2 < 0 ? 0 : vdd} {54*ts} {d2 < 0 ? 0 : vdd}
++ {54*ts+edge} {vdd} {64*ts} {vdd} {64*ts+edge} {d3 < 0 ? 0 : vdd}
++ {70*ts} {d3 < 0 ? 0 : vdd} {70*ts+edge} {vdd} {80*ts} {vdd}
++ {80*ts+edge} {d4 < 0 ? 0 : vdd} {86*ts} {d4 < 0 ? 0 : vdd} {86*ts+edge} {vdd}
++ {96*ts} {vdd} {96*ts+edge} {d5 < 0 ? 0 : vdd} {102*ts} {d5 < 0 ? 0 : vdd}
++ {102*ts+edge} {vdd} {112*ts} {vdd} {112*ts+edge} {d6 < 0 ? 0 : vdd}
++ {118*ts} {d6 < 0 ? 0 : vdd} {118*ts+edge} {vdd})
 Rinp inp_s inp 100
 Rinn inn_s inn 100
 Rdp dp_s dp 100
@@ -168,24 +224,27 @@ XWY1N y1n vss cparasitic c=20f
 .control
 set num_threads=1
 save v(inp) v(inn) v(refp) v(refn) v(dp) v(dn) v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
-+ v(tstop_node) v(ts_node) v(tol_node) v(samples_node) v(vref_node)
++ v(tstop_node) v(ts_node) v(tol_node) v(samples_node) v(vref_node) v(slot_steps_node)
 op
 let tstop = v(tstop_node) + 8 * v(ts_node)
 let ts = v(ts_node)
 let tol = v(tol_node)
 let samples = v(samples_node)
 let vntol = tol * 1e-2
-let tmax = ts / 50
+let tmax = ts / v(slot_steps_node)
 set ts = $&ts
 set samples = $&samples
 option reltol=$&tol
 option vntol=$&vntol
 tran $&tmax $&tstop 0 $&tmax
 
-* the first dac charge is frozen at the end of slot 6, the second at the end of slot 13
+* the first dac charge is frozen at the end of slot 6, the second at the end of slot 13, and y1
+* is held from the first
 * The drops are printed in uV, because a measurement keeps only seven digits.
 let vu = v(inp) - v(inn)
 let vr = (v(vref_node) - v(refp) + v(refn)) * 1e6
+let y1 = v(y1p) - v(y1n)
+let y2 = v(y2p) - v(y2n)
 let k = 0
 while k < $samples
   let at_input = (16 * k + 8.5) * $ts - 2e-9
@@ -197,17 +256,17 @@ while k < $samples
   meas tran input_$index find vu at=$&at_input
   meas tran drop1_uv_$index find vr at=$&at_dac1
   meas tran drop2_uv_$index find vr at=$&at_dac2
+  meas tran held_$index find y1 at=$&at_dac1
   meas tran dp_$index find v(dp) at=$&at_d
   meas tran dn_$index find v(dn) at=$&at_d
   print input_$index
   print drop1_uv_$index
   print drop2_uv_$index
+  print held_$index
   print dp_$index
   print dn_$index
   let k = k + 1
 end
-let y1 = v(y1p) - v(y1n)
-let y2 = v(y2p) - v(y2n)
 meas tran y1_peak max y1
 meas tran y1_trough min y1
 meas tran y2_peak max y2
