@@ -72,16 +72,71 @@ def test_transfer_fit_refuses_a_missing_value():
         model_params.fit_transfer(start, held, u, references, d, VREF)
 
 
+# (u, d) of the reference bench's samples
+REFERENCE_STATES = [(0.6, -1), (-0.6, -1), (0.6, 1), (-0.6, 1), (-0.6, 1), (0.6, 1), (-0.6, -1)]
+
+
+def synthetic_reference(r0=-1.5e-4, ru=2e-5, rd=-3e-6, ry=4e-5, a1=0.22):
+    """Inputs, references, dac states and held y1 of a reference that follows the fitted law."""
+    u = np.array([state[0] for state in REFERENCE_STATES]) * VREF
+    d = np.array([state[1] for state in REFERENCE_STATES], dtype=float)
+    held, references, y = [], [], 0.0
+    for n in range(d.size):
+        references.append(VREF * (1 + r0 + ru * u[n] / VREF + rd * d[n] + ry * y / VREF))
+        y += a1 * (u[n] - d[n] * references[-1])
+        held.append(y)
+    return u, np.array(references), d, np.array(held)
+
+
 def test_reference_fit_recovers_known_terms():
-    u = np.array([0.0, 0.0, 0.6, -0.6, 0.0, 0.6, -0.6]) * VREF
-    d = np.array([-1, 1, -1, 1, -1, 1, -1], dtype=float)
-    references = VREF * (1 - 1.5e-4 + 2e-5 * u / VREF - 3e-6 * d)
-    fit = model_params.fit_reference(u, references, d, VREF)
+    u, references, d, held = synthetic_reference()
+    fit = model_params.fit_reference(u, references, d, held, VREF)
     assert fit["reference_0"] == pytest.approx(-1.5e-4, abs=1e-12)
     assert fit["reference_u"] == pytest.approx(2e-5, abs=1e-12)
     assert fit["reference_d"] == pytest.approx(-3e-6, abs=1e-12)
+    assert fit["reference_y"] == pytest.approx(4e-5, abs=1e-12)
+
+
+def test_reference_fit_takes_the_held_value_before_the_sample():
+    u, _, d, _ = synthetic_reference()
+    held = np.array([0.05, -0.21, 0.17, 0.02, -0.12, 0.24, -0.08]) * VREF
+    before = np.concatenate([[0.0], held[:-1]])
+    references = VREF * (1 + 3e-5 * before / VREF)
+    fit = model_params.fit_reference(u, references, d, held, VREF)
+    assert fit["reference_y"] == pytest.approx(3e-5, abs=1e-12)
+    assert fit["reference_0"] == pytest.approx(0.0, abs=1e-12)
+    shifted = model_params.fit_reference(u, references, d, np.concatenate([held[1:], [0.0]]), VREF)
+    assert abs(shifted["reference_y"] - 3e-5) > 1e-6
+
+
+def test_reference_fit_refuses_states_that_do_not_separate():
+    u, references, d, held = synthetic_reference()
     with pytest.raises(MeasurementError):
-        model_params.fit_reference(np.zeros(7), references, np.ones(7), VREF)
+        model_params.fit_reference(np.zeros(7), references, np.ones(7), held, VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u, references, d, np.zeros(7), VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u, references, d, 0.1 * np.roll(d, -1), VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u[:4], references[:4], d[:4], held[:4], VREF)
+
+
+def test_reference_fit_refuses_missing_or_garbled_values():
+    u, references, d, held = synthetic_reference()
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u, references, d, held[:-1], VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u, references[:-1], d, held, VREF)
+    garbled = held.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u, references, d, garbled, VREF)
+    garbled = references.copy()
+    garbled[2] = np.inf
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u, garbled, d, held, VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_reference(u, references, d, held, VREF, skip=0)
 
 
 def test_dac_states_reject_an_undecided_level():
@@ -123,3 +178,43 @@ def test_corner_temperature_needs_one_temp_line(tmp_path, monkeypatch):
     header.write_text(".lib x\n")
     with pytest.raises(MeasurementError):
         model_params.corner_temperature(header)
+
+
+class OffsetRunner:
+    """Stands in for the bench runner and answers the offset bench at one rate."""
+
+    calls = []
+
+    def __init__(self, run):
+        self.run = run
+        self.cpu = {}
+
+    def __call__(self, deck, name, params=None, strict=True):
+        OffsetRunner.calls.append((deck.name, dict(params or {})))
+        rate = params["single_rate"]
+        return {f"offset_mv_{rate}": 0.25, f"offset_state_mv_{rate}": -0.12}
+
+
+@pytest.mark.parametrize("fs, rate", [(2e6, "2e6"), (250e3, "250e3")])
+def test_offset_runs_the_rate_of_the_run_and_keeps_the_state_term(tmp_path, monkeypatch, fs, rate):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(model_params, "Runner", OffsetRunner)
+    OffsetRunner.calls = []
+    run = {"fs": fs, "header": tmp_path / "header.spice", "vdd": 1.2}
+    out, _ = model_params.measure(run, parts=("offset",), vref=VREF)
+    assert OffsetRunner.calls == [("offset.sp", {"single_rate": rate})]
+    assert out["offset1_input_mv"] == 0.25
+    assert out["offset1"] == pytest.approx(0.25e-3 * 0.2 / VREF)
+    assert out["offset1_state_mv"] == -0.12
+
+
+def test_offset_fails_without_its_state_term(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+    class Older(OffsetRunner):
+        def __call__(self, deck, name, params=None, strict=True):
+            return {"offset_mv_2e6": 0.25}
+
+    monkeypatch.setattr(model_params, "Runner", Older)
+    with pytest.raises(MeasurementError):
+        model_params.measure({"fs": 2e6, "header": tmp_path / "h", "vdd": 1.2}, parts=("offset",), vref=VREF)

@@ -19,6 +19,11 @@ CS1, CS2, CD2 = 2e-12, 0.5e-12, 0.1e-12
 AZ1, AZ2 = 2e-12, 0.5e-12
 HELD_LARGE_V = 0.2
 
+# time steps per slot of the gain and reference benches in the model's run, coarser than the
+# decks' own, which the locked gain row keeps
+GAIN_SLOT_STEPS = 50
+REFERENCE_SLOT_STEPS = 20
+
 # comparator noise, hand figures of the strongarm's pmos input stage: about 8 fF on each
 # integration node, gm/id near 12 /V, and integration ends about 0.35 V up, where the
 # cross-coupled pmos turn on
@@ -118,21 +123,26 @@ def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
     return result
 
 
-def fit_reference(inputs, references, d, vref, skip=1):
-    """r(u, d) - 1 = r0 + ru u + rd d from the reference each dac state saw."""
-    inputs, references, d = (np.asarray(x, dtype=float) for x in (inputs, references, d))
-    if not (inputs.size == references.size == d.size):
+def fit_reference(inputs, references, d, held, vref, skip=1):
+    """r(u, d, y1) - 1 = r0 + ru u + rd d + ry y1 from the reference each dac state saw.
+
+    held are the differential y1 after each sample, and the term takes the one held before the
+    sample (y1(n-1)), in units of vref like u.
+    """
+    inputs, references, d, held = (np.asarray(x, dtype=float) for x in (inputs, references, d, held))
+    if not (inputs.size == references.size == d.size == held.size):
         raise MeasurementError("reference series differ in length")
-    if not np.all(np.isfinite(np.concatenate([inputs, references]))):
+    if not np.all(np.isfinite(np.concatenate([inputs, references, d, held]))):
         raise MeasurementError("reference series hold a non-finite value")
+    if skip < 1:
+        raise MeasurementError("the first sample has no held y1 before it")
     rows = np.arange(skip, inputs.size)
-    u = inputs[rows] / vref
-    design = np.column_stack([np.ones(rows.size), u, d[rows]])
-    if rows.size < 4 or np.linalg.matrix_rank(design) < 3:
-        raise MeasurementError("the reference states do not separate u and d")
+    design = np.column_stack([np.ones(rows.size), inputs[rows] / vref, d[rows], held[rows - 1] / vref])
+    if rows.size < 5 or np.linalg.matrix_rank(design) < 4:
+        raise MeasurementError("the reference states do not separate u, d and y1")
     relative = references[rows] / vref - 1.0
-    (r0, ru, rd), *_ = np.linalg.lstsq(design, relative, rcond=None)
-    return {"reference_0": float(r0), "reference_u": float(ru), "reference_d": float(rd)}
+    (r0, ru, rd, ry), *_ = np.linalg.lstsq(design, relative, rcond=None)
+    return {"reference_0": float(r0), "reference_u": float(ru), "reference_d": float(rd), "reference_y": float(ry)}
 
 
 def noise_estimate(temp_c, amplifier1_v, vref):
@@ -263,7 +273,7 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
             out["transfer1_tolerance_charge_move"] = abs(tight["charge"] - fit["charge"])
 
     if "gain" in parts:
-        figures = runner(BENCHES / "gain.sp", "gain", strict=False)
+        figures = runner(BENCHES / "gain.sp", "gain", {"slot_steps": GAIN_SLOT_STEPS}, strict=False)
         small_db, large_db, high_mv, low_mv = require(
             figures, ["gain_db", "gain_large_db", "held_high_mv", "held_low_mv"], "gain"
         )
@@ -283,18 +293,23 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
 
     if "reference" in parts:
         samples = 7
-        figures = runner(BENCHES / "reference.sp", "reference", {"rate": f"{run['fs']:g}", "samples": samples})
+        figures = runner(
+            BENCHES / "reference.sp",
+            "reference",
+            {"rate": f"{run['fs']:g}", "samples": samples, "slot_steps": REFERENCE_SLOT_STEPS},
+        )
         inputs = series(figures, "input", samples, "reference")
         first = vref - 1e-6 * series(figures, "drop1_uv", samples, "reference")
         second = vref - 1e-6 * series(figures, "drop2_uv", samples, "reference")
+        held = series(figures, "held", samples, "reference")
         d = dac_states(series(figures, "dp", samples, "reference"), series(figures, "dn", samples, "reference"), run["vdd"])
-        out.update(fit_reference(inputs, first, d, vref))
+        out.update(fit_reference(inputs, first, d, held, vref))
         out["reference_0_drop"] = out["reference_0"]
         # the dac's own charge acts as a larger reference in the loop equation
         if "transfer1_dac" in out:
             out["reference_0"] += out["transfer1_dac"]
             notes.append("reference_0 holds the reference drop and the dac charge of the transfer fit")
-        second_fit = fit_reference(inputs, second, d, vref)
+        second_fit = fit_reference(inputs, second, d, held, vref)
         out["reference2_0"] = second_fit["reference_0"]
         out["reference_spread"] = float(np.ptp(first / vref))
 
@@ -327,13 +342,14 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
         out["comparator_noise"] = comparator_noise(temp_c, vref)
         notes.append("comparator_noise is an estimate from kT/C of its integration nodes")
 
-    # offset bench with nominal devices, both rates in one run
+    # offset bench with nominal devices, at the run's own rate
     if "offset" in parts:
-        figures = runner(BENCHES / "offset.sp", "offset", strict=False)
         rate = "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
-        (offset_mv,) = require(figures, [f"offset_mv_{rate}"], "offset")
+        figures = runner(BENCHES / "offset.sp", "offset", {"single_rate": rate}, strict=False)
+        offset_mv, state_mv = require(figures, [f"offset_mv_{rate}", f"offset_state_mv_{rate}"], "offset")
         out["offset1"] = offset_mv * 1e-3 * A1 / vref
         out["offset1_input_mv"] = offset_mv
+        out["offset1_state_mv"] = state_mv
 
     for name, seconds in runner.cpu.items():
         out[f"cpu_{name}_s"] = seconds
