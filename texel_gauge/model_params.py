@@ -21,7 +21,7 @@ HELD_LARGE_V = 0.2
 
 # time steps per slot of the gain and reference benches in the model's run, coarser than the
 # decks' own, which the locked gain row keeps
-GAIN_SLOT_STEPS = 50
+GAIN_SLOT_STEPS = 75
 REFERENCE_SLOT_STEPS = 20
 
 # comparator noise, hand figures of the strongarm's pmos input stage: about 8 fF on each
