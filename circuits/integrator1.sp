@@ -9,7 +9,7 @@ XCSP xp sp cap_cmim w=36.4u l=36.4u
 XCSN xn sn cap_cmim w=36.4u l=36.4u
 
 * input and dac side of cs1
-* 4u/8u at l=0.3u stay under 4.4 kohm from 0 to vdd at ss_cold, 15 ns with cs1 and cff against 200 ns of tracking
+* 4u/8u at l=0.3u stay under 4.4 kohm from 0 to vdd at ss_cold, 16 ns with cs1 and cff against 200 ns of tracking
 XTIP sp inp tr tr_b vdd vss tgate wn=4u wp=8u l=0.3u
 XTIN sn inn tr tr_b vdd vss tgate wn=4u wp=8u l=0.3u
 * 3u/6u pass refp and refn below 2 kohm at ss_cold
@@ -43,9 +43,10 @@ XTAYP cyp yp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 XTAYN cyn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 
 * feedforward capacitors, bottom plate on the other side's input plate
-* 31.6u square is 1.5 pF, so the reference carries much of the output step and x dips less
-XCFP cfp sn cap_cmim w=31.6u l=31.6u
-XCFN cfn sp cap_cmim w=31.6u l=31.6u
+* 32.6u square is 1.6 pF, so the reference carries much of the output step and x dips less
+* at 2 pF the feedforward alone overshoots y1 by 3.4 % at ss_cold, 2 MHz
+XCFP cfp sn cap_cmim w=32.6u l=32.6u
+XCFN cfn sp cap_cmim w=32.6u l=32.6u
 
 * cff top plate to the output during amp, to vcm in the x-hold phase
 * it opens with x at the start of slot 0 and stays off the output in slot 7, while cs2 samples y1
