@@ -16,8 +16,8 @@ A1 = 0.2
 HELD_LIMIT = 0.53
 
 # (u, d) of each sample, in units of vref. The held ci1 voltage walks out to about +-0.31 V
-# differential and back, and every step from -1.71 to +1.71 is taken both near rest and
-# near a held extreme, so the fit separates the state and cross terms from g(s).
+# differential and back. Steps of 1.71 are taken from rest in both directions and from both
+# held extremes toward rest, so the fit separates the state and cross terms from g(s).
 SAMPLES = [
     (0.71, -1), (0.0, 1), (0.71, -1), (0.0, 1), (-0.3, -1), (-0.6, -1), (-0.71, 1), (0.71, -1),
     (-1.0, -1), (1.0, 1), (1.0, 1), (1.0, 1), (0.0, 1), (-0.71, 1), (0.71, -1), (-0.71, 1),
