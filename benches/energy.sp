@@ -26,6 +26,8 @@ Vres res_s 0 PULSE({vdd} 0 {8.5*ts} {edge} {edge} {6.5*ts-edge} {period})
 Vresb resb_s 0 PULSE(0 {vdd} {8.5*ts} {edge} {edge} {6.5*ts-edge} {period})
 Vamp amp_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {6*ts-edge} {period})
 Vampb ampb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {6*ts-edge} {period})
+Vff ff_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {ts-edge} {period})
+Vffb ffb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {ts-edge} {period})
 Vrst rst_s 0 PULSE({vdd} 0 {ts} {edge} {edge} {15*ts-edge} {period})
 Vrstb rstb_s 0 PULSE(0 {vdd} {ts} {edge} {edge} {15*ts-edge} {period})
 Vaz az_s 0 PULSE(0 {vdd} {ts} {edge} {edge} {ts-edge} {period})
@@ -36,6 +38,8 @@ Rres res_s res 100
 Rresb resb_s res_b 100
 Ramp amp_s amp 100
 Rampb ampb_s amp_b 100
+Rff ff_s ff 100
+Rffb ffb_s ff_b 100
 Rrst rst_s rst 100
 Rrstb rstb_s rst_b 100
 Raz az_s az 100
@@ -78,6 +82,17 @@ XLN yn vss cap_cmim w=25.8u l=25.8u
 XWXP xp vss cparasitic c=40f
 XWXN xn vss cparasitic c=40f
 
+* feedforward capacitors as in integrator1, on the output in slot 1 and at vcm in the x-hold phase
+XCFP cfp sn cap_cmim w=32.6u l=32.6u
+XCFN cfn sp cap_cmim w=32.6u l=32.6u
+XTFYP cfp yp ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYN cfn yn ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFVP cfp vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
+XTFVN cfn vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
+XWCFP cfp vss cparasitic c=20f
+XWCFN cfn vss cparasitic c=20f
+
+.include $ROOT/circuits/tgate.sp
 Vvss vss 0 0
 XDUT xp xn yp yn dut_vdd vss dut_refp dut_refn dut_vcm res res_b amp amp_b rst rst_b az az_b lvfia1
 

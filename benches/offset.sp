@@ -29,6 +29,8 @@ Vres res_s 0 PULSE({vdd} 0 {8.5*ts} {edge} {edge} {6.5*ts-edge} {period})
 Vresb resb_s 0 PULSE(0 {vdd} {8.5*ts} {edge} {edge} {6.5*ts-edge} {period})
 Vamp amp_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {6*ts-edge} {period})
 Vampb ampb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {6*ts-edge} {period})
+Vff ff_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {ts-edge} {period})
+Vffb ffb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {ts-edge} {period})
 Vrst rst_s 0 PULSE({vdd} 0 {ts} {edge} {edge} {15*ts-edge} {period})
 Vrstb rstb_s 0 PULSE(0 {vdd} {ts} {edge} {edge} {15*ts-edge} {period})
 Vaz az_s 0 PULSE(0 {vdd} {ts} {edge} {edge} {ts-edge} {period})
@@ -47,6 +49,8 @@ Rres res_s res 100
 Rresb resb_s res_b 100
 Ramp amp_s amp 100
 Rampb ampb_s amp_b 100
+Rff ff_s ff 100
+Rffb ffb_s ff_b 100
 Rrst rst_s rst 100
 Rrstb rstb_s rst_b 100
 Raz az_s az 100
@@ -69,7 +73,7 @@ XLN yn vss cap_cmim w=25.8u l=25.8u
 .include $ROOT/circuits/tgate.sp
 .include $ROOT/circuits/integrator1.sp
 
-XINT inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b integrator1
+XINT inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b ff ff_b integrator1
 
 .csparam single_rate={single_rate}
 

@@ -1,5 +1,5 @@
 * first integrator, lvfia1 with its sampling, dac, integrating and feedforward capacitors
-.subckt integrator1 inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b
+.subckt integrator1 inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b ff ff_b
 
 xamp xp xn yp yn vdd vss refp refn vcm res res_b amp amp_b rst rst_b az az_b lvfia1
 
@@ -48,11 +48,13 @@ XTAYN cyn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 XCFP cfp sn cap_cmim w=32.6u l=32.6u
 XCFN cfn sp cap_cmim w=32.6u l=32.6u
 
-* cff top plate to the output during amp, to vcm in the x-hold phase
-* it opens with x at the start of slot 0 and stays off the output in slot 7, while cs2 samples y1
+* cff top plate to the output in slot 1 only, to vcm in the x-hold phase
+* Cff carries the dac step in the first nanoseconds and then leaves the output, because held
+* through amplification it doubled lvfia1's load and cut its settled gain to 37 dB at ff_hot, 250 kHz.
+* It opens with x at the start of slot 0 and stays off the output in slot 7, while cs2 samples y1.
 * 8u/16u like the ci1 output switch, so the feedforward reaches y1 as fast as ci1 does
-XTFYP cfp yp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTFYN cfn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYP cfp yp ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYN cfn yn ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 * 2u/4u stays under 9 kohm at vcm at ss_cold, 14 ns against eight slots
 XTFVP cfp vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
 XTFVN cfn vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u

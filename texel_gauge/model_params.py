@@ -321,6 +321,11 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
         out.update(gain2_small=out["gain1_small"], gain2_large=out["gain1_large"])
         notes.append("gain2 not measured, lvfia1's figures taken for lvfia2")
 
+    # the transfer fit's state term holds the finite-gain leak that the model already takes
+    # from the gain bench, so only the rest of it, the held-state kick through cff, is added
+    if "gain1_small" in out and "transfer1_leak" in out:
+        out["transfer1_state"] = A1 / out["gain1_small"] - out["transfer1_leak"]
+
     if "reference" in parts:
         samples = 7
         figures = runner(
