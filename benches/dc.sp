@@ -32,8 +32,9 @@ aclock 0 dclk clock_model
 .model clock_model d_osc cntl_array=[-1 1] freq_array=[{16*fs} {16*fs}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 * Icarus cannot step back. A step rejected after the logic had been run to a clk edge was
 * retried across that edge, and the run stopped with timestep too small on the next one.
-* This source only holds an analog breakpoint on every clk edge.
-vmark clk_mark 0 pulse(0 {vdd} {ten-4*tclk+tclk/2} 1p 1p {tclk/2-1p} {tclk})
+* This source only holds an analog breakpoint on every clk edge. Its edges take 50 ps and end on
+* the clk edge, because 1 ps edges cut the step to about 0.08 ps at every clk edge.
+vmark clk_mark 0 pulse(0 {vdd} {ten-4*tclk+tclk/2-50p} 50p 50p {tclk/2-50p} {tclk})
 rmark clk_mark 0 1meg
 ven_request en_request 0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd})
 vfs fs_level 0 {fs > 1e6 ? vdd : 0}
