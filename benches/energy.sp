@@ -85,12 +85,16 @@ XWXN xn vss cparasitic c=40f
 * feedforward capacitors as in integrator1, on the output in slot 1 and at vcm in the x-hold phase
 XCFP cfp sn cap_cmim w=32.6u l=32.6u
 XCFN cfn sp cap_cmim w=32.6u l=32.6u
-XTFYP cfp yp ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTFYN cfn yn ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFAP cfp cfsp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFAN cfn cfsn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYP cfsp yp ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYN cfsn yn ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 XTFVP cfp vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
 XTFVN cfn vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
 XWCFP cfp vss cparasitic c=20f
 XWCFN cfn vss cparasitic c=20f
+XWCFSP cfsp vss cparasitic c=10f
+XWCFSN cfsn vss cparasitic c=10f
 
 .include $ROOT/circuits/tgate.sp
 Vvss vss 0 0

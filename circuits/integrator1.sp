@@ -51,10 +51,14 @@ XCFN cfn sp cap_cmim w=32.6u l=32.6u
 * cff top plate to the output in slot 1 only, to vcm in the x-hold phase
 * Cff carries the dac step in the first nanoseconds and then leaves the output, because held
 * through amplification it doubled lvfia1's load and cut its settled gain to 37 dB at ff_hot, 250 kHz.
+* The amp switch closes the path with ci1 and the cascodes, the ff switch opens it after slot 1.
+* Connected ahead of the amplifier, cff kicked y1 up to 35 % past its final value at ss_cold.
 * It opens with x at the start of slot 0 and stays off the output in slot 7, while cs2 samples y1.
-* 8u/16u like the ci1 output switch, so the feedforward reaches y1 as fast as ci1 does
-XTFYP cfp yp ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTFYN cfn yn ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+* 8u/16u like the ci1 output switch, so the feedforward reaches y1 about as fast as ci1 does
+XTFAP cfp cfsp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFAN cfn cfsn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYP cfsp yp ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYN cfsn yn ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 * 2u/4u stays under 9 kohm at vcm at ss_cold, 14 ns against eight slots
 XTFVP cfp vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
 XTFVN cfn vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
@@ -77,4 +81,6 @@ XWCYP cyp vss cparasitic c=20f
 XWCYN cyn vss cparasitic c=20f
 XWCFP cfp vss cparasitic c=20f
 XWCFN cfn vss cparasitic c=20f
+XWCFSP cfsp vss cparasitic c=10f
+XWCFSN cfsn vss cparasitic c=10f
 .ends integrator1

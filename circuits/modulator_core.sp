@@ -13,13 +13,13 @@ xdecn2 refn vss cap_cmim w=57.7u l=57.7u
 
 * phase lines to switch polarities, dac gating
 xdrv ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr bit
-+ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b
++ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b ff1 ff1_b
 + x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b dp2 dp2_b dn2 dn2_b
 + cmp cmp_b clr clr_b vdd vss switch_driver
 
 * first integrator
 xint1 inp inn y1p y1n x1p x1n vdd vss refp refn vcm
-+ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b clr clr_b dp1 dp1_b dn1 dn1_b az2 az2_b integrator1
++ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b clr clr_b dp1 dp1_b dn1 dn1_b ff1 ff1_b integrator1
 
 * second integrator
 xint2 y1p y1n y2p y2n x2p x2n vdd vss refp refn vcm

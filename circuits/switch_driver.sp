@@ -1,6 +1,6 @@
 * phase line buffers and dac gating
 .subckt switch_driver ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr d
-+ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b
++ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b ff1 ff1_b
 + x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b dp2 dp2_b dn2 dn2_b
 + cmp cmp_b clr clr_b vdd vss
 
@@ -87,6 +87,19 @@ Xaz2_bp az2_b ph_az2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288
 Xaz2_n az2 az2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xaz2_p az2 az2_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 
+* ff1, slot 1 of the first integrator's amplification
+* The slot is taken from ph_az2 through the same two small stages as amp1, so cff reaches y1
+* with ci1 and the dac step. Straight from ph_az2 it led by two stages and kicked y1 7 % past
+* its final value at ss_cold.
+Xff1_d1n ff1_d1 ph_az2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.072p ad=0.072p ps=1.08u pd=1.08u
+Xff1_d1p ff1_d1 ph_az2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
+Xff1_d2n ff1_d2 ff1_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.072p ad=0.072p ps=1.08u pd=1.08u
+Xff1_d2p ff1_d2 ff1_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
+Xff1_bn ff1_b ff1_d2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.576p ad=0.576p ps=5.28u pd=5.28u $ two cff output switches, as large as ci1's
+Xff1_bp ff1_b ff1_d2 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.15p ad=1.15p ps=10.1u pd=10.1u
+Xff1_n ff1 ff1_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.576p ad=0.576p ps=5.28u pd=5.28u
+Xff1_p ff1 ff1_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.15p ad=1.15p ps=10.1u pd=10.1u
+
 * cmp
 Xcmp_bn cmp_b ph_cmp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u $ comparator tail and precharge gates
 Xcmp_bp cmp_b ph_cmp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
@@ -161,6 +174,8 @@ Xwire_rst2 rst2 vss cparasitic c=10f
 Xwire_rst2_b rst2_b vss cparasitic c=10f
 Xwire_az2 az2 vss cparasitic c=10f
 Xwire_az2_b az2_b vss cparasitic c=10f
+Xwire_ff1 ff1 vss cparasitic c=10f
+Xwire_ff1_b ff1_b vss cparasitic c=10f
 Xwire_cmp cmp vss cparasitic c=10f
 Xwire_cmp_b cmp_b vss cparasitic c=10f
 Xwire_clr clr vss cparasitic c=10f
