@@ -415,6 +415,8 @@ those switches and was not found. The leakage of every off switch on a floating
 node counts, and none of the attempts comes near the 4e-4 that 80 dB needs, so
 lvfia1 was left as it is and the row stays in the pending list. The earlier
 entries on the gain margin at ff_hot describe the same leakage.
+The mend came from outside lvfia1, with the feedforward capacitor of the next
+entries.
 
 Model noise taken at the amplifier output
 -----------------------------------------
@@ -449,3 +451,134 @@ copy the model bench read 80.8 and 82.7 dB at tt (250 kHz and 2 MHz) against
 (1.1e-3) and left the curvature alone. A reservoir of three units in place of
 five raises the curvature and takes the 250 kHz figure to 70.5 dB, and that
 patch was kept.
+
+Feedforward capacitor of the first integrator
+---------------------------------------------
+
+A DAC step at the input plate of Cs1 faces Ci1 in series with the small load of
+y1, so X moves by about 60 % of the step for a few nanoseconds. At ff_hot and
+250 kHz that took the stored nmos gate below vss, where the off switches on the
+floating gates conduct a charge that grows with the step, and at tt and
+ss_cold the reservoir supplied the whole signal charge and drooped. A
+capacitor Cff on each side, from the input plate of the other side's Cs1 to the
+output, lets the reference deliver much of the output step. On the old transfer
+bench (steps from rest, schematic, ff_hot, 250 kHz) 1.5 pF took the spread
+g(1.6) - g(0.4) from 6.46e-3 to 4.0e-5 and the fit residue from 9.2e-4 to
+3.2e-5.
+
+With Cff on the output for the whole amplification, the transfer bench that
+steps from held outputs of a -3 dBFS record read these largest spreads over the
+three corners, both rates (schematic, ``python3 -m texel_gauge.model_params
+--corner C --fs F --parts transfer`` and ``signoff sim`` of the stability bench
+with ``--schematic``, runs of 2026-12-20 and 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cff per side
+     - Spread from rest
+     - Spread with held outputs
+     - Worst case
+     - Overshoot of y1
+   * - 1.25 pF
+     - 2.4e-4
+     - 3.4e-4
+     - ss_cold, 250 kHz
+     - 0 %
+   * - 1.5 pF
+     - 1.3e-4
+     - 1.9e-4
+     - ss_cold, 250 kHz
+     - 0 %
+   * - 1.6 pF
+     - 1.2e-4
+     - 1.6e-4
+     - ff_hot, 250 kHz
+     - 0 %
+   * - 1.75 pF
+     - 1.1e-4
+     - 1.4e-4
+     - ff_hot, 2 MHz
+     - 0 %
+   * - 2.0 pF
+     -
+     -
+     -
+     - 3.4 % at ss_cold, 2 MHz
+   * - 2.5 pF
+     -
+     -
+     -
+     - 32 % at ss_cold, 250 kHz
+
+Above about 1.75 pF the feedforward alone carries y1 past its final value in
+the first 20 to 30 ns. 1.6 pF was kept.
+
+Gain with Cff on the output through amplification
+--------------------------------------------------
+
+Held on the output for all six amplification slots, Cff doubled the load of
+lvfia1 and slowed its settling, so the residue left at X at the end of slot 6
+grew from 48 to 107 uV. The gain bench with Cff beside lvfia1 then read 37.3 dB
+at ff_hot, 250 kHz, against the 40 dB row (48.8 dB at 2 MHz), in scratch copies
+of the bench on the schematic. The feedforward is needed only while the DAC
+step arrives, so Cff now leaves the output at the end of slot 1 and waits at
+vcm from slot 8. With that path the gain bench reads 48.8 dB at ff_hot,
+250 kHz, above the 44.3 dB of lvfia1 without Cff, because the feedforward leaves
+less to settle. The transfer spread with held outputs fell to 1.2e-5 at
+ff_hot, 250 kHz and 5.7e-5 at ss_cold, 250 kHz (the same commands as above).
+
+Feedforward ahead of the amplifier
+----------------------------------
+
+The first slot-1 path closed Cff onto y1 from the second integrator's auto-zero
+line, which comes out of the switch driver two inverters before amp1. The DAC
+step then moved the still floating output through Cff, and the stability bench
+read 7.3 % and 6.7 % of overshoot at ss_cold (250 kHz and 2 MHz). A line of its
+own (ff1) with the two delay stages of amp1 but a lighter load still led amp1,
+and the spike reached 35 %. The switch driver's ff1 line now only opens the
+path after slot 1, and a second switch on the amp line closes it, so Cff meets
+y1 with Ci1 and the cascodes. The stability bench then read 0 % at ss_cold,
+both rates (scratch runs of the bench on the schematic).
+
+Marker breakpoints before the clk edge
+--------------------------------------
+
+The dc and start-up benches hold an analog breakpoint on every clk edge with a
+marker source of 1 ps edges, which cuts the step to about 0.08 ps there. With
+both breakpoints of each marker edge moved 200 ps before the clk edge, a
+32-sample dc run at tt, 2 MHz took more time points than before (33955 against
+32789, same bits), because the cut moved ahead of the edge instead of going
+away. Marker edges of 50 ps that end on the clk edge keep the breakpoint and
+took 26672 points (244.8 against 296.8 s of CPU), with the same bits and held
+values within 0.5 mV at tt and ss_cold, 2 MHz and tt, 250 kHz
+(``python3 -m texel_gauge.dc_bench --samples 32``, schematic). Both benches use
+those edges.
+
+Less-than sign in a control block
+---------------------------------
+
+A comparison written with ``<`` in the offset bench's control block was taken
+by ngspice as input redirection. The vector was never made, the bench printed
+an offset of zero, and the run failed only because a later line needed it.
+The bench compares with ``lt`` and ``eq``.
+
+Offset row read the state term
+------------------------------
+
+The offset bench alternates D, so y1 alternates between zero and one sign, and
+a term that follows the held output has a mean of one sign. With nominal
+devices at tt the old bench read -0.214 mV at 2 MHz, and the mean of two runs
+with D started at either sign reads -0.0006 mV with a state term of -0.214 mV
+(schematic, without Cff). Nearly all of the figure the row judged was the state
+term. With Cff held through amplification the state term was -0.336 mV. The
+bench now judges the mean and prints the state term apart.
+
+Planted model fault after the feedforward capacitor
+---------------------------------------------------
+
+The planted fault of a reservoir of three units moved the model because the
+reservoir then supplied the whole step charge. With Cff the reference delivers
+much of it, so that patch was dropped. The planted fault is now Cff hung from
+its own side's input plate, which feeds the reference step to the output with
+the wrong sign.

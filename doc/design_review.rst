@@ -6,8 +6,10 @@ work began, and a second reading added findings 10 and 11. A review of the
 first transistor-level cut added findings 12 to 14, and the repairs that
 followed it are findings 15 to 18. Findings 19 to 21 came from a review of the
 Model and Phase generator flow sections of the modulator architecture before
-they were built. Each finding was worked as a concrete case. The last column
-names the test or run that covers it now.
+they were built. Findings 22 to 27 came from a review of the model landing and
+of the feedforward capacitor that the Feedforward capacitor of the first
+integrator section of the modulator architecture adds. Each finding was worked
+as a concrete case. The last column names the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +206,9 @@ names the test or run that covers it now.
        1.2e-6 (schematic, tt, 2 MHz). The apparent odd term was a DAC charge.
        The step dependence is real at 250 kHz. Reservoir droop sets it at tt
        and ss_cold, and leakage of off switches into the floating gates at
-       ff_hot, where the model reads 65.8 dB. The row stays pending.
+       ff_hot, where the model read 65.8 dB. Finding 22 gives the mend.
      - transfer bench inside every model and dc run (CI), model_sndr row,
-       ``tests/test_model_params.py``, pending row ``modulator:spec:model_sndr``
+       ``tests/test_model_params.py``
    * - 20
      - Summing the band from bin 0 counts the loop's offset as noise. An
        offset of 20 µV takes the model's SNDR from 83.9 to 79.8 dB.
@@ -229,3 +231,64 @@ names the test or run that covers it now.
        changed in the routed netlist.
      - flow bench (route, setup_slow, hold_slow, setup_fast, hold_fast rows,
        CI), logic bench and reset test
+   * - 22
+     - At 250 kHz a DAC step of 1.6 Vref moved X by 61 % of the step. At
+       ff_hot the stored nmos gate went below vss for about 95 ns and the off
+       switches on the floating gates conducted a charge that grew with the
+       step, and at tt and ss_cold the reservoir drooped under the whole step
+       charge. The transfer spread read up to 6.5e-3 and the model 65.8 dB.
+     - blocks model_sndr
+     - Cff of 1.6 pF per side in integrator1, from the other side's Cs1 input
+       plate to the output. It is closed with amp1 and opened after slot 1 by
+       the switch driver's ff1 line, because held through amplification it cut
+       the gain row to 37.3 dB at ff_hot, 250 kHz. The sizes tried and the
+       failures met are in the design failure log.
+     - transfer bench at every corner and rate inside the model bench (CI),
+       model_sndr row, gain and stability rows
+   * - 23
+     - The dc rows ran 160 samples and discarded 20, not the specification's
+       256 and 32.
+     - rows judge another figure
+     - The dc bench runs 256 samples and discards 32. The cost was cut
+       elsewhere: marker edges of 50 ps ending on each clk edge in the dc and
+       start-up benches, the gain and reference benches at a coarser step and
+       the offset bench at one rate inside the model's parameter run.
+     - dc and agreement rows (CI), README (Simulation budget)
+   * - 24
+     - One noise draw moved the SNDR of one record by up to 2 dB, so a row
+       judged on seed 1 rested on that draw.
+     - row rests on luck
+     - The model bench prints the lowest SNDR over the fixed seeds 1 to 8 as
+       ``sndr_db``, with the mean and the seed of the lowest beside it.
+     - model_sndr row (CI), ``tests/test_model.py``
+   * - 25
+     - With Cff the output returns to its held value through Cff at the start
+       of amplification, which kicks X by a term of the held state that a
+       transfer bench stepping from rest does not see.
+     - row may rest on an unmeasured case
+     - The transfer bench steps from held outputs up to ±0.31 V differential
+       with steps up to 1.71 Vref as well as from rest. Its fit keeps a state
+       term and a cross term of step and state, which the model takes
+       (``transfer1_state``, ``transfer1_cross``), and the reference fit a
+       term in the held y1 (``reference_y``).
+     - transfer and reference benches inside the model bench (CI),
+       ``tests/test_model_params.py``, ``tests/test_model.py``
+   * - 26
+     - With D alternating, y1 alternates between zero and one sign, so a term
+       that follows the held output reads as offset. It was nearly all of the
+       -0.214 mV that the offset bench read at tt with nominal devices.
+     - may block offset
+     - The offset bench averages two runs whose D starts at either sign and
+       prints half their difference as the state term.
+     - offset rows (CI), ``tests/test_model_params.py``
+   * - 27
+     - A spread ten times under the SNDR budget's allowance is 4e-5, close to
+       the solver's floor, and every dc and model run repeats the transfer
+       bench.
+     - figure may be solver noise
+     - A run at half the tolerance moved the spread by at most 1.7e-5 at
+       ff_hot and ss_cold, 250 kHz (``--tolerance-check 1``, schematic, before
+       the slot-1 path). The fit itself leaves 3e-5 to 9e-5 of residue, which
+       the same check repeats, so the spread is known to about that. The
+       parameter benches are timed in the README.
+     - ``tests/test_model_params.py``, README (Simulation budget)
