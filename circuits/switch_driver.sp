@@ -88,9 +88,8 @@ Xaz2_n az2 az2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps
 Xaz2_p az2 az2_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 
 * ff1, slot 1 of the first integrator's amplification
-* The slot is taken from ph_az2 through the same two small stages as amp1, so cff reaches y1
-* with ci1 and the dac step. Straight from ph_az2 it led by two stages and kicked y1 7 % past
-* its final value at ss_cold.
+* ff1 only opens the cff path at the end of slot 1. A switch on amp1 in series closes it,
+* because ff1 leads amp1 and cff on a floating y1 overshot it by 7 to 35 % at ss_cold.
 Xff1_d1n ff1_d1 ph_az2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.072p ad=0.072p ps=1.08u pd=1.08u
 Xff1_d1p ff1_d1 ph_az2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xff1_d2n ff1_d2 ff1_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.072p ad=0.072p ps=1.08u pd=1.08u
