@@ -274,10 +274,17 @@ class OffsetRunner:
     """Stands in for the bench runner and answers the offset bench at one rate."""
 
     calls = []
+    started = []
 
     def __init__(self, run):
         self.run = run
         self.cpu = {}
+
+    def start(self, deck, name, params=None):
+        OffsetRunner.started.append((deck.name, dict(params or {})))
+
+    def close(self):
+        pass
 
     def __call__(self, deck, name, params=None, strict=True):
         OffsetRunner.calls.append((deck.name, dict(params or {})))
@@ -290,8 +297,10 @@ def test_offset_runs_the_rate_of_the_run_and_keeps_the_state_term(tmp_path, monk
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(model_params, "Runner", OffsetRunner)
     OffsetRunner.calls = []
+    OffsetRunner.started = []
     run = {"fs": fs, "header": tmp_path / "header.spice", "vdd": 1.2}
     out, _ = model_params.measure(run, parts=("offset",), vref=VREF)
+    assert OffsetRunner.started == [("offset.sp", {"single_rate": rate})]
     assert OffsetRunner.calls == [("offset.sp", {"single_rate": rate})]
     assert out["offset1_input_mv"] == 0.25
     assert out["offset1"] == pytest.approx(0.25e-3 * 0.2 / VREF)

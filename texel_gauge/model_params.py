@@ -3,7 +3,7 @@
 import math
 import os
 import re
-import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -212,10 +212,18 @@ def corner_temperature(header):
 
 
 class Runner:
+    """Runs the parameter benches of one corner and rate.
+
+    Benches started ahead with start() simulate side by side, one ngspice process each, and a
+    later call with the same deck, name and settings takes the result of that run.
+    """
+
     def __init__(self, run):
         self.run = run
         self.folder = Path(run["folder"])
         self.cpu = {}
+        self.started = {}
+        self.pool = ThreadPoolExecutor(max_workers=len(PARTS) + 1)
         self.header = run["header"]
         # a bench that reads {fs} from the header gets it from the run where signoff sets none
         if "SIGNOFF_DIR" in os.environ and "SIGNOFF_FS" not in os.environ:
@@ -223,24 +231,49 @@ class Runner:
             wrapped.write_text(f".include {run['header']}\n.param fs={run['fs']:g}\n")
             self.header = wrapped
 
-    def __call__(self, deck, name, params=None, strict=True):
+    def _simulate(self, deck, name, params):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         text = bench.compose(deck, self.header, self.run["netlist"], folder, params)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        log = spice.run(text, folder, name=name)
-        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        log, self.cpu[name] = spice.run_timed(text, folder, name=name)
+        return log
+
+    def start(self, deck, name, params=None):
+        key = (str(deck), name, tuple(sorted((params or {}).items())))
+        self.started[key] = self.pool.submit(self._simulate, deck, name, params)
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+    def __call__(self, deck, name, params=None, strict=True):
+        key = (str(deck), name, tuple(sorted((params or {}).items())))
+        future = self.started.pop(key, None)
+        log = future.result() if future is not None else self._simulate(deck, name, params)
         errors = [line for line in log.splitlines() if line.lower().startswith("error")]
         if strict and errors:
             raise MeasurementError(f"{name}: {errors[0]}")
         return spice.figures(log)
 
 
+TRANSFER_SAMPLES = 22
+REFERENCE_SAMPLES = 7
+
+
+def transfer_settings(run, tolerance):
+    return {"rate": f"{run['fs']:g}", "samples": TRANSFER_SAMPLES, "tol": f"{tolerance:g}"}
+
+
+def reference_settings(run):
+    return {"rate": f"{run['fs']:g}", "samples": REFERENCE_SAMPLES, "slot_steps": REFERENCE_SLOT_STEPS}
+
+
+def offset_rate(run):
+    return "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
+
+
 def transfer(runner, vref, tolerance, name="transfer"):
-    samples = 22
-    figures = runner(
-        BENCHES / "transfer.sp", name, {"rate": f"{runner.run['fs']:g}", "samples": samples, "tol": f"{tolerance:g}"}
-    )
+    samples = TRANSFER_SAMPLES
+    figures = runner(BENCHES / "transfer.sp", name, transfer_settings(runner.run, tolerance))
     (held_start,) = require(figures, ["held_start"], name)
     held = series(figures, "held", samples, name) + series(figures, "rest", samples, name)
     inputs = series(figures, "input", samples, name)
@@ -262,9 +295,30 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
     if vref is None:
         vref = float(os.environ.get("SIGNOFF_VREFP", 0.8)) - float(os.environ.get("SIGNOFF_VREFN", 0.2))
     runner = Runner(run)
+    try:
+        return _measure(runner, run, late, parts, vref, tolerance, tolerance_check)
+    finally:
+        runner.close()
+
+
+def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
     temp_c = corner_temperature(run["header"])
     out = {"a1": A1, "a2": A2, "b": B}
     notes = []
+
+    # every bench but the noise replica, which takes its bias from the transfer bench, starts now
+    if "transfer" in parts or "noise" in parts:
+        runner.start(BENCHES / "transfer.sp", "transfer", transfer_settings(run, tolerance))
+        if tolerance_check:
+            runner.start(BENCHES / "transfer.sp", "transfer_tight", transfer_settings(run, tolerance / 2))
+    if "gain" in parts:
+        runner.start(BENCHES / "gain.sp", "gain", {"slot_steps": GAIN_SLOT_STEPS})
+    if "reference" in parts:
+        runner.start(BENCHES / "reference.sp", "reference", reference_settings(run))
+    if "comparator" in parts:
+        runner.start(BENCHES / "comparator_offset.sp", "comparator")
+    if "offset" in parts:
+        runner.start(BENCHES / "offset.sp", "offset", {"single_rate": offset_rate(run)})
 
     if "transfer" in parts or "noise" in parts:
         fit, bias = transfer(runner, vref, tolerance)
@@ -327,12 +381,8 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
         out["transfer1_state"] = A1 / out["gain1_small"] - out["transfer1_leak"]
 
     if "reference" in parts:
-        samples = 7
-        figures = runner(
-            BENCHES / "reference.sp",
-            "reference",
-            {"rate": f"{run['fs']:g}", "samples": samples, "slot_steps": REFERENCE_SLOT_STEPS},
-        )
+        samples = REFERENCE_SAMPLES
+        figures = runner(BENCHES / "reference.sp", "reference", reference_settings(run))
         inputs = series(figures, "input", samples, "reference")
         first = vref - 1e-6 * series(figures, "drop1_uv", samples, "reference")
         second = vref - 1e-6 * series(figures, "drop2_uv", samples, "reference")
@@ -379,7 +429,7 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
 
     # offset bench with nominal devices, at the run's own rate
     if "offset" in parts:
-        rate = "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
+        rate = offset_rate(run)
         figures = runner(BENCHES / "offset.sp", "offset", {"single_rate": rate}, strict=False)
         offset_mv, state_mv = require(figures, [f"offset_mv_{rate}", f"offset_state_mv_{rate}"], "offset")
         out["offset1"] = offset_mv * 1e-3 * A1 / vref

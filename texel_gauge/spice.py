@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -47,19 +48,35 @@ def header(corner="tt", mismatch=False, seed=1, vrefp=0.8, vrefn=0.2):
 
 def run(deck_text, folder, name="run", timeout=3600):
     """Write a deck into its own folder, run ngspice in batch and return the log."""
+    log, _ = run_timed(deck_text, folder, name, timeout)
+    return log
+
+
+def run_timed(deck_text, folder, name="run", timeout=3600):
+    """As run, and the user CPU seconds of this ngspice process alone.
+
+    The process is reaped with wait4, so its own usage is known even while other
+    simulations of the same parent run beside it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout
-    )
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}: {log[-2000:]}")
-    return log
+    log_path = folder / f"{name}.log"
+    with log_path.open("w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder} with status {process.returncode}: {log[-2000:]}")
+    return log, usage.ru_utime
 
 
 def figures(log):
