@@ -32,6 +32,12 @@ with a1 = b = 0.2 (Cs1 = 2 pF, Ci1 = 10 pF per side) and a2 = 0.25 (Cs2 =
 0.5 pF, Ci2 = 2 pF, Cd2 = 0.1 pF per side). The mean of D over many samples
 is the input in units of full scale.
 
+The first integrator also holds a feedforward capacitor Cff of 1.6 pF per side,
+from the input plate of the other side's Cs1 to the output. It is on the output
+in slot 1 only, while the DAC step arrives, so the reference delivers much of
+the output step and the virtual ground X1 dips less. It waits at vcm from
+slot 8 to the start of slot 0 and leaves the loop equation unchanged.
+
 Ports
 -----
 
@@ -114,7 +120,7 @@ the falling edge.
      - reset, gates precharged
      - deciding
    * - 1
-     - amplify u - D
+     - amplify u - D, Cff on the output
      - auto-zero
      - D in use
    * - 2 to 6
@@ -127,7 +133,7 @@ the falling edge.
        mid-slot
      -
    * - 8
-     - reset, gates precharged
+     - reset, gates precharged, Cff to vcm
      - amplify y1 - bD
      -
    * - 9
@@ -150,8 +156,8 @@ the falling edge.
 After en rises the phase generator starts in slot 7, so lvfia1 is reset and
 auto-zeroed in slots 8 and 9 before its first amplification. A third
 falling-edge register on clk, set when the count reads slot 0, holds amp2 off
-until lvfia2 has been auto-zeroed once. The dc bench discards the first 20 of
-its 160 samples after en.
+until lvfia2 has been auto-zeroed once. The dc rows take the 256 samples after
+en and discard the first 32.
 
 Performance
 -----------
@@ -182,8 +188,7 @@ The crossings of the operating ranges, judged in ``signoff/crossed.toml``:
 
 .. include:: results/table_crossed.rst
 
-The model's SNDR row is not met at 250 kHz. It stands in the pending list with
-the attempts made on it (see Model below).
+The model's SNDR row is met at every corner and both rates (see Model below).
 
 Model
 -----
@@ -193,11 +198,11 @@ once per sample:
 
 ::
 
-   y1(n) = p1 y1(n-1) + g1(s1) a1 s1 + o1 + n1(n),   s1 = u(n) - r(u, D) ((1 - m) D(n) + m D(n-1))
-   y2(n) = p2 y2(n-1) + g2(s2) a2 s2 + o2 + n2(n),   s2 = y1(n) - b r(u, D) D(n)
+   y1(n) = p1 y1(n-1) + g1(s1, y1(n-1)) a1 s1 + o1 + n1(n),   s1 = u(n) - r ((1 - m) D(n) + m D(n-1))
+   y2(n) = p2 y2(n-1) + g2(s2) a2 s2 + o2 + n2(n),              s2 = y1(n) - b r D(n)
    D(n+1) = sign(y2(n) + oc + nc(n))
-   p = 1 - a / A(y(n-1)),  A(y) = A_small + (A_large - A_small) (y / y_large)^2
-   g(s) = t0 + t1 s + t2 s^2,  r(u, D) = 1 + r0 + ru u + rd D
+   p1 = 1 - a1 / A1(y1(n-1)) + q1,  p2 = 1 - a2 / A2(y2(n-1)),  A(y) = A_small + (A_large - A_small) (y / y_large)^2
+   g1(s, y) = t0 + t1 s + t2 s^2 + x y,  r = 1 + r0 + ru u(n) + rd D(n) + ry y1(n-1)
 
 Its parameters come from benches run at the same corner and rate, on the
 extracted lvfia1.
@@ -209,16 +214,23 @@ extracted lvfia1.
    * - Term
      - Source
    * - A_small, A_large
-     - gain bench, gain at a small output and around a held ±0.2 V
-   * - t0, t1, t2, m
-     - transfer bench, 23 consecutive samples of integrator1 with steps of
-       0 to ±1.9 Vref, charge into Ci1 fitted with the constant charge, the
-       leak, the late share and a DAC term apart
+     - gain bench, gain at a small output and around a held ±0.2 V, with the
+       feedforward path of integrator1 on the output in slot 1
+   * - t0, t1, t2, x, q1, m
+     - transfer bench, 22 consecutive samples of integrator1 that step from
+       rest and from held outputs up to ±0.31 V differential with steps up to
+       1.71 Vref. The charge into Ci1 is fitted to a cubic in the step with a
+       state term, a cross term x of step and state, the constant charge, the
+       late share m and a DAC term apart. q1 adds to p1 the part of the fitted
+       state term that the finite-gain leak a1 / A_small of the gain bench
+       does not explain.
    * - o1
-     - offset bench with nominal devices
-   * - r0, ru, rd
+     - offset bench with nominal devices, the mean of two runs whose D starts
+       at either sign (half their difference is printed as the state term)
+   * - r0, ru, rd, ry
      - reference bench, both integrators on refp and refn through 100 Ω and
-       10 pF, plus the DAC term of the transfer fit
+       10 pF over seven samples whose held y1 swings to both signs, plus the
+       DAC term of the transfer fit
    * - n1, n2
      - estimate: kT/C of both phases on Cs, the noise across Ci1 from
        ``.noise`` of lvfia1 at its end-of-auto-zero bias, and kT/C on the
@@ -233,7 +245,9 @@ SNDR is computed by ``texel_gauge/sndr.py`` over 65,536 samples after 1,024
 discarded, with a Blackman-Harris window, a -3 dBFS tone at bin 25 (near
 f_B/10), OSR 128, and bins 0 to 3 left out. The mean of the record is reported
 apart. The noise terms are estimates, because ngspice has no periodic noise
-analysis and its devices are silent in transient.
+analysis and its devices are silent in transient. The model bench runs the
+record with the noise seeds 1 to 8 and reports the lowest SNDR as the row's
+figure, with the mean beside it.
 
 .. list-table:: Model at each corner, from the CI run recorded in doc/results/model.csv
    :header-rows: 1
@@ -241,70 +255,73 @@ analysis and its devices are silent in transient.
    * - Corner, rate
      - Gain (dB)
      - t2
-     - g(1.6) - g(0.4)
+     - Spread of g1
      - n1 (Vref, estimate)
      - HD3 (dBc)
-     - SNDR (dB)
+     - SNDR, lowest of 8 (dB)
+     - SNDR, mean of 8 (dB)
    * - tt, 2 MHz
-     - 49.9
-     - -2.8e-5
-     - 7.1e-5
+     - 50.4
+     - -2.1e-5
+     - 1.1e-4
      - 4.3e-5
-     - -97.2
-     - 82.9
+     - -96.6
+     - 82.65
+     - 83.43
    * - tt, 250 kHz
-     - 44.9
-     - -2.5e-4
-     - 6.2e-4
+     - 48.0
+     - -2.1e-5
+     - 9.8e-5
      - 4.2e-5
-     - -83.1
-     - 80.8
+     - -97.2
+     - 82.40
+     - 83.76
    * - ss_cold, 2 MHz
-     - 51.3
-     - -3.0e-5
-     - 7.6e-5
+     - 52.3
+     - -5.2e-6
+     - 6.2e-5
      - 3.7e-5
-     - -96.8
-     - 84.4
+     - -96.4
+     - 83.64
+     - 84.36
    * - ss_cold, 250 kHz
-     - 45.0
-     - -4.5e-4
-     - 1.1e-3
+     - 48.9
+     - -1.5e-5
+     - 7.7e-5
      - 3.6e-5
-     - -78.6
-     - 77.6
+     - -97.5
+     - 83.20
+     - 84.63
    * - ff_hot, 2 MHz
-     - 48.7
-     - -1.1e-4
-     - 2.8e-4
+     - 49.1
+     - 4.2e-7
+     - 6.4e-5
      - 4.3e-5
-     - -89.1
-     - 83.2
+     - -97.3
+     - 82.92
+     - 83.21
    * - ff_hot, 250 kHz
-     - 42.5
-     - -2.0e-3
-     - 5.1e-3
-     - 4.6e-5
-     - -65.9
-     - 65.8
+     - 45.8
+     - -1.4e-5
+     - 4.9e-5
+     - 4.5e-5
+     - -100.4
+     - 81.32
+     - 83.64
 
-After that run the noise bench got the same source resistances on its supply
-and references as the transient benches. The noise estimate moved by less than
-1e-5 of itself, and the SNDR at tt and 2 MHz moved from 82.9 to 82.45 dB
-(``signoff sim`` of the model bench at every corner, 2026-12-20), because the
-seeded noise draw is a different one. The other five figures did not change.
-
-At 2 MHz the model meets the 80 dB row at every corner. At 250 kHz the
-transfer of the first integrator falls with the step. At tt and ss_cold the
-reservoir droops under the DAC charge, and at ff_hot the off switches on the
-floating gates leak. The third harmonic then sets the SNDR. The ideal loop
-reads 86.15 dB at the same tone (``tests/test_model.py``), so the 86 dB stretch row needs a change of
-loop as well.
+The spread of g1 is its range over the steps of a -3 dBFS record, from rest and
+toward rest from held outputs of ±0.31 V differential. The third harmonic lies
+below -96 dBc at every corner, so the noise estimate sets the SNDR. The row is
+met with 1.3 dB to spare at ff_hot, 250 kHz, whose lowest record (seed 6) lies
+2.3 dB under the mean of its eight. The lowest of eight lies under the 83 dB
+that the noise budget of the modulator architecture aims at in four of the six
+cases. The ideal loop reads 86.15 dB at the same tone (``tests/test_model.py``),
+so the 86 dB stretch row needs a change of loop as well.
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the model at the worst corner (ff_hot, 250 kHz), made
-   by ``make plot-datasheet`` from the recorded parameters.
+   Output spectrum of the model at the worst corner (ff_hot, 250 kHz, seed 6),
+   made by ``make plot-datasheet`` from the recorded parameters.
 
 .. figure:: model_sndr_sweep.png
 

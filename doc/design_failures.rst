@@ -582,3 +582,31 @@ reservoir then supplied the whole step charge. With Cff the reference delivers
 much of it, so that patch was dropped. The planted fault is now Cff hung from
 its own side's input plate, which feeds the reference step to the output with
 the wrong sign.
+
+Model SNDR under the 83 dB aim
+------------------------------
+
+With the feedforward capacitor the transfer spread with held outputs is at most
+1.4e-4 at every corner and both rates on the schematic, and the third harmonic
+of the model at -3 dBFS lies at -95 to -103 dBc. The lowest SNDR over the eight
+noise seeds read 82.28 to 83.38 dB and the mean 83.36 to 84.28 dB
+(``python3 -m texel_gauge.model_bench --corner C --fs F``, schematic, one run
+per corner and rate, 2026-12-21). The noise budget of the modulator architecture
+adds up to about 83 dB, so the lowest of eight draws falls under that aim at
+tt and ff_hot, 2 MHz, and the row's 80 dB is met with at least 2.2 dB to
+spare. The noise estimate sets the figure now, not the transfer.
+
+CI near its limit with the 256-sample record
+--------------------------------------------
+
+With the dc rows back at 256 samples and the offset bench at two runs a rate,
+the clean-clone CI run of 2026-12-21 at 442c2ef took 110 minutes of wall time
+and 738 CPU-minutes on 8 cores, against CI's limit of 120 minutes. The CPU time
+would fit in 92 minutes, and most of the rest was idle cores while the planted
+model fault re-ran the model bench one corner at a time, two runs side by side,
+each running its six parameter benches one after the other. The parameter
+benches now start together, one ngspice process each, and each reads its own
+CPU time from its process. A model bench run at ff_hot, 250 kHz then took
+1 minute 45 seconds of wall time for 254 s of CPU and gave the same SNDR to
+the last digit as the same run with the benches one after the other
+(83.0175 dB, schematic, run outside signoff).

@@ -19,6 +19,9 @@ so its bias current, bandwidth and power follow the sample rate (250 kHz or 2 MH
 The loop is y1(n) = y1(n-1) + a1 (u(n) - D(n)), y2(n) = y2(n-1) + a2 (y1(n) - b D(n)),
 D(n+1) = sign(y2(n)), with a1 = b = 0.2 (Cs1 = 2 pF, Ci1 = 10 pF per side) and a2 = 0.25
 (Cs2 = 0.5 pF, Ci2 = 2 pF, Cd2 = 0.1 pF per side), in units of the differential reference.
+The first integrator also holds a feedforward capacitor of 1.6 pF per side from the input
+plate of the other side's Cs1 to the output, closed in slot 1 only, so the reference delivers
+much of each DAC step and the virtual ground dips less.
 
 ## Results
 
@@ -30,23 +33,23 @@ each corner, and the plots. Rows not yet met, and every part not yet built, are 
 
 ### Loop coefficients
 
-The dc bench fits the held outputs of each run against its own bitstream (samples 20 to 159)
+The dc bench fits the held outputs of each run against its own bitstream (samples 32 to 255)
 to y1(n) - y1(n-1) = a1 (u - (1 - m) D(n) - m D(n-1)) and y2(n) - y2(n-1) = a2 (y1(n) - b D(n)),
-each with a constant term. In the CI run of 2026-12-20 at e187962 (160 samples a run):
+each with a constant term. In the CI run of 2026-12-21 at 442c2ef (256 samples a run):
 
 | Coefficient | Loop equation | 2 MHz, every corner and input | 250 kHz, tt |
 |---|---|---|---|
 | a1, from the input (dcin ±0.6) | 0.2 | 0.199 to 0.199 | 0.201 to 0.201 |
 | a1, from the DAC | 0.2 | 0.199 to 0.200 | 0.201 to 0.201 |
-| m, late share of the DAC step | 0 | 0.0010 to 0.0026 | 0.0100 to 0.0133 |
-| a2 | 0.25 | 0.251 to 0.257 | 0.253 to 0.258 |
+| m, late share of the DAC step | 0 | 0.0026 to 0.0032 | 0.0089 to 0.0104 |
+| a2 | 0.25 | 0.252 to 0.257 | 0.253 to 0.258 |
 | b | 0.2 | 0.191 to 0.197 | 0.189 to 0.194 |
-| rms left over, y1 and y2 | | 0.16 and 0.33 mV or less | 0.37 and 0.38 mV or less |
+| rms left over, y1 and y2 | | 0.18 and 0.32 mV or less | 0.30 and 0.38 mV or less |
 
 The late share m that the dc bench fits is its own input to the model for the agreement row.
-The model bench takes m from the transfer bench of integrator1 alone, which reads 1.7e-4 to
-7.3e-4, because a short whole-circuit run for it, as the Model section of the modulator
-architecture has it, would double the cost of each model run.
+The model bench takes m from the transfer bench of integrator1 alone, which reads 1.5e-4 to
+2.9e-4 in the same run, because a short whole-circuit run for it, as the Model section of the
+modulator architecture has it, would double the cost of each model run.
 
 The held y1 peak at ±0.6 FS (up to 284 mV) is above the 192 mV of the noiseless loop equation
 started from rest. In the loop equation itself, a first decision taken the other way at
@@ -86,15 +89,15 @@ and the largest difference between partners. `signoff/modulator.toml` and
 the integrators and the modulator core themselves, because a listed parent would bring its
 children's schematics with it.
 
-In the CI run of 2026-12-20 at e187962 `signoff/lvfia.toml` read:
+In the CI run of 2026-12-21 at 442c2ef `signoff/lvfia.toml` read:
 
 | Row or check | Limit | Worst | Where |
 |---|---|---|---|
 | DRC, kit's KLayout deck | no error | no error | |
 | LVS, Magic and netgen | match | match | |
-| gain, extracted | at least 40 dB | 42.49 dB (43.99 dB on the schematic) | ff_hot, 250 kHz |
-| energy_ratio, extracted | 0.8 to 1.5 | 0.970 to 0.997 | every corner |
-| offset, extracted, 30 seeds | ±1 mV at 3 sigma | 0.611 mV (mean 0.005 mV, -0.602 mV at minus 3 sigma) | tt |
+| gain, extracted | at least 40 dB | 45.79 dB | ff_hot, 250 kHz |
+| energy_ratio, extracted | 0.8 to 1.5 | 0.971 to 0.997 | every corner |
+| offset, extracted, 30 seeds | ±1 mV at 3 sigma | 0.629 mV (mean -0.021 mV, +0.587 mV at plus 3 sigma) | tt |
 | coupling, largest difference between partners | at most 0.2 fF | 0.0018 fF | |
 | planted layout fault (the nmos half of the pmos gates' diode switch drawn at 0.13 µm) | caught | caught by LVS | |
 
@@ -139,9 +142,10 @@ moved into Ci1 by the smallest and the largest DAC step, relative to its ideal v
 | ff_hot, 2 MHz | 1.0002 | 0.9992 | 1.0000 | 0.9981 |
 
 Since the core was drawn, `signoff/crossed.toml` simulates the extracted lvfia1. In the CI run
-of 2026-12-20 at e187962 its lowest gain was 43.78 dB and its lowest large-signal gain 43.58 dB (ff_low_hot, 250 kHz,
-against 45.57 and 45.25 dB on the schematic), the energy ratio 0.968 to 1.000 and the
-decision time at most 1.60 ns (fs_low_hot). No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
+of 2026-12-21 at 442c2ef, with the feedforward capacitor beside lvfia1 in the gain bench, its
+lowest gain was 47.07 dB and its lowest large-signal gain 46.54 dB (ff_low_hot, 250 kHz), the
+energy ratio 0.968 to 0.999, the overshoot 0 % and the decision time at most 1.60 ns
+(fs_low_hot). The table above predates the feedforward capacitor. No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
 at ff_low_hot (41.1 dB) and ss_high_cold (41.9 dB), within 2 dB of the row, and the input pair
 of lvfia1 was resized for it, so CI holds the gain, the large-signal gain and the overshoot at
 those two crossings, and the energy ratio and the decision time at all eight
@@ -153,7 +157,7 @@ nmos switches conduct. That is not mended yet and stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the whole modulator at the typical corner, 2 MHz, dc input +0.3 of full scale, 160 samples, with the model at the same corner and input, and prints its figures |
+| `make run` | runs the whole modulator at the typical corner, 2 MHz, dc input +0.3 of full scale, 256 samples, with the model at the same corner and input, and prints its figures |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 | `make bench-NAME CORNER=tt` | runs one bench at one corner through signoff |
 | `make pilot` | the timed 16-sample whole-circuit run at ss_cold |
@@ -187,14 +191,14 @@ readings apart as `int1_released_peak_mv` and `int2_released_peak_mv`.
 
 ## Simulation budget
 
-The dc rows need twelve 160-sample runs of the whole circuit, every analog block as
+The dc rows need twelve 256-sample runs of the whole circuit, every analog block as
 transistors and the synthesised phase generator co-simulated in Icarus through d_cosim with
 a digital clock. Every phase edge lies on a clk edge, only the seven measured nodes are saved,
 and the time step is limited to a tenth of a clk period. A pulse source on a resistor of its
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The extracted lvfia1
 (53 transistors as Magic sees them, with every finger and dummy apart, and 305 wiring
-capacitors) costs 6.7 to 8.0 s of CPU per sample at 2 MHz and 8.7 to 9.0 s at 250 kHz in the
+capacitors) costs 7.0 to 7.7 s of CPU per sample at 2 MHz and 8.9 to 9.0 s at 250 kHz in the
 CI run below.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
@@ -209,46 +213,46 @@ samples, because some decisions are taken with y2 within 0.5 mV of zero. The wei
 stays within 0.02 % FS of it, but the held peaks follow the path (242 to 308 mV for y1 at tt,
 2 MHz, dcin +0.6, read in the middle of slot 7 before the held reads moved).
 
-With 256 samples a run, the CI run of 2026-12-20 with the drawn core took 108 minutes on 8
-cores (691 CPU-minutes, 468 of them in the twelve dc runs), and the landing run of the same
-sources 120 minutes, at CI's limit, before the model and the flow joined it. Three changes
-made room for them. The dc record is 160 samples, 20 of them discarded, which cuts each run by
-about 37 %. A scratch run of the loop equation in numpy on 2026-12-20 (241 inputs from -0.6 to
-0.6, not committed) shows that the weighted
-mean of 160 samples resolves the input to 0.1 % FS at any input and to 0.04 % FS at the locked
-inputs, against 0.03 % FS at 256 samples. The gain bench simulates lvfia1 alone, without the
-two integrators that measured the charge of the smallest and largest DAC step (the transfer
-bench does that now), which cut it from about 270 s a run (`signoff sim` of the parameter
-benches at tt before the change) to 49 s (mean of the model runs in the CI run below). The model bench takes the
-late share of the DAC step from the transfer bench and runs no short dc run. The parameter
-benches of the model cost about 4 CPU-minutes a run on the extracted core (transfer 65 s,
-offset 62 s, gain 48 s, reference 48 s, comparator 8 s, noise 1 s, `signoff sim` of the model
-bench at every corner), and every dc run repeats them for its agreement figure.
+The dc rows run the specification's test, 256 samples after en with the first 32 discarded.
+A first CI run of 2026-12-20 with that record and the drawn core took 108 minutes, and its
+landing run 120 minutes, before the model and the flow were added, so the record was cut to
+160 samples for a while. It is back at 256. The cost was cut elsewhere. The marker source of
+the dc and start-up benches has 50 ps edges that end on each clk edge, which took 16 to 19 %
+of the time points off 32-sample runs with the same bits. The model's parameter run takes the
+gain bench at 75 and the reference bench at 20 time steps per slot (the gain moved by at most
+0.08 dB) and the offset bench at its own rate only. The gain bench of the locked row keeps its
+150 steps.
 
-| Figure, CI run of 2026-12-20 at e187962 on a clean clone, 8 cores | Value |
+| Figure, CI run of 2026-12-21 at 442c2ef on a clean clone, 8 cores | Value |
 |---|---|
-| one 160-sample dc run on the extracted core, transient only, CPU time | 1071 to 1275 s at 2 MHz, 1394 to 1445 s at 250 kHz |
-| time points per clk period, Newton iterations per point | 58.3 to 65.9, 2.52 to 2.59 |
-| parameter benches of one model or dc run, CPU time (mean of the six model runs) | 208 s (transfer 59, offset 52, gain 49, reference 41, comparator 6.5, noise 0.9) |
-| one start-up run (10 samples after 16 us of reset), CPU time | 150 to 188 s |
-| whole `.ci/run`, wall time | 62 minutes (3717 s); 69 minutes (4119 s) in a second run at 46c60b3, whose row tables were identical |
-| whole `.ci/run`, CPU time (user and system, every process) | 446 minutes (442.4 user, 3.6 system) |
-| projected wall time on 2 cores | about 223 minutes, above CI's 120-minute limit |
+| one 256-sample dc run on the extracted core, transient only, CPU time | 1797 to 1960 s at 2 MHz, 2285 to 2301 s at 250 kHz |
+| time points per clk period, Newton iterations per point | 48.0 to 57.1, 2.64 to 2.76 |
+| parameter benches of one model or dc run, CPU time (mean of the six model runs) | 258 s (transfer 82, offset 78, gain 45, reference 44, comparator 8, noise 1) |
+| one start-up run (10 samples after 16 us of reset), CPU time | 191 to 213 s |
+| whole `.ci/run`, wall time | 110 minutes (6571 s) |
+| whole `.ci/run`, CPU time (user and system, every process) | 738 minutes (732.5 user, 5.4 system) |
+| projected wall time on 2 cores | about 369 minutes, above CI's 120-minute limit |
 
-The dc bench allows 90 minutes a run. The whole run is still twice the 30 minutes that CI aims
-at, and on a 2-core machine it would not finish within CI's limit. That projection divides
-the CPU time above by two and is not a run on 2 cores.
+In that run the signoff stage of the modulator took 79 minutes for its rows and 15 minutes for
+its planted faults, and the planted model fault re-ran the model bench one corner at a time
+with two simulations side by side. The parameter benches of the model ran one after the other
+in each model and dc run. Since that run they are started together, one ngspice process each,
+with only the noise replica waiting for the transfer bench's bias. That change was checked
+with one model bench run and one 32-sample dc run at a corner of their own (figures below) and
+the tests, and the whole `.ci/run` has not been repeated with it.
+
+The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes that CI aims
+at and close to CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would not
+finish within that limit. The projection divides the CPU time above by two and is not a run
+on 2 cores.
 
 ## Open items
 
-Two items stay open in `signoff/pending`. The model's SNDR misses the 80 dB row at 250 kHz at
-every corner but tt, because the transfer of the first integrator falls with the step
-(reservoir droop at tt and ss_cold, leakage of the off switches on the floating gates at
-ff_hot). The planted fault that must move a figure of the model is written
-(`tests/faults/lvfia1_reservoir_three_units.patch`) and moves the model's SNDR at tt,
-250 kHz from 80.8 to 70.5 dB (`signoff sim` of the model bench on a patched copy, 2026-12-20),
-but signoff counts a fault as caught only on a row that passes
-without it, so it becomes a `[[fault]]` once the SNDR row is met.
+Two items stay open in `signoff/pending`, the same two that the list holds. The offset of
+the extracted core has been judged at tt only, and its margin at ss_cold and ff_hot is not
+known. At ff_hot, 250 kHz and an input common mode of 0.6 V the first integrator lost 2.6 %
+of the largest DAC step's charge before the feedforward capacitor was added, and that case
+has not been run again since.
 
 ## Layout of the repository
 
