@@ -286,9 +286,11 @@ as a concrete case. The last column names the test or run that covers it now.
        the solver's floor, and every dc and model run repeats the transfer
        bench.
      - figure may be solver noise
-     - A run at half the tolerance moved the spread by at most 1.7e-5 at
-       ff_hot and ss_cold, 250 kHz (``--tolerance-check 1``, schematic, before
-       the slot-1 path). The fit itself leaves 3e-5 to 9e-5 of residue, which
-       the same check repeats, so the spread is known to about that. The
-       parameter benches are timed in the README.
+     - A run of the transfer bench at half its tolerance moved the spread with
+       held outputs by 5.7e-6 at ff_hot, 250 kHz and 5.2e-7 at tt, 2 MHz, and
+       g by at most 9.6e-6 (``python3 -m texel_gauge.model_params
+       --parts transfer --tolerance-check 1``, schematic, 2026-12-21). The fit
+       itself leaves 5e-5 to 1e-4 of residue, which the same check repeats,
+       so the spread is known to about that. The parameter benches start
+       together in each model and dc run and are timed in the README.
      - ``tests/test_model_params.py``, README (Simulation budget)
