@@ -238,8 +238,12 @@ its planted faults, and the planted model fault re-ran the model bench one corne
 with two simulations side by side. The parameter benches of the model ran one after the other
 in each model and dc run. Since that run they are started together, one ngspice process each,
 with only the noise replica waiting for the transfer bench's bias. That change was checked
-with one model bench run and one 32-sample dc run at a corner of their own (figures below) and
-the tests, and the whole `.ci/run` has not been repeated with it.
+with the tests, with one model bench run outside signoff at ff_hot, 250 kHz on the schematic
+(the same SNDR as before to the last digit, 1 minute 45 seconds of wall time for 254 s of CPU),
+with one 32-sample dc run at tt, 2 MHz, and with the planted faults of `signoff/modulator.toml`
+on a clean clone, where the model fault's six runs took about 7.5 minutes against 10.5. That
+check was stopped before its clean dc runs ended, and the whole `.ci/run` has not been
+repeated with the change.
 
 The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes that CI aims
 at and close to CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would not
