@@ -437,9 +437,10 @@ With the drawn core the CI run took 108 minutes on 8 cores, and its landing
 run 7194 s, 6 s under CI's limit, before the model and the flow were added.
 The twelve 256-sample dc runs took two thirds of the CPU, and the gain bench
 simulated two integrators beside the amplifier in each of its six runs. The
-dc record is now 160 samples and the gain bench simulates lvfia1 alone, and
-with the model, its parameter benches and the flow the CI run of e187962 took
-62 minutes.
+dc record was then cut to 160 samples and the gain bench made to simulate
+lvfia1 alone, and with the model, its parameter benches and the flow the CI run
+of e187962 took 62 minutes. The record is back at 256 samples (see CI near its
+limit with the 256-sample record below).
 
 Planted model fault not caught
 ------------------------------
