@@ -44,7 +44,7 @@ XTAYN cyn yn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
 
 * feedforward capacitors, bottom plate on the other side's input plate
 * 32.6u square is 1.6 pF, so the reference carries much of the output step and x dips less
-* at 2 pF the feedforward alone overshoots y1 by 3.4 % at ss_cold, 2 MHz
+* held on the output through amplification, 2 pF alone overshot y1 by 3.4 % at ss_cold, 2 MHz
 XCFP cfp sn cap_cmim w=32.6u l=32.6u
 XCFN cfn sp cap_cmim w=32.6u l=32.6u
 

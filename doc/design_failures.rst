@@ -463,9 +463,9 @@ floating gates conduct a charge that grows with the step, and at tt and
 ss_cold the reservoir supplied the whole signal charge and drooped. A
 capacitor Cff on each side, from the input plate of the other side's Cs1 to the
 output, lets the reference deliver much of the output step. On the old transfer
-bench (steps from rest, schematic, ff_hot, 250 kHz) 1.5 pF took the spread
-g(1.6) - g(0.4) from 6.46e-3 to 4.0e-5 and the fit residue from 9.2e-4 to
-3.2e-5.
+bench (steps from rest, schematic, ff_hot, 250 kHz, run outside signoff on
+2026-12-20) 1.5 pF took the spread g(1.6) - g(0.4) from 6.46e-3 to 4.0e-5 and
+the fit residue from 9.2e-4 to 3.2e-5.
 
 With Cff on the output for the whole amplification, the transfer bench that
 steps from held outputs of a -3 dBFS record read these largest spreads over the
@@ -522,12 +522,13 @@ Held on the output for all six amplification slots, Cff doubled the load of
 lvfia1 and slowed its settling, so the residue left at X at the end of slot 6
 grew from 48 to 107 uV. The gain bench with Cff beside lvfia1 then read 37.3 dB
 at ff_hot, 250 kHz, against the 40 dB row (48.8 dB at 2 MHz), in scratch copies
-of the bench on the schematic. The feedforward is needed only while the DAC
+of the bench on the schematic run outside signoff on 2026-12-21. The feedforward is needed only while the DAC
 step arrives, so Cff now leaves the output at the end of slot 1 and waits at
 vcm from slot 8. With that path the gain bench reads 48.8 dB at ff_hot,
 250 kHz, above the 44.3 dB of lvfia1 without Cff, because the feedforward leaves
-less to settle. The transfer spread with held outputs fell to 1.2e-5 at
-ff_hot, 250 kHz and 5.7e-5 at ss_cold, 250 kHz (the same commands as above).
+less to settle (gain bench outside signoff, schematic, 2026-12-21). The transfer
+spread with held outputs fell to 1.2e-5 at ff_hot, 250 kHz and 5.7e-5 at
+ss_cold, 250 kHz (the same commands as above, 2026-12-21).
 
 Feedforward ahead of the amplifier
 ----------------------------------
@@ -540,7 +541,7 @@ own (ff1) with the two delay stages of amp1 but a lighter load still led amp1,
 and the spike reached 35 %. The switch driver's ff1 line now only opens the
 path after slot 1, and a second switch on the amp line closes it, so Cff meets
 y1 with Ci1 and the cascodes. The stability bench then read 0 % at ss_cold,
-both rates (scratch runs of the bench on the schematic).
+both rates (runs of the bench outside signoff, schematic, 2026-12-21).
 
 Marker breakpoints before the clk edge
 --------------------------------------
@@ -553,8 +554,8 @@ both breakpoints of each marker edge moved 200 ps before the clk edge, a
 away. Marker edges of 50 ps that end on the clk edge keep the breakpoint and
 took 26672 points (244.8 against 296.8 s of CPU), with the same bits and held
 values within 0.5 mV at tt and ss_cold, 2 MHz and tt, 250 kHz
-(``python3 -m texel_gauge.dc_bench --samples 32``, schematic). Both benches use
-those edges.
+(``python3 -m texel_gauge.dc_bench --samples 32``, schematic, runs of
+2026-12-20 and 2026-12-21). Both benches use those edges.
 
 Less-than sign in a control block
 ---------------------------------
@@ -571,7 +572,7 @@ The offset bench alternates D, so y1 alternates between zero and one sign, and
 a term that follows the held output has a mean of one sign. With nominal
 devices at tt the old bench read -0.214 mV at 2 MHz, and the mean of two runs
 with D started at either sign reads -0.0006 mV with a state term of -0.214 mV
-(schematic, without Cff). Nearly all of the figure the row judged was the state
+(offset bench outside signoff, schematic, without Cff, 2026-12-20). Nearly all of the figure the row judged was the state
 term. With Cff held through amplification the state term was -0.336 mV. The
 bench now judges the mean and prints the state term apart.
 
@@ -611,3 +612,31 @@ CPU time from its process. A model bench run at ff_hot, 250 kHz then took
 1 minute 45 seconds of wall time for 254 s of CPU and gave the same SNDR to
 the last digit as the same run with the benches one after the other
 (83.0175 dB, schematic, run outside signoff).
+
+Transfer fit leaves a cubic state charge
+----------------------------------------
+
+The transfer fit keeps a linear state term and a cross term of step and state.
+At every corner it leaves a charge in the cube of the held output of about
+-1.3e-3 to -2.4e-3 (in units of a1 Vref at the full held range), which looks
+like lvfia1's gain falling at a large held output, and a residue of 3e-5 to
+1e-4 that a run at half the tolerance repeats (transfer bench outside signoff,
+schematic, 2026-12-20 and 2026-12-21). The fit prints the spread with that
+cube fitted apart (``step_spread_state_cubic``) beside the spread the model
+uses. It moves the spread by up to 4e-5. The model does not carry the cube.
+
+Model parameters read from half-edited decks
+--------------------------------------------
+
+Benches include integrator1 and the other decks at the moment ngspice starts,
+so a parameter run that was started before a change of those files and read
+them during it simulated a mix of the old and the new circuit. Two sets of
+runs on 2026-12-20 and 2026-12-21 were lost that way and run again from a
+clean copy. Scratch work now runs in a copy of its own.
+
+Reserved word in the model
+--------------------------
+
+The first version of the model named the cross term's argument ``cross``,
+which is a keyword of SystemVerilog, and Icarus refused to compile it. The
+argument is ``ty``.

@@ -241,7 +241,8 @@ as a concrete case. The last column names the test or run that covers it now.
      - Cff of 1.6 pF per side in integrator1, from the other side's Cs1 input
        plate to the output. It is closed with amp1 and opened after slot 1 by
        the switch driver's ff1 line, because held through amplification it cut
-       the gain row to 37.3 dB at ff_hot, 250 kHz. The sizes tried and the
+       the gain row to 37.3 dB at ff_hot, 250 kHz (scratch copy of the gain
+       bench, schematic, 2026-12-21). The sizes tried and the
        failures met are in the design failure log.
      - transfer bench at every corner and rate inside the model bench (CI),
        model_sndr row, gain and stability rows
@@ -276,7 +277,8 @@ as a concrete case. The last column names the test or run that covers it now.
    * - 26
      - With D alternating, y1 alternates between zero and one sign, so a term
        that follows the held output reads as offset. It was nearly all of the
-       -0.214 mV that the offset bench read at tt with nominal devices.
+       -0.214 mV that the offset bench read at tt with nominal devices (run
+       outside signoff, schematic, 2026-12-20).
      - may block offset
      - The offset bench averages two runs whose D starts at either sign and
        prints half their difference as the state term.

@@ -218,9 +218,10 @@ A first CI run of 2026-12-20 with that record and the drawn core took 108 minute
 landing run 120 minutes, before the model and the flow were added, so the record was cut to
 160 samples for a while. It is back at 256. The cost was cut elsewhere. The marker source of
 the dc and start-up benches has 50 ps edges that end on each clk edge, which took 16 to 19 %
-of the time points off 32-sample runs with the same bits. The model's parameter run takes the
-gain bench at 75 and the reference bench at 20 time steps per slot (the gain moved by at most
-0.08 dB) and the offset bench at its own rate only. The gain bench of the locked row keeps its
+of the time points off 32-sample runs with the same bits (runs outside signoff, 2026-12-20 and
+2026-12-21). The model's parameter run takes the gain bench at 75 and the reference bench at 20
+time steps per slot (the gain moved by at most 0.08 dB at ff_hot and tt, 250 kHz, in runs
+outside signoff on 2026-12-21) and the offset bench at its own rate only. The gain bench of the locked row keeps its
 150 steps.
 
 | Figure, CI run of 2026-12-21 at 442c2ef on a clean clone, 8 cores | Value |
@@ -255,8 +256,8 @@ on 2 cores.
 Two items stay open in `signoff/pending`, the same two that the list holds. The offset of
 the extracted core has been judged at tt only, and its margin at ss_cold and ff_hot is not
 known. At ff_hot, 250 kHz and an input common mode of 0.6 V the first integrator lost 2.6 %
-of the largest DAC step's charge before the feedforward capacitor was added, and that case
-has not been run again since.
+of the largest DAC step's charge before the feedforward capacitor was added (gain bench with
+two integrator1 instances, 2026-12-20), and that case has not been run again since.
 
 ## Layout of the repository
 
