@@ -1,7 +1,7 @@
 stability of both integrators, step overshoot during amplification
 
 .param slot={1/(16*fs)} edge=0.2n rline=200
-.param period={16*slot} first={16*slot}
+.param period={16*slot} first={16*slot} clear_end={8*slot}
 
 * supply through its source resistance, with the chip's decoupling
 vsup vdd_src 0 {vdd}
@@ -19,36 +19,6 @@ vinn inn_src 0 0.425
 rinp inp_src inp 100
 rinn inn_src inn 100
 
-* phase lines in slot order, each from its own source through the line resistance
-vx1h s_x1h 0 pulse(0 {vdd} {8*slot} {edge} {edge} {8*slot-edge} {period})
-vtr1 s_tr1 0 pulse(0 {vdd} {10*slot} {edge} {edge} {6.5*slot-edge} {period})
-vres1 s_res1 0 pulse(0 {vdd} {7*slot} {edge} {edge} {9.5*slot-edge} {period})
-vamp1 s_amp1 0 pulse(0 {vdd} {first+slot} {edge} {edge} {6*slot-edge} {period})
-vrst1 s_rst1 0 pulse(0 {vdd} {8*slot} {edge} {edge} {slot-edge} {period})
-vaz1 s_az1 0 pulse(0 {vdd} {9*slot} {edge} {edge} {slot-edge} {period})
-vx2h s_x2h 0 pulse(0 {vdd} 0 {edge} {edge} {7*slot-edge} {period})
-vtr2 s_tr2 0 pulse(0 {vdd} {2*slot} {edge} {edge} {5.5*slot-edge} {period})
-vres2 s_res2 0 pulse(0 {vdd} {14*slot} {edge} {edge} {9.5*slot-edge} {period})
-vamp2 s_amp2 0 pulse(0 {vdd} {first+8*slot} {edge} {edge} {6*slot-edge} {period})
-vrst2 s_rst2 0 pulse(0 {vdd} {first} {edge} {edge} {slot-edge} {period})
-vaz2 s_az2 0 pulse(0 {vdd} {first+slot} {edge} {edge} {slot-edge} {period})
-vcmp s_cmp 0 pulse(0 {vdd} {14*slot} {edge} {edge} {3*slot-edge} {period})
-vclr s_clr 0 pwl(0 {vdd} {8*slot} {vdd} {8*slot+edge} 0)
-rx1h s_x1h ph_x1h {rline}
-rtr1 s_tr1 ph_tr1 {rline}
-rres1 s_res1 ph_res1 {rline}
-ramp1 s_amp1 ph_amp1 {rline}
-rrst1 s_rst1 ph_rst1 {rline}
-raz1 s_az1 ph_az1 {rline}
-rx2h s_x2h ph_x2h {rline}
-rtr2 s_tr2 ph_tr2 {rline}
-rres2 s_res2 ph_res2 {rline}
-ramp2 s_amp2 ph_amp2 {rline}
-rrst2 s_rst2 ph_rst2 {rline}
-raz2 s_az2 ph_az2 {rline}
-rcmp s_cmp ph_cmp {rline}
-rclr s_clr ph_clr {rline}
-
 * forced decisions +1, -1, +1, -1, -1 in samples 1 to 5, changed in slot 15, so that every
 * measured sample moves both outputs by 37 mV or more, in both directions
 vd s_d 0 pwl(0 {vdd} {first+15*slot} {vdd} {first+15*slot+edge} 0 {first+31*slot} 0 {first+31*slot+edge} {vdd}
@@ -56,10 +26,7 @@ vd s_d 0 pwl(0 {vdd} {first+15*slot} {vdd} {first+15*slot+edge} 0 {first+31*slot
 rd s_d d 1k
 
 xvcm refp refn vcm vss vcm_gen
-xdrv ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr d
-+ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b ff1 ff1_b
-+ x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b dp2 dp2_b dn2 dn2_b
-+ cmp cmp_b clr clr_b vdd vss switch_driver
+.include $ROOT/benches/phases.inc
 .include $ROOT/circuits/integrator1.sp
 .include $ROOT/circuits/integrator2.sp
 

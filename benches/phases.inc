@@ -1,0 +1,39 @@
+* clean phase lines and the switch driver, shared by the block benches
+* t = 0 is the start of slot 0. The bench sets slot, edge, rline, first (the delay before the
+* first amplification of either integrator and the second integrator's first reset) and
+* clear_end, and drives the node d.
+
+* phase lines in slot order, each from its own source through the line resistance
+vph_x1h s_x1h 0 pulse(0 {vdd} {8*slot} {edge} {edge} {8*slot-edge} {16*slot})
+vph_tr1 s_tr1 0 pulse(0 {vdd} {10*slot} {edge} {edge} {6.5*slot-edge} {16*slot})
+vph_res1 s_res1 0 pulse(0 {vdd} {7*slot} {edge} {edge} {9.5*slot-edge} {16*slot})
+vph_amp1 s_amp1 0 pulse(0 {vdd} {first+slot} {edge} {edge} {6*slot-edge} {16*slot})
+vph_rst1 s_rst1 0 pulse(0 {vdd} {8*slot} {edge} {edge} {slot-edge} {16*slot})
+vph_az1 s_az1 0 pulse(0 {vdd} {9*slot} {edge} {edge} {slot-edge} {16*slot})
+vph_x2h s_x2h 0 pulse(0 {vdd} 0 {edge} {edge} {7*slot-edge} {16*slot})
+vph_tr2 s_tr2 0 pulse(0 {vdd} {2*slot} {edge} {edge} {5.5*slot-edge} {16*slot})
+vph_res2 s_res2 0 pulse(0 {vdd} {14*slot} {edge} {edge} {9.5*slot-edge} {16*slot})
+vph_amp2 s_amp2 0 pulse(0 {vdd} {first+8*slot} {edge} {edge} {6*slot-edge} {16*slot})
+vph_rst2 s_rst2 0 pulse(0 {vdd} {first} {edge} {edge} {slot-edge} {16*slot})
+vph_az2 s_az2 0 pulse(0 {vdd} {first+slot} {edge} {edge} {slot-edge} {16*slot})
+vph_cmp s_cmp 0 pulse(0 {vdd} {14*slot} {edge} {edge} {3*slot-edge} {16*slot})
+vph_clr s_clr 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+edge} 0)
+rph_x1h s_x1h ph_x1h {rline}
+rph_tr1 s_tr1 ph_tr1 {rline}
+rph_res1 s_res1 ph_res1 {rline}
+rph_amp1 s_amp1 ph_amp1 {rline}
+rph_rst1 s_rst1 ph_rst1 {rline}
+rph_az1 s_az1 ph_az1 {rline}
+rph_x2h s_x2h ph_x2h {rline}
+rph_tr2 s_tr2 ph_tr2 {rline}
+rph_res2 s_res2 ph_res2 {rline}
+rph_amp2 s_amp2 ph_amp2 {rline}
+rph_rst2 s_rst2 ph_rst2 {rline}
+rph_az2 s_az2 ph_az2 {rline}
+rph_cmp s_cmp ph_cmp {rline}
+rph_clr s_clr ph_clr {rline}
+
+xdrv ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr d
++ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b ff1 ff1_b
++ x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b dp2 dp2_b dn2 dn2_b
++ cmp cmp_b clr clr_b vdd vss switch_driver
