@@ -245,8 +245,11 @@ def test_require_fails_on_a_missing_or_garbled_figure():
         model_params.series(figures, "held", 2, "transfer")
 
 
+DESIGN_LOOP = {"a1": 0.2, "a2": 0.25, "cs1": 2e-12, "cs2": 0.5e-12, "cd2": 0.1e-12, "az1": 2e-12, "az2": 0.5e-12}
+
+
 def test_noise_estimate_sampling_term():
-    parts = model_params.noise_estimate(85.0, 60e-6, VREF)
+    parts = model_params.noise_estimate(85.0, 60e-6, VREF, DESIGN_LOOP)
     kt = 1.380649e-23 * 358.15
     assert parts["noise1_sampling"] == pytest.approx(0.2 * math.sqrt(4 * kt / 2e-12) / VREF, rel=1e-9)
     assert parts["noise1_amplifier"] == pytest.approx(1e-4, rel=1e-9)
@@ -255,9 +258,9 @@ def test_noise_estimate_sampling_term():
     inband = parts["noise1_sampling"] / 0.2 * VREF / math.sqrt(128)
     assert 20 * math.log10(VREF / 2 / inband) == pytest.approx(90.7, abs=0.1)
     with pytest.raises(MeasurementError):
-        model_params.noise_estimate(27.0, float("nan"), VREF)
+        model_params.noise_estimate(27.0, float("nan"), VREF, DESIGN_LOOP)
     with pytest.raises(MeasurementError):
-        model_params.noise_estimate(27.0, -1e-6, VREF)
+        model_params.noise_estimate(27.0, -1e-6, VREF, DESIGN_LOOP)
 
 
 def test_corner_temperature_needs_one_temp_line(tmp_path, monkeypatch):
@@ -292,13 +295,18 @@ class OffsetRunner:
         return {f"offset_mv_{rate}": 0.25, f"offset_state_mv_{rate}": -0.12}
 
 
+def design_loop(header, netlist):
+    return {**DESIGN_LOOP, "b": 0.2, "ci1": 10e-12, "cff": 1.6e-12, "ci2": 2e-12, "cff_ratio": 0.16}
+
+
 @pytest.mark.parametrize("fs, rate", [(2e6, "2e6"), (250e3, "250e3")])
 def test_offset_runs_the_rate_of_the_run_and_keeps_the_state_term(tmp_path, monkeypatch, fs, rate):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(model_params.capacitors, "loop_capacitors", design_loop)
     monkeypatch.setattr(model_params, "Runner", OffsetRunner)
     OffsetRunner.calls = []
     OffsetRunner.started = []
-    run = {"fs": fs, "header": tmp_path / "header.spice", "vdd": 1.2}
+    run = {"fs": fs, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.2}
     out, _ = model_params.measure(run, parts=("offset",), vref=VREF)
     assert OffsetRunner.started == [("offset.sp", {"single_rate": rate})]
     assert OffsetRunner.calls == [("offset.sp", {"single_rate": rate})]
@@ -309,6 +317,7 @@ def test_offset_runs_the_rate_of_the_run_and_keeps_the_state_term(tmp_path, monk
 
 def test_offset_fails_without_its_state_term(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(model_params.capacitors, "loop_capacitors", design_loop)
 
     class Older(OffsetRunner):
         def __call__(self, deck, name, params=None, strict=True):
@@ -316,4 +325,6 @@ def test_offset_fails_without_its_state_term(tmp_path, monkeypatch):
 
     monkeypatch.setattr(model_params, "Runner", Older)
     with pytest.raises(MeasurementError):
-        model_params.measure({"fs": 2e6, "header": tmp_path / "h", "vdd": 1.2}, parts=("offset",), vref=VREF)
+        model_params.measure(
+            {"fs": 2e6, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.2}, parts=("offset",), vref=VREF
+        )

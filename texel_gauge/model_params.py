@@ -8,15 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from texel_gauge import bench, spice
+from texel_gauge import bench, capacitors, spice
 from texel_gauge.measure import MeasurementError
 
 BENCHES = bench.ROOT / "benches"
 BOLTZMANN = 1.380649e-23
 
+# design values of the ratios, for fits run apart from a netlist
 A1, A2, B = 0.2, 0.25, 0.2
-CS1, CS2, CD2 = 2e-12, 0.5e-12, 0.1e-12
-AZ1, AZ2 = 2e-12, 0.5e-12
 HELD_LARGE_V = 0.2
 HELD_EXTREME_V = 0.31
 
@@ -170,7 +169,7 @@ def fit_reference(inputs, references, d, held, vref, skip=1):
     return {"reference_0": float(r0), "reference_u": float(ru), "reference_d": float(rd), "reference_y": float(ry)}
 
 
-def noise_estimate(temp_c, amplifier1_v, vref):
+def noise_estimate(temp_c, amplifier1_v, vref, loop):
     """Noise per sample added to y1 and y2 in units of vref, an estimate.
 
     kT/C of both phases on both sides of each sampling capacitor, the first amplifier's
@@ -183,13 +182,15 @@ def noise_estimate(temp_c, amplifier1_v, vref):
     if not -60 <= temp_c <= 150:
         raise MeasurementError(f"temperature of {temp_c} C")
     kt = BOLTZMANN * (temp_c + 273.15)
+    a1, a2 = loop["a1"], loop["a2"]
+    cs1, cs2, cd2, az1, az2 = (loop[name] for name in ("cs1", "cs2", "cd2", "az1", "az2"))
     parts = {
-        "noise1_sampling": A1 * math.sqrt(4 * kt / CS1) / vref,
+        "noise1_sampling": a1 * math.sqrt(4 * kt / cs1) / vref,
         "noise1_amplifier": amplifier1_v / vref,
-        "noise1_autozero": A1 * math.sqrt(2 * kt / AZ1) / vref,
-        "noise2_sampling": A2 * math.sqrt(4 * kt / CS2 + (CD2 / CS2) ** 2 * 4 * kt / CD2) / vref,
+        "noise1_autozero": a1 * math.sqrt(2 * kt / az1) / vref,
+        "noise2_sampling": a2 * math.sqrt(4 * kt / cs2 + (cd2 / cs2) ** 2 * 4 * kt / cd2) / vref,
         "noise2_amplifier": 2 * amplifier1_v / vref,
-        "noise2_autozero": A2 * math.sqrt(2 * kt / AZ2) / vref,
+        "noise2_autozero": a2 * math.sqrt(2 * kt / az2) / vref,
     }
     for stage in ("noise1", "noise2"):
         parts[stage] = math.sqrt(sum(v * v for k, v in parts.items() if k.startswith(stage + "_")))
@@ -303,7 +304,11 @@ def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_ch
 
 def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
     temp_c = corner_temperature(run["header"])
-    out = {"a1": A1, "a2": A2, "b": B}
+    loop = capacitors.loop_capacitors(run["header"], run["netlist"])
+    a1 = loop["a1"]
+    out = {"a1": a1, "a2": loop["a2"], "b": loop["b"]}
+    out.update({f"capacitor_{name}_f": loop[name] for name in capacitors.PLATES})
+    out["capacitor_cff_ratio"] = loop["cff_ratio"]
     notes = []
 
     # every bench but the noise replica, which takes its bias from the transfer bench, starts now
@@ -333,7 +338,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         )
         # the constant charge is fitted apart so that it leaves g1 alone; the offset bench
         # gives o1, and this is its cross-check
-        out["offset1_transfer_constant"] = A1 * fit["charge"]
+        out["offset1_transfer_constant"] = a1 * fit["charge"]
         for key, value in fit.items():
             if not key.startswith("transfer_"):
                 out[f"transfer1_{key}"] = value
@@ -378,7 +383,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
     # the transfer fit's state term holds the finite-gain leak that the model already takes
     # from the gain bench, so only the rest of it, the held-state kick through cff, is added
     if "gain1_small" in out and "transfer1_leak" in out:
-        out["transfer1_state"] = A1 / out["gain1_small"] - out["transfer1_leak"]
+        out["transfer1_state"] = a1 / out["gain1_small"] - out["transfer1_leak"]
 
     if "reference" in parts:
         samples = REFERENCE_SAMPLES
@@ -410,19 +415,23 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         # ci1 keeps only the noise across it when it opens; the rest of the output noise
         # rides on x and leaves with the next reset of cs1 and the x node
         out["noise1_output_estimate"] = amplifier_uv * 1e-6 / vref
-        estimate = noise_estimate(temp_c, stored_uv * 1e-6, vref)
+        estimate = noise_estimate(temp_c, stored_uv * 1e-6, vref, loop)
         out["noise1"], out["noise2"] = estimate.pop("noise1"), estimate.pop("noise2")
         out.update({f"{key}_estimate": value for key, value in estimate.items()})
         notes.append("noise1 and noise2 are estimates from .noise and kT/C")
 
     if "comparator" in parts:
         figures = runner(BENCHES / "comparator_offset.sp", "comparator")
-        bracket, flip_uv, resolution_uv = require(
-            figures, ["comparator_bracket", "comparator_flip_uv", "comparator_resolution_uv"], "comparator"
+        bracket, flip_uv, memory_uv, resolution_uv = require(
+            figures,
+            ["comparator_bracket", "comparator_flip_uv", "comparator_memory_uv", "comparator_resolution_uv"],
+            "comparator",
         )
         if bracket != 1:
-            raise MeasurementError("the comparator's offset lies outside the searched range")
+            raise MeasurementError("the comparator's flip point lies outside the searched range")
         out["comparator_offset"] = -flip_uv * 1e-6 / vref
+        out["comparator_memory"] = memory_uv * 1e-6 / vref
+        out["comparator_memory_mv"] = memory_uv * 1e-3
         out["comparator_resolution"] = resolution_uv * 1e-6 / vref
         out["comparator_noise"] = comparator_noise(temp_c, vref)
         notes.append("comparator_noise is an estimate from kT/C of its integration nodes")
@@ -432,7 +441,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         rate = offset_rate(run)
         figures = runner(BENCHES / "offset.sp", "offset", {"single_rate": rate}, strict=False)
         offset_mv, state_mv = require(figures, [f"offset_mv_{rate}", f"offset_state_mv_{rate}"], "offset")
-        out["offset1"] = offset_mv * 1e-3 * A1 / vref
+        out["offset1"] = offset_mv * 1e-3 * a1 / vref
         out["offset1_input_mv"] = offset_mv
         out["offset1_state_mv"] = state_mv
 
