@@ -3,7 +3,7 @@
 module modulator_model;
 
   localparam real PI = 3.141592653589793;
-  localparam integer NAMES = 33;
+  localparam integer NAMES = 35;
   // $dist_normal returns integers, so noise is drawn in millionths of its rms
   localparam integer NOISE_STEPS = 1000000;
 
@@ -11,11 +11,11 @@ module modulator_model;
   real a1, a2, b;
   real gain1_small, gain1_large, gain2_small, gain2_large, held_large;
   real transfer1_0, transfer1_1, transfer1_2, transfer1_state, transfer1_cross;
-  real transfer2_0, transfer2_1, transfer2_2;
+  real transfer2_0, transfer2_1, transfer2_2, transfer2_state;
   real late;
   real offset1, offset2, noise1, noise2;
   real reference_0, reference_u, reference_d, reference_y;
-  real comparator_offset, comparator_noise;
+  real comparator_offset, comparator_noise, comparator_memory;
   real dc, amplitude, bin, length;
   integer seed, samples;
 
@@ -72,6 +72,8 @@ module modulator_model;
         "bin": begin bin = v; index = 30; end
         "length": begin length = v; index = 31; end
         "samples": begin samples = $rtoi(v); index = 32; end
+        "transfer2_state": begin transfer2_state = v; index = 33; end
+        "comparator_memory": begin comparator_memory = v; index = 34; end
         default: fail($sformatf("unknown parameter %0s", key));
       endcase
       if (given[index]) fail($sformatf("parameter %0s given twice", key));
@@ -116,6 +118,8 @@ module modulator_model;
       30: parameter_name = "bin";
       31: parameter_name = "length";
       32: parameter_name = "samples";
+      33: parameter_name = "transfer2_state";
+      34: parameter_name = "comparator_memory";
       default: parameter_name = "";
     endcase
   endfunction
@@ -222,10 +226,11 @@ module modulator_model;
            + offset1 + n1;
 
       s2 = y1 - b * r * d;
-      y2 = (1.0 - leak(a2, gain2_small, gain2_large, y2_last)) * y2_last
+      y2 = (1.0 - leak(a2, gain2_small, gain2_large, y2_last) + transfer2_state) * y2_last
            + transfer(transfer2_0, transfer2_1, transfer2_2, 0.0, s2, y2_last) * a2 * s2 + offset2 + n2;
 
-      d_next = (y2 + comparator_offset + nc >= 0.0) ? 1 : -1;
+      // the comparator leans toward its last decision by half its memory h
+      d_next = (y2 + comparator_offset + 0.5 * comparator_memory * d + nc >= 0.0) ? 1 : -1;
 
       // the decision of sample n, D(n+1), lines up with u(n)
       $fdisplay(bits_file, "%0d", d_next);

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ideal_loop import ideal_loop, tone_input
-from texel_gauge import model, model_bench, sndr
+from texel_gauge import model, model_bench, replay, sndr
 from texel_gauge.measure import MeasurementError
 from texel_gauge.model import ModelError
 
@@ -44,7 +44,7 @@ def predicted_states(params, u, bits, y1, y2):
 
     s2 = y1 - p["b"] * r * d
     g2 = p["transfer2_0"] + p["transfer2_1"] * s2 + p["transfer2_2"] * s2 ** 2
-    p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"])
+    p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"]) + p["transfer2_state"]
     y2_next = p2 * y2_last + g2 * p["a2"] * s2 + p["offset2"]
     return y1_next, y2_next
 
@@ -316,3 +316,42 @@ def test_garbled_parameter_file_fails_in_python(tmp_path, line):
     path.write_text(f"a2 0.25\n{line}\n")
     with pytest.raises(ModelError):
         model.read_params(path)
+
+
+# second integrator's state term and the comparator's memory
+
+def test_second_state_term_moves_the_states_as_its_equation_says(tmp_path):
+    params, u, result = fast_tone_run(tmp_path, **REAL, **FEEDFORWARD, transfer2_state=-0.003)
+    y1, y2 = predicted_states(params, u, result.bits, result.y1, result.y2)
+    assert np.max(np.abs(result.y2 - y2)) < 1e-12
+    _, y2_without = predicted_states({**params, "transfer2_state": 0.0}, u, result.bits, result.y1, result.y2)
+    assert np.max(np.abs(result.y2 - y2_without)) > 1e-5
+
+
+@pytest.mark.parametrize("memory", [-0.01, 0.01])
+def test_comparator_memory_leans_to_the_last_decision(tmp_path, memory):
+    # with no noise every decision is the sign of y2 + oc + h D(n) / 2
+    params, _, result = fast_tone_run(tmp_path, comparator_offset=2e-3, comparator_memory=memory)
+    d = np.concatenate([[1.0], result.bits[:-1]])
+    level = result.y2 + 2e-3 + 0.5 * memory * d
+    assert np.array_equal(np.where(level >= 0.0, 1, -1), result.bits)
+    # and some decisions differ from those the offset alone gives
+    assert np.any(np.where(result.y2 + 2e-3 >= 0.0, 1, -1) != result.bits)
+
+
+def test_replay_of_the_model_by_its_own_states_is_exact(tmp_path):
+    # the replay is the product's copy of the model's equations, so driven by a model run's
+    # own states, bits and input it must give that run's states back
+    changes = {**REAL, **FEEDFORWARD, "transfer2_state": -0.003, "comparator_memory": 0.004}
+    samples = 256
+    params = dc_params(0.37, samples, **changes)
+    result = model.run(params, tmp_path, states=True)
+    vref = 0.6
+    used = np.concatenate([[1.0], result.bits[:-1]])
+    figures = replay.replay(params, 0.37, result.y1 * vref, result.y2 * vref, used, vref, discard=32)
+    assert figures["replay_y1_max_mv"] < 1e-9
+    assert figures["replay_y2_max_mv"] < 1e-9
+    assert figures["replay_decisions_missed"] == 0
+    # a wrong term in the replay shows as a difference
+    wrong = replay.replay({**params, "late": params["late"] + 1e-3}, 0.37, result.y1 * vref, result.y2 * vref, used, vref, discard=32)
+    assert wrong["replay_y1_rms_mv"] > 0.05

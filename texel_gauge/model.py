@@ -15,10 +15,10 @@ CIRCUIT = (
     "a1", "a2", "b",
     "gain1_small", "gain1_large", "gain2_small", "gain2_large", "held_large",
     "transfer1_0", "transfer1_1", "transfer1_2", "transfer1_state", "transfer1_cross",
-    "transfer2_0", "transfer2_1", "transfer2_2",
+    "transfer2_0", "transfer2_1", "transfer2_2", "transfer2_state",
     "late", "offset1", "offset2", "noise1", "noise2",
     "reference_0", "reference_u", "reference_d", "reference_y",
-    "comparator_offset", "comparator_noise", "seed",
+    "comparator_offset", "comparator_noise", "comparator_memory", "seed",
 )
 STIMULUS = ("dc", "amplitude", "bin", "length", "samples")
 NAMES = CIRCUIT + STIMULUS
@@ -32,10 +32,10 @@ IDEAL = {
     "held_large": 1.0 / 3.0,
     "transfer1_0": 1.0, "transfer1_1": 0.0, "transfer1_2": 0.0,
     "transfer1_state": 0.0, "transfer1_cross": 0.0,
-    "transfer2_0": 1.0, "transfer2_1": 0.0, "transfer2_2": 0.0,
+    "transfer2_0": 1.0, "transfer2_1": 0.0, "transfer2_2": 0.0, "transfer2_state": 0.0,
     "late": 0.0, "offset1": 0.0, "offset2": 0.0, "noise1": 0.0, "noise2": 0.0,
     "reference_0": 0.0, "reference_u": 0.0, "reference_d": 0.0, "reference_y": 0.0,
-    "comparator_offset": 0.0, "comparator_noise": 0.0, "seed": 1,
+    "comparator_offset": 0.0, "comparator_noise": 0.0, "comparator_memory": 0.0, "seed": 1,
 }
 
 # Bin 25 of 65,536 lies near f_B/10. An odd bin is prime to the record
