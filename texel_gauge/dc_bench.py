@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from texel_gauge import bench, loop_fit, measure, model, model_params, spice
+from texel_gauge import bench, loop_fit, measure, model, model_params, replay, spice
 
 DECK = bench.ROOT / "benches" / "dc.sp"
 PROBES = ["bit", "ph_cmp", "ph_res1", "xcore.y1p", "xcore.y1n", "xcore.y2p", "xcore.y2n"]
@@ -48,8 +48,12 @@ def sample_period_edges(t, v, level, tclk, name):
     return edges
 
 
-def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
-    """DC error, held integrator outputs and fitted loop coefficients from one run."""
+def held_record(t, waves, fs, vdd, samples=256):
+    """Decisions and held differential y1 and y2 of each sample, with y1 and y2 released.
+
+    bits[k] is the decision that both integrators use in sample k, and y1[k] and y2[k] are
+    the outputs that sample k leaves for the next stage and the comparator.
+    """
     tclk = 1.0 / (16 * fs)
     strobes = sample_period_edges(t, waves["ph_cmp"], vdd / 2, tclk, "cmp")
     holds = sample_period_edges(t, waves["ph_res1"], vdd / 2, tclk, "res1")
@@ -76,6 +80,12 @@ def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
     y2 = measure.sample(t, y2_wave, strobes[1 : samples + 1] - early)
     y1_released = measure.sample(t, y1_wave, holds + tclk / 2)
     y2_released = measure.sample(t, y2_wave, strobes[1 : samples + 1] + tclk / 2)
+    return bits[:samples], y1, y2, y1_released, y2_released
+
+
+def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
+    """DC error, held integrator outputs and fitted loop coefficients from one run."""
+    bits, y1, y2, y1_released, y2_released = held_record(t, waves, fs, vdd, samples)
 
     # the first eighth of the record is discarded, at any record length
     discard = 32 * samples // 256
@@ -94,7 +104,7 @@ def figures(t, waves, fs, dcin, vdd, samples=256, vref=0.6):
 
     # bits[k] is the decision that both integrators use in sample k
     coefficients = loop_fit.fit(y1[discard:], y2[discard:], bits[discard:samples], dcin, vref)
-    for name in ("a1_input", "a1_dac", "m", "a2", "b", "residue1_mv", "residue2_mv"):
+    for name in ("a1_input", "a1_dac", "m", "m_state", "state", "a2", "b", "residue1_mv", "residue2_mv"):
         if name in coefficients:
             result[f"fit_{name}"] = coefficients[name]
     return result
@@ -116,42 +126,49 @@ def simulate(run, samples, folder=None, dcin=None):
     t, waves = read_waves(folder / "waves.txt", PROBES)
     applied = run["dcin"] if dcin is None else dcin
     result = figures(t, waves, run["fs"], applied, run["vdd"], samples=samples, vref=reference())
+    record = held_record(t, waves, run["fs"], run["vdd"], samples)[:3]
 
     stats = spice.figures(log)
     tclk = 1.0 / (16 * run["fs"])
     result["cpu_s"] = cpu
     result["points_per_clk"] = stats["Transient timepoints"] / (t[-1] / tclk)
     result["newton_per_point"] = stats["Transient iterations"] / stats["Transient timepoints"]
-    return result
+    return result, record
 
 
 def reference():
     return float(os.environ.get("SIGNOFF_VREFP", 0.8)) - float(os.environ.get("SIGNOFF_VREFN", 0.2))
 
 
-def agreement(run, circuit, samples):
+def agreement(run, circuit, record, samples):
     """The model at the run's own corner, rate and input, against the circuit's weighted mean.
 
-    The model takes its parameters from the block benches of this run and the late share of
-    the dac step from this run's own loop fit.
+    The model takes every parameter from the block benches of this run, the late share of the
+    dac step from the transfer bench as the SNDR row does. The replay drives the model's
+    equations with the run's own bits and held states, one sample at a time.
     """
-    measured, _ = model_params.measure(run, late=circuit["fit_m"])
+    measured, _ = model_params.measure(run)
     parameters = {name: measured[name] for name in model.CIRCUIT if name != "seed"}
     stimulus = model.dc_stimulus(run["dcin"], samples)
     bits = model.run({**parameters, "seed": MODEL_SEED, **stimulus}, Path(run["folder"]) / "model").bits
     discard = 32 * samples // 256
     mean = measure.weighted_mean(bits, discard, samples)
-    return {
+    circuit_bits, y1, y2 = record
+    vref = reference()
+    result = {
         "model_mean_fs": mean,
         "model_error_pct": 100.0 * (mean - run["dcin"]),
         "model_difference_pct": 100.0 * abs(mean - circuit["mean_fs"]),
+        "model_late": measured["late"],
     }
+    result.update(replay.replay(parameters, run["dcin"], y1, y2, circuit_bits, vref, discard))
+    return result
 
 
 def main():
     args, run = bench.setting(__doc__, extra=[("samples", int, 256)])
-    result = simulate(run, args.samples)
-    result.update(agreement(run, result, args.samples))
+    result, record = simulate(run, args.samples)
+    result.update(agreement(run, result, record, args.samples))
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
 

@@ -6,6 +6,8 @@ from texel_gauge.measure import MeasurementError
 
 # fewer samples leave the three-column fit of y1 poorly conditioned
 MIN_SAMPLES = 16
+# a fit whose columns are closer to dependent than this is not reported
+CONDITION_LIMIT = 1e3
 
 
 def _checked_record(y1, y2, d):
@@ -61,6 +63,15 @@ def fit(y1, y2, d, u, vref):
     }
     if u != 0:
         result["a1_input"] = c1 / u
+
+    # The same fit with a term in y1(n-1). A leak or a held-state kick follows y1(n-1), which
+    # moves with D(n-1), so the fit above reads it as a late share. A record whose decisions
+    # repeat with a short period leaves y1(n-1) a mix of the D columns, and then it is left out.
+    columns = np.column_stack([ones, d[1:], d[:-1], y1[:-1]])
+    if np.linalg.cond(columns) < CONDITION_LIMIT:
+        (_, now_state, late_state, state), _ = _solve(list(columns.T), step1, "first integrator")
+        result["m_state"] = late_state / (now_state + late_state)
+        result["state"] = state
 
     # second integrator
     step2 = np.diff(y2)
