@@ -174,6 +174,21 @@ module phase_gen_tb;
             fail("amp2 before the first az2 after en rose");
     end
 
+    // Tracking starts on the clk edge that ends the auto-zero slot. Its switch must not
+    // close while the auto-zero one is still closed, so at the rising edge of tr1 (tr2) az1
+    // (az2) has fallen, at this edge or earlier.
+    always @(posedge tr1) if (en && $realtime != last_en_change) begin
+        #0;
+        if (az1 !== 1'b0)
+            fail($sformatf("tr1 rises in slot %0d while az1 = %b", slot, az1));
+    end
+
+    always @(posedge tr2) if (en && $realtime != last_en_change) begin
+        #0;
+        if (az2 !== 1'b0)
+            fail($sformatf("tr2 rises in slot %0d while az2 = %b", slot, az2));
+    end
+
     for (genvar phase = 0; phase < PHASES; phase++) begin : widths
         always @(posedge phases[bit_index(phase)])
             rise_time[phase] = $realtime;
@@ -187,8 +202,9 @@ module phase_gen_tb;
     end
 
     // non-overlap, sampled 32 times per clk period off the edges
-    int pairs [8][2] = '{'{AMP1, X1H}, '{AMP1, TR1}, '{AMP2, X2H}, '{AMP2, TR2},
-                         '{RST1, AZ1}, '{RST2, AZ2}, '{AMP1, RES1}, '{AMP2, RES2}};
+    int pairs [10][2] = '{'{AMP1, X1H}, '{AMP1, TR1}, '{AMP2, X2H}, '{AMP2, TR2},
+                          '{RST1, AZ1}, '{RST2, AZ2}, '{AMP1, RES1}, '{AMP2, RES2},
+                          '{AZ1, TR1}, '{AZ2, TR2}};
 
     task automatic check_pairs();
         if (en)
