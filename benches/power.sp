@@ -4,7 +4,7 @@ texel-gauge supply power at 2 MHz, the modulator cell with its phase generator a
 .param tclk={1/(16*fsample)}
 .param ten={8.5*tclk}
 .param tfrom={ten + 2*16*tclk}
-.param tto={tfrom + 2*16*tclk}
+.param tto={tfrom + 4*16*tclk}
 
 * one 1.2 V source for the logic and the analog core
 vsup vdd_src 0 {vdd}

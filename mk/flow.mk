@@ -11,5 +11,10 @@ build/flow/phase_gen_routed.json: build/logic/phase_gen_gates.v $(wildcard flow/
 
 routed-spice: build/flow/phase_gen_routed.spice
 
-build/flow/phase_gen_routed.spice: build/flow/phase_gen_routed.json build/logic/phase_gen_gates.json scripts/gates_to_spice.py
-	python3 scripts/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ build/logic/phase_gen_gates.json
+# the routed nets carry the wire capacitance that the flow's extraction writes
+ROUTED_SPEF := build/flow/results/ihp-sg13g2/phase_gen/base/6_final.spef
+
+$(ROUTED_SPEF): build/flow/phase_gen_routed.json
+
+build/flow/phase_gen_routed.spice: build/flow/phase_gen_routed.json build/logic/phase_gen_gates.json $(ROUTED_SPEF) scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ build/logic/phase_gen_gates.json $(ROUTED_SPEF)

@@ -3,10 +3,13 @@
 
 An optional fourth argument names a second JSON netlist whose modules give the
 port order, so a flow's netlist (ports sorted by name) keeps the pins of the
-synthesised one. An output pin left open gets a net of its own.
+synthesised one. An optional fifth names the flow's SPEF, whose total wire
+capacitance of every net is added from that net to vss. An output pin left open
+gets a net of its own.
 """
 
 import json
+import re
 import sys
 
 
@@ -45,7 +48,28 @@ def port_nets(module, names, order=None):
     return nets
 
 
-def main(netlist_json, spice_library, output, reference_json=None):
+def spef_capacitance(path):
+    """Total capacitance in farads of every net of a SPEF, by its name in the netlist."""
+    text = open(path).read()
+    scale = {"PF": 1e-12, "FF": 1e-15, "F": 1.0}
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, flags=re.MULTILINE)
+    if not unit or unit.group(2).upper() not in scale:
+        raise SystemExit(f"{path} gives no capacitance unit")
+    factor = float(unit.group(1)) * scale[unit.group(2).upper()]
+    mapping = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*PORTS")[0].split("*NAME_MAP")[-1], flags=re.MULTILINE))
+    totals = {}
+    for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, flags=re.MULTILINE):
+        name = mapping.get(key, key).replace("\\", "")
+        bus = re.fullmatch(r"(.+)\[(\d+)\]", name)
+        if bus:
+            name = f"{bus.group(1)}_{bus.group(2)}"
+        totals[name] = float(value) * factor
+    if not totals:
+        raise SystemExit(f"{path} holds no net")
+    return totals
+
+
+def main(netlist_json, spice_library, output, reference_json=None, spef=None):
     design = json.load(open(netlist_json))
     library = cell_pins(spice_library)
     modules = design["modules"]
@@ -90,10 +114,19 @@ def main(netlist_json, spice_library, output, reference_json=None):
                 lines.append(f"X{label} {' '.join(connections)} vdd vss {cell['type']}")
             else:
                 raise SystemExit(f"unknown cell type {cell['type']}")
+        if spef:
+            known = set(names.values())
+            wires = spef_capacitance(spef)
+            unknown = sorted(set(wires) - known)
+            if unknown:
+                raise SystemExit(f"{spef} names nets that {netlist_json} does not hold: {', '.join(unknown[:5])}")
+            lines.append("* wire capacitance of the routed nets")
+            for index, (net, farads) in enumerate(sorted(wires.items())):
+                lines.append(f"Cwire{index} {net} vss {farads:.6g}")
         lines += [".ends", ""]
 
     open(output, "w").write("\n".join(lines))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:5])
+    main(*sys.argv[1:6])
