@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +13,16 @@ sys.path.insert(0, str(ROOT))
 from texel_gauge import model  # noqa: E402
 
 CONFIGS = ("modulator", "lvfia", "crossed")
+SIGNOFF = ROOT / "signoff"
+EXTRACTED = "extracted by Magic"
+
+# benches whose figures come from no transistor netlist of the analog core
+OWN_SOURCES = {
+    "model": "model, parameters from benches of the netlist below",
+    "logic": "gate netlist in Icarus",
+    "flow": "routed phase generator",
+    "coupling": "extracted layout",
+}
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_fs_(?P<fs>[0-9.e+]+)$")
 
 
@@ -54,12 +65,69 @@ def model_runs(folder):
     return runs
 
 
-def rst_table(markdown, stamp):
-    """signoff's table.md of one configuration as an RST list-table."""
+def netlist_source(folders):
+    """extracted layout or schematic, as the lvfia1 of every run folder of a bench was simulated."""
+    kinds = set()
+    for folder in folders:
+        cells = folder / "cells.spice"
+        if not cells.exists():
+            raise SystemExit(f"{cells} is missing")
+        text = cells.read_text()
+        if ".subckt lvfia1 " not in text:
+            kinds.add("schematic")
+        else:
+            kinds.add("extracted layout" if EXTRACTED in text.split(".subckt lvfia1 ")[0] else "schematic")
+    if len(kinds) != 1:
+        raise SystemExit(f"runs of {folders[0].parent} simulated {' and '.join(sorted(kinds)) or 'nothing'}")
+    return kinds.pop()
+
+
+def config_specs(path):
+    """The rows of a configuration and of the limits file it includes."""
+    config = tomllib.loads(Path(path).read_text())
+    specs = list(config.get("spec", []))
+    if "include" in config:
+        specs += tomllib.loads((ROOT / config["include"]).read_text()).get("spec", [])
+    return specs
+
+
+def sources(config, spec_folder):
+    """The source of every row of a configuration, by its about text, from what its bench simulated.
+
+    signoff's status words name the schematic for every bench of kind models, so the source is
+    read from the netlist that each bench's runs hold.
+    """
+    specs = config_specs(SIGNOFF / f"{config}.toml")
+    out = {}
+    for spec in specs:
+        bench = spec["figure"].split(".")[0]
+        about = spec.get("about", spec["name"])
+        folders = sorted(path for path in (spec_folder / bench).glob("*") if path.is_dir())
+        if bench in OWN_SOURCES:
+            source = OWN_SOURCES[bench]
+            if bench == "model":
+                source = f"model, parameters from the {netlist_source(folders)}"
+        elif not folders:
+            raise SystemExit(f"no runs of bench {bench} under {spec_folder}")
+        else:
+            source = netlist_source(folders)
+            if spec["figure"].split(".")[1].startswith("model_"):
+                source = f"{source} against the model"
+        out[about] = source
+    return out
+
+
+def rst_table(markdown, stamp, row_sources=None):
+    """signoff's table.md of one configuration as an RST list-table, with a source column."""
     lines = [line.strip() for line in markdown.read_text().splitlines() if line.strip().startswith("|")]
     if len(lines) < 3:
         raise SystemExit(f"{markdown} holds no table")
     cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines if not set(line) <= set("|-: ")]
+    if row_sources is not None:
+        missing = [row[0] for row in cells[1:] if row[0] not in row_sources]
+        if missing:
+            raise SystemExit(f"{markdown}: no source for {', '.join(missing)}")
+        cells = [cells[0] + ["Source"]] + [row + [row_sources[row[0]]] for row in cells[1:]]
     out = [f".. {stamp[2:]}", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in cells:
         out.append("   * - " + (row[0] or " "))
@@ -102,7 +170,8 @@ def main():
         writer.writerows(table)
 
     for config, markdown in args.table:
-        (args.output / f"table_{config}.rst").write_text(rst_table(markdown, stamp))
+        row_sources = sources(config, markdown.parent)
+        (args.output / f"table_{config}.rst").write_text(rst_table(markdown, stamp, row_sources))
 
     runs = model_runs(model_folder)
     with (args.output / "model.csv").open("w", newline="") as handle:
