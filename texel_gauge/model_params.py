@@ -334,6 +334,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
             transfer2_0=1.0,
             transfer2_1=0.0,
             transfer2_2=0.0,
+            transfer2_state=0.0,
             offset2=0.0,
         )
         # the constant charge is fitted apart so that it leaves g1 alone; the offset bench
