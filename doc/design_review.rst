@@ -36,14 +36,15 @@ as a concrete case. The last column names the test or run that covers it now.
      - blocks dc rows
      - Reservoir of lvfia1 raised to 40 pF (lvfia2 10 pF). The gain bench
        reports the charge moved on the smallest and the largest step.
-     - gain bench (``q_small_fc``, ``q_large_fc``), dc rows
+     - transfer bench inside the model bench (``transfer1_step_spread``,
+       ``transfer1_held_spread``), dc rows
    * - 3
      - A register per phase costs 17 to 20 registers at 32 MHz and breaks the
        power budget.
      - blocks power
-     - A 4-bit Gray counter and two falling-edge registers, with a
-       hazard-free decode.
-     - logic bench (register count), power row
+     - A 4-bit Gray counter with a hazard-free decode, and falling-edge
+       registers for the mid-slot edges (finding 21 adds the amp2 flag).
+     - power row (the register count itself is checked by no test)
    * - 4
      - Shorted integrating capacitors lose their common-mode charge while en
        is low, so the first amplification runs at 0.29 V common mode with
@@ -79,7 +80,8 @@ as a concrete case. The last column names the test or run that covers it now.
      - blocks model SNDR at some tones
      - SNDR tone near f_B/10, SNDR swept over the band for the datasheet,
        a1 = b = 0.2.
-     - model bench (not built yet, listed as pending)
+     - model_sndr row (CI), SNDR sweep over the band (``make
+       datasheet-sweep``)
    * - 9
      - No block supplies a "smallest" precharge level, and a small precharge
        margin lets the energy ratio reach 1.58.
@@ -105,7 +107,8 @@ as a concrete case. The last column names the test or run that covers it now.
      - The port table states a maximum reference source resistance of 100
        ohm. The benches feed refp and refn through 100 ohm, and the model
        will carry the signal-dependent drop.
-     - dc bench (100 ohm leads), model (not built yet, listed as pending)
+     - dc bench (100 ohm leads), reference bench inside the model bench
+       (``reference_0``, ``reference_u``, ``reference_d``, ``reference_y``)
    * - 12
      - Fitted against their own bitstreams, the held outputs of dc runs gave
        a first integrator 10 % above a1 with 8 % of each DAC step a sample
