@@ -1,7 +1,7 @@
 comparator input offset and memory with nominal devices, 0.5 V common mode
 
 * Two strobes a run, one sample apart. The first decides a large input of either sign, and the
-* second a test input, whose flip point a search from +-8 mV finds in thirteen halvings after a
+* second a test input, whose flip point a search from +-8 mV finds in eleven halvings after a
 * decision of +1 and after one of -1. The input is driven through 5 kohm and 0.5 pF like the
 * second integrator's output, so kickback is included.
 .param slot={1/(16*fs)} edge=0.2n
@@ -71,7 +71,7 @@ foreach first 20e-3 -20e-3
     end
   end
 
-  repeat 13
+  repeat 11
     let middle = ($low + $high) / 2
     set middle = $&middle
     alterparam vdiff=$middle
