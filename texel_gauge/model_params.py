@@ -32,7 +32,7 @@ COMPARATOR_NODE_F = 8e-15
 COMPARATOR_GM_ID = 12.0
 COMPARATOR_SWING_V = 0.35
 
-PARTS = ("gain", "transfer", "offset", "reference", "noise", "comparator")
+PARTS = ("gain", "transfer", "offset", "reference", "noise", "comparator", "second")
 
 
 def require(figures, names, bench_name):
@@ -285,6 +285,135 @@ def transfer(runner, vref, tolerance, name="transfer"):
     return result, bias
 
 
+HELD2_EXTREME_V = 0.15
+TRANSFER2_SAMPLES = 17
+
+
+def fit_second_transfer(held, inputs, references, d, vref, a2=A2, b=B, skip=1):
+    """Charge into ci2 per sample against the step y1 - b d, the held y2 and the dac state.
+
+    held are the differential y2 where the comparator decides after each sample, inputs the
+    y1 that cs2 kept, references the differential reference during the dac slots and d the
+    dac state. In units of a2 vref the charge of sample n is fitted as
+
+        q(n) = c + k1 s + k2 s^2 + k3 s^3 + e y(n-1) + x s y(n-1)
+               + late_term (d(n-1) - d(n)) + dac_term d(n)
+
+    with s = (y1 - b d vref_actual) / vref and y in units of vref, so g2(s) = k1 + k2 s + k3 s^2
+    once c is taken out. The leak is -a2 e. The dac and late terms are given relative to the
+    dac step b vref, as a change of b and as the share of it that arrives a sample late. The
+    first sample, which starts from the cleared ci2 and has no y2 before it, gives no row.
+    """
+    held = np.asarray(held, dtype=float)
+    inputs, references, d = (np.asarray(x, dtype=float) for x in (inputs, references, d))
+    count = held.size
+    if not (inputs.size == references.size == d.size == count):
+        raise MeasurementError("second transfer series differ in length")
+    if not np.all(np.isfinite(np.concatenate([held, inputs, references]))):
+        raise MeasurementError("second transfer series hold a non-finite value")
+    if not vref > 0:
+        raise MeasurementError(f"reference of {vref} V")
+
+    before = np.concatenate([[0.0], held[:-1]])
+    d_before = np.concatenate([[d[0]], d[:-1]])
+    rows = np.arange(max(skip, 1), count)
+    if rows.size < 12:
+        raise MeasurementError(f"{rows.size} samples to fit, 12 needed")
+    charge = (held - before)[rows] / (a2 * vref)
+    step = ((inputs - b * d * references) / vref)[rows]
+    state = before[rows] / vref
+    design = np.column_stack(
+        [np.ones(rows.size), step, step**2, step**3, state, step * state, (d_before - d)[rows], d[rows]]
+    )
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("the step sequence does not separate the fitted terms")
+    if np.unique(np.round(np.abs(step), 2)).size < 3:
+        raise MeasurementError("fewer than three step sizes to fit a cubic charge")
+    if np.max(state) < HELD2_EXTREME_V / vref / 2 or np.min(state) > -HELD2_EXTREME_V / vref / 2:
+        raise MeasurementError("y2 does not reach both signs of a -3 dBFS record's swing")
+    coefficients, *_ = np.linalg.lstsq(design, charge, rcond=None)
+    c, k1, k2, k3, state_term, cross, late_term, dac_term = (float(x) for x in coefficients)
+    residue = charge - design @ coefficients
+
+    def g(s, y=0.0):
+        return k1 + k2 * s + k3 * s * s + cross * y
+
+    result = {
+        "transfer_0": k1,
+        "transfer_1": k2,
+        "transfer_2": k3,
+        "charge": c,
+        "leak": -a2 * state_term,
+        "cross": cross,
+        "late": -late_term / (k1 * b),
+        "dac": -dac_term / (k1 * b),
+        "residue_rms": float(np.sqrt(np.mean(residue**2))),
+        "residue_max": float(np.max(np.abs(residue))),
+    }
+    for s in (0.1, 0.3, 0.5, 0.7):
+        label = f"{s:g}".replace(".", "p")
+        result[f"g_{label}"] = g(s)
+        result[f"g_minus_{label}"] = g(-s)
+    result["step_spread"] = max(abs(g(0.7) - g(0.1)), abs(g(-0.7) - g(-0.1)))
+
+    # d follows the sign of y2, so a held extreme is left by steps toward rest only
+    extreme = HELD2_EXTREME_V / vref
+    reached = [g(s) for s in (-0.7, -0.1, 0.1, 0.7)]
+    reached += [g(-s, extreme) for s in (0.1, 0.7)] + [g(s, -extreme) for s in (0.1, 0.7)]
+    result["held_spread"] = max(reached) - min(reached)
+    return result
+
+
+def second_transfer_settings(run, tolerance):
+    return {"rate": f"{run['fs']:g}", "samples": TRANSFER2_SAMPLES, "tol": f"{tolerance:g}"}
+
+
+def second_transfer(runner, vref, tolerance, name="transfer2"):
+    samples = TRANSFER2_SAMPLES
+    figures = runner(BENCHES / "transfer2.sp", name, second_transfer_settings(runner.run, tolerance))
+    held = series(figures, "held", samples, name) + series(figures, "rest", samples, name)
+    inputs = series(figures, "input", samples, name)
+    references = series(figures, "reference", samples, name)
+    d = dac_states(series(figures, "dp", samples, name), series(figures, "dn", samples, name), runner.run["vdd"])
+    return fit_second_transfer(held, inputs, references, d, vref)
+
+
+def start_second(runner, run, tolerance, tolerance_check):
+    runner.start(BENCHES / "transfer2.sp", "transfer2", second_transfer_settings(run, tolerance))
+    runner.start(BENCHES / "offset2.sp", "offset2", {"single_rate": offset_rate(run)})
+    if tolerance_check:
+        runner.start(BENCHES / "transfer2.sp", "transfer2_tight", second_transfer_settings(run, tolerance / 2))
+
+
+def second(runner, run, vref, tolerance, tolerance_check):
+    """g2 and o2 of the model from the second integrator's benches, with the raw figures."""
+    out = {}
+    fit = second_transfer(runner, vref, tolerance)
+    out.update(transfer2_0=fit["transfer_0"], transfer2_1=fit["transfer_1"], transfer2_2=fit["transfer_2"])
+    for key, value in fit.items():
+        if not key.startswith("transfer_"):
+            out[f"transfer2_{key}"] = value
+    # the constant charge is fitted apart and belongs in o2, which the offset bench gives
+    out["offset2_transfer_constant"] = A2 * fit["charge"]
+
+    if tolerance_check:
+        tight = second_transfer(runner, vref, tolerance / 2, name="transfer2_tight")
+        for key, value in tight.items():
+            out[f"transfer2_tight_{key}"] = value
+        moves = {key: abs(tight[key] - fit[key]) for key in tight if key.startswith(("g_", "transfer_"))}
+        out["transfer2_tolerance_move"] = max(moves.values())
+        for key in ("step_spread", "held_spread", "cross", "leak", "charge", "late", "dac"):
+            out[f"transfer2_tolerance_{key}_move"] = abs(tight[key] - fit[key])
+
+    rate = offset_rate(run)
+    figures = runner(BENCHES / "offset2.sp", "offset2", {"single_rate": rate}, strict=False)
+    offset_mv, state_mv = require(figures, [f"offset2_mv_{rate}", f"offset2_state_mv_{rate}"], "offset2")
+    out["offset2"] = offset_mv * 1e-3 * A2 / vref
+    out["offset2_input_mv"] = offset_mv
+    out["offset2_state_mv"] = state_mv
+    return out
+
+
 def measure(run, late=None, parts=PARTS, vref=None, tolerance=1e-4, tolerance_check=False):
     """Model parameters at the run's corner and rate, with the raw figures under other names."""
     unknown = set(parts) - set(PARTS)
@@ -319,6 +448,8 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         runner.start(BENCHES / "comparator_offset.sp", "comparator")
     if "offset" in parts:
         runner.start(BENCHES / "offset.sp", "offset", {"single_rate": offset_rate(run)})
+    if "second" in parts:
+        start_second(runner, run, tolerance, tolerance_check)
 
     if "transfer" in parts or "noise" in parts:
         fit, bias = transfer(runner, vref, tolerance)
@@ -326,10 +457,6 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
             transfer1_0=fit["transfer_0"],
             transfer1_1=fit["transfer_1"],
             transfer1_2=fit["transfer_2"],
-            transfer2_0=1.0,
-            transfer2_1=0.0,
-            transfer2_2=0.0,
-            offset2=0.0,
         )
         # the constant charge is fitted apart so that it leaves g1 alone; the offset bench
         # gives o1, and this is its cross-check
@@ -337,8 +464,6 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         for key, value in fit.items():
             if not key.startswith("transfer_"):
                 out[f"transfer1_{key}"] = value
-        notes.append("transfer2 not measured, g2 taken as 1")
-        notes.append("offset2 not measured, taken as 0")
         out["late"] = fit["late"] if late is None else late
         if late is None:
             notes.append("late taken from the transfer fit, not from a dc run")
@@ -435,6 +560,13 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         out["offset1"] = offset_mv * 1e-3 * A1 / vref
         out["offset1_input_mv"] = offset_mv
         out["offset1_state_mv"] = state_mv
+
+    if "second" in parts:
+        out.update(second(runner, run, vref, tolerance, tolerance_check))
+        # the fitted leak holds what the model already takes from gain2, and the rest is the
+        # state term
+        if "gain2_small" in out:
+            out["transfer2_state"] = A2 / out["gain2_small"] - out["transfer2_leak"]
 
     for name, seconds in runner.cpu.items():
         out[f"cpu_{name}_s"] = seconds
