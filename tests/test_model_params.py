@@ -317,3 +317,147 @@ def test_offset_fails_without_its_state_term(tmp_path, monkeypatch):
     monkeypatch.setattr(model_params, "Runner", Older)
     with pytest.raises(MeasurementError):
         model_params.measure({"fs": 2e6, "header": tmp_path / "h", "vdd": 1.2}, parts=("offset",), vref=VREF)
+
+
+def stimulus2():
+    script = Path(__file__).resolve().parents[1] / "scripts" / "transfer2_stimulus.py"
+    spec = importlib.util.spec_from_file_location("transfer2_stimulus", script)
+    stimulus = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stimulus)
+    return stimulus
+
+
+LAW2 = dict(c=-5e-5, k=(0.997, 2e-4, -3e-4), leak=2.4e-3, cross=3e-4, late=0.016, dac=0.013)
+
+
+def synthetic_second(c=-5e-5, k=(0.997, 2e-4, -3e-4), leak=2.4e-3, cross=3e-4, late=0.016, dac=0.013, reference=0.5999):
+    """y2 after each sample of a second integrator that follows the fitted charge law exactly."""
+    samples = stimulus2().SAMPLES
+    y1 = np.array([sample[0] for sample in samples]) * VREF
+    d = np.array([sample[1] for sample in samples], dtype=float)
+    references = np.full(d.size, reference)
+    held, y, d_before = [], 0.0, d[0]
+    for n in range(d.size):
+        s = (y1[n] - 0.2 * d[n] * references[n]) / VREF
+        g = k[0] + k[1] * s + k[2] * s * s + cross * y / VREF
+        q = c + g * s - leak / 0.25 * y / VREF - k[0] * 0.2 * late * (d_before - d[n]) - k[0] * 0.2 * dac * d[n]
+        y += 0.25 * VREF * q
+        held.append(y)
+        d_before = d[n]
+    return np.array(held), y1, references, d
+
+
+def test_second_transfer_sequence_matches_the_stimulus_script():
+    stimulus = stimulus2()
+    stimulus.check(stimulus.SAMPLES)
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "transfer2.sp").read_text()
+    assert "\n".join(stimulus.stimulus(stimulus.SAMPLES)) in deck
+    assert f".param samples={len(stimulus.SAMPLES)}" in deck
+    assert model_params.TRANSFER2_SAMPLES == len(stimulus.SAMPLES)
+    # d is the sign of the y2 that the comparator saw before the sample
+    held = stimulus.held_values(stimulus.SAMPLES)
+    assert [d for _, d in stimulus.SAMPLES] == [1 if y >= 0 else -1 for y in held[:-1]]
+
+
+def test_second_transfer_fit_recovers_known_law():
+    held, y1, references, d = synthetic_second()
+    assert np.max(held) > 0.12 and np.min(held) < -0.12
+    fit = model_params.fit_second_transfer(held, y1, references, d, VREF)
+    assert fit["transfer_0"] == pytest.approx(0.997, abs=1e-9)
+    assert fit["transfer_1"] == pytest.approx(2e-4, abs=1e-9)
+    assert fit["transfer_2"] == pytest.approx(-3e-4, abs=1e-9)
+    assert fit["charge"] == pytest.approx(-5e-5, abs=1e-9)
+    assert fit["leak"] == pytest.approx(2.4e-3, abs=1e-9)
+    assert fit["cross"] == pytest.approx(3e-4, abs=1e-9)
+    assert fit["late"] == pytest.approx(0.016, abs=1e-9)
+    assert fit["dac"] == pytest.approx(0.013, abs=1e-9)
+    assert fit["residue_rms"] < 1e-9
+    assert fit["g_0p7"] == pytest.approx(0.997 + 2e-4 * 0.7 - 3e-4 * 0.49, abs=1e-9)
+    assert fit["step_spread"] == pytest.approx(abs(2e-4 * 0.6 - 3e-4 * 0.48), abs=1e-9)
+
+
+def test_second_transfer_fit_refuses_short_flat_or_garbled_series():
+    held, y1, references, d = synthetic_second()
+    with pytest.raises(MeasurementError):
+        model_params.fit_second_transfer(held[:10], y1[:10], references[:10], d[:10], VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_second_transfer(held, y1, references[:-1], d, VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_second_transfer(held - np.min(held), y1, references, d, VREF)
+    garbled = held.copy()
+    garbled[4] = np.nan
+    with pytest.raises(MeasurementError):
+        model_params.fit_second_transfer(garbled, y1, references, d, VREF)
+    with pytest.raises(MeasurementError):
+        model_params.fit_second_transfer(held, y1, references, d, 0.0)
+
+
+class SecondRunner:
+    """Stands in for the bench runner and answers the second integrator's two benches."""
+
+    def __init__(self, run):
+        self.run = run
+        self.cpu = {}
+        self.started = []
+        held, y1, references, d = synthetic_second()
+        self.transfer = {}
+        for n in range(d.size):
+            self.transfer.update({
+                f"held_{n}": held[n], f"rest_{n}": 0.0, f"input_{n}": y1[n], f"reference_{n}": references[n],
+                f"dp_{n}": 1.2 if d[n] > 0 else 0.0, f"dn_{n}": 0.0 if d[n] > 0 else 1.2,
+            })
+
+    def start(self, deck, name, params=None):
+        self.started.append((deck.name, name, dict(params or {})))
+
+    def close(self):
+        pass
+
+    def __call__(self, deck, name, params=None, strict=True):
+        if deck.name == "transfer2.sp":
+            assert params["samples"] == model_params.TRANSFER2_SAMPLES
+            return self.transfer
+        rate = params["single_rate"]
+        return {f"offset2_mv_{rate}": 0.3, f"offset2_state_mv_{rate}": 0.12}
+
+
+def test_second_part_sets_g2_and_o2_and_keeps_the_raw_figures(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    runners = []
+    monkeypatch.setattr(model_params, "Runner", lambda run: runners.append(SecondRunner(run)) or runners[-1])
+    run = {"fs": 250e3, "header": tmp_path / "header.spice", "vdd": 1.2}
+    out, notes = model_params.measure(run, parts=("second",), vref=VREF)
+    assert [entry[:2] for entry in runners[0].started] == [("transfer2.sp", "transfer2"), ("offset2.sp", "offset2")]
+    assert runners[0].started[1][2] == {"single_rate": "250e3"}
+    assert out["transfer2_0"] == pytest.approx(0.997, abs=1e-9)
+    assert out["transfer2_1"] == pytest.approx(2e-4, abs=1e-9)
+    assert out["transfer2_2"] == pytest.approx(-3e-4, abs=1e-9)
+    assert out["transfer2_leak"] == pytest.approx(2.4e-3, abs=1e-9)
+    assert out["offset2_transfer_constant"] == pytest.approx(0.25 * -5e-5, abs=1e-12)
+    assert out["offset2"] == pytest.approx(0.3e-3 * 0.25 / VREF)
+    assert out["offset2_input_mv"] == 0.3
+    assert out["offset2_state_mv"] == 0.12
+    assert "transfer2_state" not in out
+    assert not any("transfer2" in note or "offset2" in note for note in notes)
+
+
+def test_transfer_part_leaves_the_second_integrator_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    start, held, u, references, d = synthetic_transfer()
+    figures = {"held_start": start}
+    for n in range(len(STATES)):
+        figures.update({
+            f"held_{n}": held[n], f"rest_{n}": 0.0, f"input_{n}": u[n], f"reference_{n}": references[n],
+            f"dp_{n}": 1.2 if d[n] > 0 else 0.0, f"dn_{n}": 0.0 if d[n] > 0 else 1.2,
+        })
+    figures.update({f"bias_{name}": 0.5 for name in
+                    ("gate_pp", "gate_pn", "gate_np", "gate_nn", "top", "bottom", "pcasc", "ncasc")})
+
+    class Runner(SecondRunner):
+        def __call__(self, deck, name, params=None, strict=True):
+            return figures
+
+    monkeypatch.setattr(model_params, "Runner", Runner)
+    out, notes = model_params.measure({"fs": 2e6, "header": tmp_path / "h", "vdd": 1.2}, parts=("transfer",), vref=VREF)
+    assert not any(key.startswith(("transfer2", "offset2")) for key in out)
+    assert not any("transfer2" in note or "offset2" in note for note in notes)

@@ -385,7 +385,7 @@ def start_second(runner, run, tolerance, tolerance_check):
         runner.start(BENCHES / "transfer2.sp", "transfer2_tight", second_transfer_settings(run, tolerance / 2))
 
 
-def second(runner, run, vref, tolerance, tolerance_check):
+def second_integrator(runner, run, vref, tolerance, tolerance_check):
     """g2 and o2 of the model from the second integrator's benches, with the raw figures."""
     out = {}
     fit = second_transfer(runner, vref, tolerance)
@@ -562,7 +562,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         out["offset1_state_mv"] = state_mv
 
     if "second" in parts:
-        out.update(second(runner, run, vref, tolerance, tolerance_check))
+        out.update(second_integrator(runner, run, vref, tolerance, tolerance_check))
         # the fitted leak holds what the model already takes from gain2, and the rest is the
         # state term
         if "gain2_small" in out:
