@@ -373,7 +373,7 @@ def test_second_transfer_fit_recovers_known_law():
     assert fit["dac"] == pytest.approx(0.013, abs=1e-9)
     assert fit["residue_rms"] < 1e-9
     assert fit["g_0p7"] == pytest.approx(0.997 + 2e-4 * 0.7 - 3e-4 * 0.49, abs=1e-9)
-    assert fit["step_spread"] == pytest.approx(abs(2e-4 * 0.6 - 3e-4 * 0.48), abs=1e-9)
+    assert fit["step_spread"] == pytest.approx(abs(-2e-4 * 0.6 - 3e-4 * 0.48), abs=1e-9)
 
 
 def test_second_transfer_fit_refuses_short_flat_or_garbled_series():
