@@ -43,7 +43,8 @@ def design(samples):
     d = np.array([sample[1] for sample in samples], dtype=float)
     step = y1 - B * d
     d_before = np.concatenate([[d[0]], d[:-1]])
-    columns = [np.ones(step.size), step, step**2, step**3, held, step * held, d_before - d, d]
+    step_before = np.concatenate([[0.0], step[:-1]])
+    columns = [np.ones(step.size), step, step**2, step**3, held, step * held, d_before - d, d, step_before]
     return np.column_stack(columns)[1:]
 
 
@@ -70,6 +71,7 @@ def check(samples):
         "state": float(np.sqrt(covariance[4, 4])),
         "cross": float(np.sqrt(covariance[5, 5])),
         "dac": float(np.sqrt(covariance[7, 7])),
+        "previous": float(np.sqrt(covariance[8, 8])),
     }
 
 

@@ -330,20 +330,23 @@ def stimulus2():
 LAW2 = dict(c=-5e-5, k=(0.997, 2e-4, -3e-4), leak=2.4e-3, cross=3e-4, late=0.016, dac=0.013)
 
 
-def synthetic_second(c=-5e-5, k=(0.997, 2e-4, -3e-4), leak=2.4e-3, cross=3e-4, late=0.016, dac=0.013, reference=0.5999):
+def synthetic_second(
+    c=-5e-5, k=(0.997, 2e-4, -3e-4), leak=2.4e-3, cross=3e-4, late=0.016, dac=0.013, previous=1.5e-3, reference=0.5999
+):
     """y2 after each sample of a second integrator that follows the fitted charge law exactly."""
     samples = stimulus2().SAMPLES
     y1 = np.array([sample[0] for sample in samples]) * VREF
     d = np.array([sample[1] for sample in samples], dtype=float)
     references = np.full(d.size, reference)
-    held, y, d_before = [], 0.0, d[0]
+    held, y, d_before, s_before = [], 0.0, d[0], 0.0
     for n in range(d.size):
         s = (y1[n] - 0.2 * d[n] * references[n]) / VREF
         g = k[0] + k[1] * s + k[2] * s * s + cross * y / VREF
         q = c + g * s - leak / 0.25 * y / VREF - k[0] * 0.2 * late * (d_before - d[n]) - k[0] * 0.2 * dac * d[n]
+        q += k[0] * previous * s_before
         y += 0.25 * VREF * q
         held.append(y)
-        d_before = d[n]
+        d_before, s_before = d[n], s
     return np.array(held), y1, references, d
 
 
@@ -371,6 +374,7 @@ def test_second_transfer_fit_recovers_known_law():
     assert fit["cross"] == pytest.approx(3e-4, abs=1e-9)
     assert fit["late"] == pytest.approx(0.016, abs=1e-9)
     assert fit["dac"] == pytest.approx(0.013, abs=1e-9)
+    assert fit["previous"] == pytest.approx(1.5e-3, abs=1e-9)
     assert fit["residue_rms"] < 1e-9
     assert fit["g_0p7"] == pytest.approx(0.997 + 2e-4 * 0.7 - 3e-4 * 0.49, abs=1e-9)
     assert fit["step_spread"] == pytest.approx(abs(-2e-4 * 0.6 - 3e-4 * 0.48), abs=1e-9)

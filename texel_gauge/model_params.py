@@ -297,12 +297,13 @@ def fit_second_transfer(held, inputs, references, d, vref, a2=A2, b=B, skip=1):
     dac state. In units of a2 vref the charge of sample n is fitted as
 
         q(n) = c + k1 s + k2 s^2 + k3 s^3 + e y(n-1) + x s y(n-1)
-               + late_term (d(n-1) - d(n)) + dac_term d(n)
+               + late_term (d(n-1) - d(n)) + dac_term d(n) + w s(n-1)
 
     with s = (y1 - b d vref_actual) / vref and y in units of vref, so g2(s) = k1 + k2 s + k3 s^2
     once c is taken out. The leak is -a2 e. The dac and late terms are given relative to the
-    dac step b vref, as a change of b and as the share of it that arrives a sample late. The
-    first sample, which starts from the cleared ci2 and has no y2 before it, gives no row.
+    dac step b vref, as a change of b and as the share of it that arrives a sample late, and
+    previous = w / k1 is the share of the whole step of the sample before. The first sample,
+    which starts from the cleared ci2 and has no y2 before it, gives no row.
     """
     held = np.asarray(held, dtype=float)
     inputs, references, d = (np.asarray(x, dtype=float) for x in (inputs, references, d))
@@ -320,10 +321,11 @@ def fit_second_transfer(held, inputs, references, d, vref, a2=A2, b=B, skip=1):
     if rows.size < 12:
         raise MeasurementError(f"{rows.size} samples to fit, 12 needed")
     charge = (held - before)[rows] / (a2 * vref)
-    step = ((inputs - b * d * references) / vref)[rows]
+    steps = (inputs - b * d * references) / vref
+    step, step_before = steps[rows], steps[rows - 1]
     state = before[rows] / vref
     design = np.column_stack(
-        [np.ones(rows.size), step, step**2, step**3, state, step * state, (d_before - d)[rows], d[rows]]
+        [np.ones(rows.size), step, step**2, step**3, state, step * state, (d_before - d)[rows], d[rows], step_before]
     )
     if np.linalg.matrix_rank(design) < design.shape[1]:
         raise MeasurementError("the step sequence does not separate the fitted terms")
@@ -332,7 +334,7 @@ def fit_second_transfer(held, inputs, references, d, vref, a2=A2, b=B, skip=1):
     if np.max(state) < HELD2_EXTREME_V / vref / 2 or np.min(state) > -HELD2_EXTREME_V / vref / 2:
         raise MeasurementError("y2 does not reach both signs of a -3 dBFS record's swing")
     coefficients, *_ = np.linalg.lstsq(design, charge, rcond=None)
-    c, k1, k2, k3, state_term, cross, late_term, dac_term = (float(x) for x in coefficients)
+    c, k1, k2, k3, state_term, cross, late_term, dac_term, previous = (float(x) for x in coefficients)
     residue = charge - design @ coefficients
 
     def g(s, y=0.0):
@@ -347,6 +349,7 @@ def fit_second_transfer(held, inputs, references, d, vref, a2=A2, b=B, skip=1):
         "cross": cross,
         "late": -late_term / (k1 * b),
         "dac": -dac_term / (k1 * b),
+        "previous": previous / k1,
         "residue_rms": float(np.sqrt(np.mean(residue**2))),
         "residue_max": float(np.max(np.abs(residue))),
     }
@@ -402,7 +405,7 @@ def second_integrator(runner, run, vref, tolerance, tolerance_check):
             out[f"transfer2_tight_{key}"] = value
         moves = {key: abs(tight[key] - fit[key]) for key in tight if key.startswith(("g_", "transfer_"))}
         out["transfer2_tolerance_move"] = max(moves.values())
-        for key in ("step_spread", "held_spread", "cross", "leak", "charge", "late", "dac"):
+        for key in ("step_spread", "held_spread", "cross", "leak", "charge", "late", "dac", "previous"):
             out[f"transfer2_tolerance_{key}_move"] = abs(tight[key] - fit[key])
 
     rate = offset_rate(run)
