@@ -640,3 +640,52 @@ Reserved word in the model
 The first version of the model named the cross term's argument ``cross``,
 which is a keyword of SystemVerilog, and Icarus refused to compile it. The
 argument is ``ty``.
+
+Second integrator taken as ideal
+--------------------------------
+
+Until the second integrator had benches of its own, the model took g2 = 1 and
+o2 = 0, and it still takes lvfia1's gain for lvfia2. The transfer bench of the second
+integrator (benches/transfer2.sp) drives y1 from a clean source through 1 kohm,
+loads y2 with the comparator, lets d follow the sign of the y2 that the
+comparator saw, and reads y2 0.02 slot before the strobe. Its fit shows three
+terms that the model's y2 equation does not carry (``python3 -m
+texel_gauge.model_params --corner C --fs F --parts second``, schematic, one run
+per corner and rate, 2026-12-21, with the fit below applied again to the same
+logs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - 2 MHz
+     - 250 kHz
+   * - leak, 1 − p2
+     - 1.5e-3 to 2.5e-3
+     - 1.8e-3 to 2.5e-3
+   * - share of the dac step a sample late
+     - 1.4 to 1.6 %
+     - 1.5 to 1.7 %
+   * - dac charge as a change of b
+     - 1.2 to 1.3 %
+     - 1.2 to 1.4 %
+   * - share of the previous sample's step
+     - below 2.5e-4
+     - 1.5e-3 to 2.9e-3
+
+The leak is that of an amplifier gain of about 40 to 44 dB, against the 55 to
+56.5 dB of lvfia1 (tt and ff_hot, 2 MHz) that the model takes for lvfia2, so the part prints the
+difference as ``transfer2_state`` whenever the gain bench runs beside it.
+Without the term of the previous step, the fit at 250 kHz left a residue of
+2.4e-4 to 4.6e-4 and read a cross term of up to 2.3e-3 and a spread of up to
+3.7e-3. With it the residue is 3.6e-5 to 1.1e-4 at every corner and rate, the
+cross term stays within its error of about 6e-4, and the spread
+g2(±0.7) − g2(±0.1) reads 1.9e-4 to 1.0e-3. A rerun at half the tolerance
+(tt, 2 MHz) moved the spread by 1.6e-5. The offset after auto-zero with
+nominal devices is below 1.5 uV referred to y1 at every corner and rate.
+
+With g2 and o2 from these benches, and the terms of the table still left out
+of the model, the lowest SNDR over the eight seeds read 83.29 dB at tt and
+83.35 dB at ff_hot, 2 MHz, against 82.28 and 82.54 dB with g2 = 1 and o2 = 0,
+and the mean 83.74 and 84.24 dB against 83.36 and 83.75 dB (``python3 -m
+texel_gauge.model_bench --corner C --fs 2e6``, schematic, 2026-12-21).
