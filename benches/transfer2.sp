@@ -2,8 +2,9 @@ second integrator charge transfer against the step
 
 * t = 0 is the start of slot 0, and sample 0 only charges the reservoir. Each later sample
 * holds a new y1 from slot 1, which cs2 tracks and keeps at slot 7, and d follows the sign of
-* the y2 that the comparator saw, as in the loop. y2 walks out to about +-0.15 V differential
-* and steps of y1 - b d between 0.1 and 0.7 vref of both signs are taken from both signs of y2.
+* the y2 that the comparator saw, as in the loop. y2 walks out to about +-0.15 V differential,
+* and steps y1 - b d of 0.1 to 0.7 vref of both signs are taken from y2 of both signs, the large
+* ones toward rest as in the loop.
 * The stimulus lines are written by scripts/transfer2_stimulus.py from its list of samples.
 .param rate=2e6
 .param samples=17
