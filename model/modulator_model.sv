@@ -3,7 +3,7 @@
 module modulator_model;
 
   localparam real PI = 3.141592653589793;
-  localparam integer NAMES = 35;
+  localparam integer NAMES = 38;
   // $dist_normal returns integers, so noise is drawn in millionths of its rms
   localparam integer NOISE_STEPS = 1000000;
 
@@ -12,6 +12,7 @@ module modulator_model;
   real gain1_small, gain1_large, gain2_small, gain2_large, held_large;
   real transfer1_0, transfer1_1, transfer1_2, transfer1_state, transfer1_cross;
   real transfer2_0, transfer2_1, transfer2_2, transfer2_state;
+  real transfer2_late, transfer2_dac, transfer2_previous;
   real late;
   real offset1, offset2, noise1, noise2;
   real reference_0, reference_u, reference_d, reference_y;
@@ -74,6 +75,9 @@ module modulator_model;
         "samples": begin samples = $rtoi(v); index = 32; end
         "transfer2_state": begin transfer2_state = v; index = 33; end
         "comparator_memory": begin comparator_memory = v; index = 34; end
+        "transfer2_late": begin transfer2_late = v; index = 35; end
+        "transfer2_dac": begin transfer2_dac = v; index = 36; end
+        "transfer2_previous": begin transfer2_previous = v; index = 37; end
         default: fail($sformatf("unknown parameter %0s", key));
       endcase
       if (given[index]) fail($sformatf("parameter %0s given twice", key));
@@ -120,6 +124,9 @@ module modulator_model;
       32: parameter_name = "samples";
       33: parameter_name = "transfer2_state";
       34: parameter_name = "comparator_memory";
+      35: parameter_name = "transfer2_late";
+      36: parameter_name = "transfer2_dac";
+      37: parameter_name = "transfer2_previous";
       default: parameter_name = "";
     endcase
   endfunction
@@ -161,7 +168,7 @@ module modulator_model;
   endfunction
 
   // loop state
-  real u, r, s1, s2, y1, y2, y1_last, y2_last, n1, n2, nc;
+  real u, r, s1, s2, s2_last, y1, y2, y1_last, y2_last, n1, n2, nc;
   integer d, d_last, d_next;
 
   initial begin
@@ -209,6 +216,7 @@ module modulator_model;
     // loop, one update per sample
     y1 = 0.0;
     y2 = 0.0;
+    s2 = 0.0;
     d = 1;
     d_last = 1;
     for (n = 0; n < samples; n = n + 1) begin
@@ -225,9 +233,13 @@ module modulator_model;
            + transfer(transfer1_0, transfer1_1, transfer1_2, transfer1_cross, s1, y1_last) * a1 * s1
            + offset1 + n1;
 
-      s2 = y1 - b * r * d;
+      // the second dac step arrives partly a sample late and carries a charge of its own, and a
+      // share of the step before reaches y2 a sample late
+      s2_last = s2;
+      s2 = y1 - b * r * ((1.0 - transfer2_late) * d + transfer2_late * d_last) - b * transfer2_dac * d;
       y2 = (1.0 - leak(a2, gain2_small, gain2_large, y2_last) + transfer2_state) * y2_last
-           + transfer(transfer2_0, transfer2_1, transfer2_2, 0.0, s2, y2_last) * a2 * s2 + offset2 + n2;
+           + transfer(transfer2_0, transfer2_1, transfer2_2, 0.0, s2, y2_last) * a2 * s2
+           + transfer2_0 * transfer2_previous * a2 * s2_last + offset2 + n2;
 
       // the comparator leans toward its last decision by half its memory h
       d_next = (y2 + comparator_offset + 0.5 * comparator_memory * d + nc >= 0.0) ? 1 : -1;

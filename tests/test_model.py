@@ -42,10 +42,12 @@ def predicted_states(params, u, bits, y1, y2):
     p1 = 1.0 - leak(p["a1"], p["gain1_small"], p["gain1_large"], y1_last, p["held_large"]) + p["transfer1_state"]
     y1_next = p1 * y1_last + g1 * p["a1"] * s1 + p["offset1"]
 
-    s2 = y1 - p["b"] * r * d
+    late2 = p["transfer2_late"]
+    s2 = y1 - p["b"] * r * ((1.0 - late2) * d + late2 * d_last) - p["b"] * p["transfer2_dac"] * d
+    s2_last = np.concatenate([[0.0], s2[:-1]])
     g2 = p["transfer2_0"] + p["transfer2_1"] * s2 + p["transfer2_2"] * s2 ** 2
     p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"]) + p["transfer2_state"]
-    y2_next = p2 * y2_last + g2 * p["a2"] * s2 + p["offset2"]
+    y2_next = p2 * y2_last + g2 * p["a2"] * s2 + p["transfer2_0"] * p["transfer2_previous"] * p["a2"] * s2_last + p["offset2"]
     return y1_next, y2_next
 
 
@@ -320,11 +322,16 @@ def test_garbled_parameter_file_fails_in_python(tmp_path, line):
 
 # second integrator's state term and the comparator's memory
 
-def test_second_state_term_moves_the_states_as_its_equation_says(tmp_path):
-    params, u, result = fast_tone_run(tmp_path, **REAL, **FEEDFORWARD, transfer2_state=-0.003)
+SECOND = {"transfer2_state": -0.003, "transfer2_late": 0.015, "transfer2_dac": 0.012, "transfer2_previous": 0.002}
+
+
+@pytest.mark.parametrize("name", sorted(SECOND))
+def test_second_integrator_term_moves_the_states_as_its_equation_says(tmp_path, name):
+    params, u, result = fast_tone_run(tmp_path, **REAL, **FEEDFORWARD, **SECOND)
     y1, y2 = predicted_states(params, u, result.bits, result.y1, result.y2)
+    assert np.max(np.abs(result.y1 - y1)) < 1e-12
     assert np.max(np.abs(result.y2 - y2)) < 1e-12
-    _, y2_without = predicted_states({**params, "transfer2_state": 0.0}, u, result.bits, result.y1, result.y2)
+    _, y2_without = predicted_states({**params, name: 0.0}, u, result.bits, result.y1, result.y2)
     assert np.max(np.abs(result.y2 - y2_without)) > 1e-5
 
 
@@ -342,7 +349,7 @@ def test_comparator_memory_leans_to_the_last_decision(tmp_path, memory):
 def test_replay_of_the_model_by_its_own_states_is_exact(tmp_path):
     # the replay is the product's copy of the model's equations, so driven by a model run's
     # own states, bits and input it must give that run's states back
-    changes = {**REAL, **FEEDFORWARD, "transfer2_state": -0.003, "comparator_memory": 0.004}
+    changes = {**REAL, **FEEDFORWARD, **SECOND, "comparator_memory": 0.004}
     samples = 256
     params = dc_params(0.37, samples, **changes)
     result = model.run(params, tmp_path, states=True)

@@ -13,22 +13,34 @@ def leak(a, at_small, at_large, y, held_large):
     return a / np.maximum(gain, 1.0)
 
 
-def step(p, u, d, d_last, y1_last, y2_last):
+def step(p, u, d, d_last, d_last2, y1_last, y1_last2, y2_last):
     """y1(n), y2(n) and the comparator's level from the states before sample n, as the model.
 
-    u is the input and d, d_last the decisions D(n) and D(n-1) used in the sample, all in
-    units of vref. The comparator's level is y2(n) + oc + h D(n) / 2, and its sign is D(n+1).
+    u is the input and d, d_last and d_last2 the decisions D(n), D(n-1) and D(n-2), all in
+    units of vref. y1_last2 is y1(n-2), which with D(n-1) and D(n-2) gives the second
+    integrator's step of the sample before. The comparator's level is y2(n) + oc + h D(n) / 2,
+    and its sign is D(n+1).
     """
-    r = 1.0 + p["reference_0"] + p["reference_u"] * u + p["reference_d"] * d + p["reference_y"] * y1_last
+
+    def reference(y1_before, decision):
+        return 1.0 + p["reference_0"] + p["reference_u"] * u + p["reference_d"] * decision + p["reference_y"] * y1_before
+
+    def second_step(y1_now, r, decision, decision_before):
+        late = p["transfer2_late"]
+        dac = (1.0 - late) * decision + late * decision_before
+        return y1_now - p["b"] * r * dac - p["b"] * p["transfer2_dac"] * decision
+
+    r = reference(y1_last, d)
     s1 = u - r * ((1.0 - p["late"]) * d + p["late"] * d_last)
     g1 = p["transfer1_0"] + p["transfer1_1"] * s1 + p["transfer1_2"] * s1**2 + p["transfer1_cross"] * y1_last
     p1 = 1.0 - leak(p["a1"], p["gain1_small"], p["gain1_large"], y1_last, p["held_large"]) + p["transfer1_state"]
     y1 = p1 * y1_last + g1 * p["a1"] * s1 + p["offset1"]
 
-    s2 = y1 - p["b"] * r * d
+    s2 = second_step(y1, r, d, d_last)
+    s2_last = second_step(y1_last, reference(y1_last2, d_last), d_last, d_last2)
     g2 = p["transfer2_0"] + p["transfer2_1"] * s2 + p["transfer2_2"] * s2**2
     p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"]) + p["transfer2_state"]
-    y2 = p2 * y2_last + g2 * p["a2"] * s2 + p["offset2"]
+    y2 = p2 * y2_last + g2 * p["a2"] * s2 + p["transfer2_0"] * p["transfer2_previous"] * p["a2"] * s2_last + p["offset2"]
     level = y2 + p["comparator_offset"] + 0.5 * p["comparator_memory"] * d
     return y1, y2, level
 
@@ -50,8 +62,8 @@ def replay(params, u, y1, y2, d, vref, discard):
     if not np.all(np.isin(d, (-1.0, 1.0))):
         raise MeasurementError("a decision is not +1 or -1")
     rows = np.arange(discard, y1.size)
-    predicted1, predicted2, level = step(
-        params, u, d[rows], d[rows - 1], y1[rows - 1] / vref, y2[rows - 1] / vref
+    predicted1, predicted2, _ = step(
+        params, u, d[rows], d[rows - 1], d[rows - 2], y1[rows - 1] / vref, y1[rows - 2] / vref, y2[rows - 1] / vref
     )
     error1 = 1e3 * (predicted1 * vref - y1[rows])
     error2 = 1e3 * (predicted2 * vref - y2[rows])
