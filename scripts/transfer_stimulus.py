@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the input and dac stimulus of the transfer bench from its list of samples."""
+"""Write the input and decision stimulus of the transfer bench from its list of samples."""
 
 import argparse
 import sys
@@ -15,7 +15,7 @@ END = "* end of stimulus"
 A1 = 0.2
 HELD_LIMIT = 0.53
 
-# (u, d) of each sample, in units of vref. The held ci1 voltage walks out to about +-0.31 V
+# (u, d) of each sample, in units of vref. The held y1 walks out to about +-0.31 V
 # differential and back. Steps of 1.71 are taken from rest in both directions and from both
 # held extremes toward rest, so the fit separates the state and cross terms from g(s).
 SAMPLES = [
@@ -26,7 +26,7 @@ SAMPLES = [
 
 
 def held_values(samples):
-    """Held ci1 voltage before each sample, in units of vref, of an ideal integrator."""
+    """Held y1 before each sample, in units of vref, of an ideal integrator."""
     held, y = [], 0.0
     for u, d in samples:
         held.append(y)
@@ -73,29 +73,24 @@ def stimulus(samples):
         points = []
         for k, (u, _) in enumerate(samples):
             value = f"{{vin{sign}{u:g}*(vrefp-vrefn)/2}}".replace("+-", "-").replace("--", "+")
-            start = "0" if k == 0 else f"{{{16 * k - 4}*ts+edge}}"
+            start = "0" if k == 0 else f"{{{16 * k + 4}*slot+edge}}"
             points.append(f"{start} {value}")
             if k < len(samples) - 1:
-                points.append(f"{{{16 * k + 12}*ts}} {value}")
+                points.append(f"{{{16 * k + 20}*slot}} {value}")
         lines.append(f"{name} {name.lower()[1:]}_s 0 pwl(")
         lines.extend(f"+ {' '.join(points[j:j + 4])}" for j in range(0, len(points), 4))
         lines[-1] += ")"
 
-    # dac switch of each sample during its slots 1 to 6
-    for name, side, on, off in (
-        ("Vdp", 1, "{vdd}", "{0}"),
-        ("Vdpb", 1, "{0}", "{vdd}"),
-        ("Vdn", -1, "{vdd}", "{0}"),
-        ("Vdnb", -1, "{0}", "{vdd}"),
-    ):
-        points = [f"0 {off}"]
-        for k, (_, d) in enumerate(samples):
-            if d == side:
-                first, last = 16 * k + 9, 16 * k + 15
-                points.append(f"{{{first}*ts}} {off} {{{first}*ts+edge}} {on} {{{last}*ts}} {on} {{{last}*ts+edge}} {off}")
-        lines.append(f"{name} {name.lower()[1:]}_s 0 pwl(")
-        lines.extend(f"+ {' '.join(points[j:j + 2])}" for j in range(0, len(points), 2))
-        lines[-1] += ")"
+    # decision of sample k, changed in slot 15 before its amplification as the comparator does
+    level = {1: "{vdd}", -1: "0"}
+    points = [f"0 {level[samples[0][1]]}"]
+    for k in range(1, len(samples)):
+        before, after = samples[k - 1][1], samples[k][1]
+        if after != before:
+            points.append(f"{{{16 * k + 15}*slot}} {level[before]} {{{16 * k + 15}*slot+edge}} {level[after]}")
+    lines.append("Vd d_s 0 pwl(")
+    lines.extend(f"+ {' '.join(points[j:j + 3])}" for j in range(0, len(points), 3))
+    lines[-1] += ")"
     return lines
 
 

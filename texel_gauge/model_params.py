@@ -64,8 +64,8 @@ def dac_states(dp, dn, vdd):
 def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
     """Charge into ci1 per sample against the step and the held state, with late dac charge apart.
 
-    held are the differential ci1 voltages after each sample, inputs the differential input
-    each sample took, references the differential reference at the end of its dac slots and d
+    held are the differential y1 after each sample, read where cs2 keeps it, inputs the
+    differential input each sample took, references the differential reference at the end of its dac slots and d
     its dac state. In units of a1 vref the charge of sample n is fitted as
 
         q(n) = c + k1 s + k2 s^2 + k3 s^3 + e y(n-1) + x s y(n-1)
