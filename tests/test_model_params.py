@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,21 @@ def test_transfer_sequence_matches_the_stimulus_script():
     deck = (script.parents[1] / "benches" / "transfer.sp").read_text()
     assert "\n".join(stimulus.stimulus(STATES)) in deck
     assert f".param samples={len(STATES)}" in deck
+
+
+def test_transfer_decision_changes_in_slot_15_before_its_sample():
+    script = Path(__file__).resolve().parents[1] / "scripts" / "transfer_stimulus.py"
+    spec = importlib.util.spec_from_file_location("transfer_stimulus", script)
+    stimulus = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stimulus)
+    lines = stimulus.stimulus(STATES)
+    first = lines.index("Vd d_s 0 pwl(")
+    text = " ".join(line.lstrip("+ ").rstrip(")") for line in lines[first + 1:])
+    edges = [int(slot) for slot in re.findall(r"\{(\d+)\*slot\+edge\}", text)]
+    # sample k amplifies from slot 16 k + 17, so its decision is set at slot 16 k + 15
+    changed = [k for k in range(1, len(STATES)) if STATES[k][1] != STATES[k - 1][1]]
+    assert edges == [16 * k + 15 for k in changed]
+    assert text.startswith("0 0 ") == (STATES[0][1] < 0)
 
 
 def test_transfer_fit_recovers_known_law():
