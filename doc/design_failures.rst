@@ -640,3 +640,70 @@ Reserved word in the model
 The first version of the model named the cross term's argument ``cross``,
 which is a keyword of SystemVerilog, and Icarus refused to compile it. The
 argument is ``ty``.
+
+Transfer read across Ci1 instead of at the held output
+------------------------------------------------------
+
+The transfer bench read the voltage across Ci1 in the middle of slot 7, after
+its switches had opened, while the next stage takes y1 at the start of slot 7
+through Cs2. Moved onto the switch driver and read at the held y1 0.02 slot
+before that edge, with the second integrator on y1, the bench gives the
+following (``model_params --parts transfer,reference``, schematic, outside
+signoff, 2026-12-21).
+
+======================  ========  ========  ========  ========
+Figure                  tt 2 MHz            tt 250 kHz
+----------------------  ------------------  ------------------
+\                       across    held y1   across    held y1
+                        Ci1                 Ci1
+======================  ========  ========  ========  ========
+transfer1_0             1.00124   0.99797   1.00095   0.99780
+transfer1_leak          -1.27e-3  -2.97e-3  -1.21e-3  -2.68e-3
+transfer1_cross         5.6e-5    -5.7e-4   7.3e-5    3.3e-4
+transfer1_charge        2.2e-6    -4.5e-4   -7e-7     3.6e-4
+======================  ========  ========  ========  ========
+
+The held output stands 0.3 % below the charge in Ci1, and about half of the
+difference is the virtual ground's own error at the held output. A scratch
+copy of the bench that printed both at tt, 2 MHz found y1 minus the Ci1
+voltage between -2.0 and +2.0 mV over the held range, mostly proportional to
+the held output.
+
+Late share and dac charge in the held output
+--------------------------------------------
+
+At the held y1 the transfer bench reads a late share of 2.5e-3 at tt, 2 MHz
+and 6.0e-3 at tt, 250 kHz, against 1.9e-4 and 2.2e-4 across Ci1, and a dac
+term of 2.8e-3 and 5.3e-3 against 8.4e-4 and 1.0e-3 (same runs as above). In
+the scratch copy, y1 at the read instant differs from the charge Ci1 keeps
+after its switches open by about 0.54 mV per unit of d(n). That charge
+reaches Ci1 after y1 is read, so it shows in the next sample's held output
+and the fit takes it as late share and dac charge. The whole circuit's loop
+fit reads the late share at the same instant (1e-3 to 1.3e-2), and the bench
+now lies within that range at these two points. reference_0, which holds the
+dac term, moved with it, from 6.9e-4 to 2.6e-3 at tt, 2 MHz and from 8.5e-4
+to 5.2e-3 at tt, 250 kHz. The reference drop itself (``reference_0_drop``,
+-1.50e-4) did not move.
+
+Transfer fit residue at the held output
+---------------------------------------
+
+The fit on the held y1 leaves a residue of 7.6e-4 rms at tt, 2 MHz and
+6.5e-4 at tt, 250 kHz, against 4.9e-5 and 5.1e-5 across Ci1 (same runs). Two
+identical samples in a row (u = d = +1 at the same held output) differ by
+1.9e-3 of a1 Vref, so part of the held output depends on more than the step,
+the state and the decision before. The spreads that the model takes grew
+with it: step_spread from 8.8e-5 to 2.9e-4 (tt, 2 MHz) and from 9.9e-5 to
+2.8e-4 (tt, 250 kHz), held_spread from 1.2e-4 to 1.0e-3 and from 1.4e-4 to
+6.9e-4. A scratch run with the old fixed 1 pF load on y1 in place of the
+second integrator kept the large residue at the held output (7.7e-4), so the
+part that the fit cannot take comes from the held output and not from the
+load.
+
+Transfer and reference benches on the switch driver cost more
+-------------------------------------------------------------
+
+With the switch driver (98 transistors) and the second integrator (76) the
+transfer bench simulates 254 transistors against 80. At tt, 2 MHz it took
+337.6 s of CPU against 67.8 s (96820 Newton iterations against 67607), and
+the reference bench 89.8 s against 40.6 s (same runs as above).
