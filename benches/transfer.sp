@@ -79,7 +79,8 @@ Rd d_s d 1k
 .include $ROOT/circuits/integrator1.sp
 .include $ROOT/circuits/integrator2.sp
 
-* y1 is loaded by the second integrator itself and y2 by the comparator's input and wiring
+* y1 is loaded by the second integrator itself, so cs2 takes its charge against x2 and the
+* references as in the core, and y2 by the comparator's input and wiring
 XINT1 inp inn y1p y1n x1p x1n vdd vss refp refn vcm
 + x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b clr clr_b dp1 dp1_b dn1 dn1_b ff1 ff1_b integrator1
 XINT2 y1p y1n y2p y2n x2p x2n vdd vss refp refn vcm

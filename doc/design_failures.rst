@@ -646,59 +646,64 @@ Transfer read across Ci1 instead of at the held output
 
 The transfer bench read the voltage across Ci1 in the middle of slot 7, after
 its switches had opened, while the next stage takes y1 at the start of slot 7
-through Cs2. Moved onto the switch driver and read at the held y1 0.02 slot
-before that edge, with the second integrator on y1, the bench gives the
-following (``model_params --parts transfer,reference``, schematic, outside
-signoff, 2026-12-21).
+through Cs2. The bench now runs on the switch driver and reads the held y1
+0.02 slot before that edge, with the second integrator on y1. Its figures
+before (across Ci1) and after (held y1) are below, from
+``model_params --parts transfer,reference`` (schematic, outside signoff,
+2026-12-21; ff_hot, 250 kHz from the same command with
+``--tolerance-check 1``). Each cell gives the figure before, then after.
 
-======================  ========  ========  ========  ========
-Figure                  tt 2 MHz            tt 250 kHz
-----------------------  ------------------  ------------------
-\                       across    held y1   across    held y1
-                        Ci1                 Ci1
-======================  ========  ========  ========  ========
-transfer1_0             1.00124   0.99797   1.00095   0.99780
-transfer1_leak          -1.27e-3  -2.97e-3  -1.21e-3  -2.68e-3
-transfer1_cross         5.6e-5    -5.7e-4   7.3e-5    3.3e-4
-transfer1_charge        2.2e-6    -4.5e-4   -7e-7     3.6e-4
-======================  ========  ========  ========  ========
+===============  ================  ==============  ================  ==================
+Corner, rate     transfer1_0       late            transfer1_dac     fit residue (rms)
+===============  ================  ==============  ================  ==================
+tt, 2 MHz        1.00124, 0.99797  1.9e-4, 2.5e-3  8.4e-4, 2.8e-3    4.9e-5, 7.6e-4
+tt, 250 kHz      1.00095, 0.99780  2.2e-4, 6.0e-3  1.0e-3, 5.3e-3    5.1e-5, 6.5e-4
+ff_hot, 250 kHz  1.00036, 0.99501  2.4e-4, 5.4e-3  1.2e-3, 4.3e-3    1.0e-4, 1.3e-3
+ss_cold, 2 MHz   1.00083, 0.99796  2.0e-4, 3.0e-3  5.4e-4, 2.9e-3    4.8e-5, 2.9e-4
+===============  ================  ==============  ================  ==================
 
-The held output stands 0.3 % below the charge in Ci1, and about half of the
-difference is the virtual ground's own error at the held output. A scratch
-copy of the bench that printed both at tt, 2 MHz found y1 minus the Ci1
-voltage between -2.0 and +2.0 mV over the held range, mostly proportional to
-the held output.
+The held output stands 0.3 to 0.5 % below the charge in Ci1. A scratch copy of
+the bench that printed both at tt, 2 MHz found y1 minus the Ci1 voltage
+between -2.0 and +2.0 mV over the held range, mostly proportional to the held
+output, of which the virtual ground's own error is about a third.
 
 Late share and dac charge in the held output
 --------------------------------------------
 
-At the held y1 the transfer bench reads a late share of 2.5e-3 at tt, 2 MHz
-and 6.0e-3 at tt, 250 kHz, against 1.9e-4 and 2.2e-4 across Ci1, and a dac
-term of 2.8e-3 and 5.3e-3 against 8.4e-4 and 1.0e-3 (same runs as above). In
-the scratch copy, y1 at the read instant differs from the charge Ci1 keeps
-after its switches open by about 0.54 mV per unit of d(n). That charge
-reaches Ci1 after y1 is read, so it shows in the next sample's held output
+At the held y1 the late share and the dac term rose tenfold (table above). In
+the scratch copy, y1 at the read instant differs from the charge that Ci1
+keeps after its switches open by about 0.54 mV per unit of d(n). That charge
+reaches Ci1 after y1 is read, so it shows in the next sample's held output,
 and the fit takes it as late share and dac charge. The whole circuit's loop
-fit reads the late share at the same instant (1e-3 to 1.3e-2), and the bench
-now lies within that range at these two points. reference_0, which holds the
-dac term, moved with it, from 6.9e-4 to 2.6e-3 at tt, 2 MHz and from 8.5e-4
-to 5.2e-3 at tt, 250 kHz. The reference drop itself (``reference_0_drop``,
--1.50e-4) did not move.
+fit reads the late share at the same instant (1e-3 to 1.3e-2), and the
+bench's late share now lies inside that range. reference_0, which holds the
+dac term, moved with it (6.9e-4 to 2.6e-3 at tt, 2 MHz, 8.5e-4 to 5.2e-3 at
+tt, 250 kHz, 1.0e-3 to 4.1e-3 at ff_hot, 250 kHz, 4.4e-4 to 2.8e-3 at ss_cold,
+2 MHz). The reference drop itself (``reference_0_drop``) did not move.
 
-Transfer fit residue at the held output
----------------------------------------
+Transfer fit residue and spreads at the held output
+---------------------------------------------------
 
-The fit on the held y1 leaves a residue of 7.6e-4 rms at tt, 2 MHz and
-6.5e-4 at tt, 250 kHz, against 4.9e-5 and 5.1e-5 across Ci1 (same runs). Two
-identical samples in a row (u = d = +1 at the same held output) differ by
-1.9e-3 of a1 Vref, so part of the held output depends on more than the step,
-the state and the decision before. The spreads that the model takes grew
-with it: step_spread from 8.8e-5 to 2.9e-4 (tt, 2 MHz) and from 9.9e-5 to
-2.8e-4 (tt, 250 kHz), held_spread from 1.2e-4 to 1.0e-3 and from 1.4e-4 to
-6.9e-4. A scratch run with the old fixed 1 pF load on y1 in place of the
-second integrator kept the large residue at the held output (7.7e-4), so the
-part that the fit cannot take comes from the held output and not from the
-load.
+The fit on the held y1 leaves a residue ten times larger than across Ci1
+(table above). Two identical samples in a row (u = d = +1 at the same held
+output) differ by 1.9e-3 of a1 Vref at tt, 2 MHz, so part of the held output
+depends on more than the step, the state and the decision before. The
+spreads that the model takes grew with it (before, then after).
+
+===============  ================  ================
+Corner, rate     step_spread       held_spread
+===============  ================  ================
+tt, 2 MHz        8.8e-5, 2.9e-4    1.2e-4, 1.0e-3
+tt, 250 kHz      9.9e-5, 2.8e-4    1.4e-4, 6.9e-4
+ff_hot, 250 kHz  7.2e-6, 1.04e-3   1.2e-5, 1.57e-3
+ss_cold, 2 MHz   1.9e-5, 5.6e-4    6.9e-5, 9.3e-4
+===============  ================  ================
+
+A run at half the tolerance moved the spread by 4.4e-6 and every g by at most
+4.7e-6 at ff_hot, 250 kHz, so the bench resolves them. A scratch run with the
+old fixed 1 pF load on y1 in place of the second integrator kept the large
+residue at the held output (7.7e-4 at tt, 2 MHz), so the part that the fit
+cannot take comes from the held output and not from the load.
 
 Transfer and reference benches on the switch driver cost more
 -------------------------------------------------------------
@@ -706,4 +711,5 @@ Transfer and reference benches on the switch driver cost more
 With the switch driver (98 transistors) and the second integrator (76) the
 transfer bench simulates 254 transistors against 80. At tt, 2 MHz it took
 337.6 s of CPU against 67.8 s (96820 Newton iterations against 67607), and
-the reference bench 89.8 s against 40.6 s (same runs as above).
+the reference bench 89.8 s against 40.6 s. The other three points cost 317 to
+336 s and 85 to 94 s against 68 to 70 s and 41 s (same runs as above).
