@@ -713,3 +713,15 @@ transfer bench simulates 254 transistors against 80. At tt, 2 MHz it took
 337.6 s of CPU against 67.8 s (96820 Newton iterations against 67607), and
 the reference bench 89.8 s against 40.6 s. The other three points cost 317 to
 336 s and 85 to 94 s against 68 to 70 s and 41 s (same runs as above).
+
+Model SNDR with the transfer read at the held output
+----------------------------------------------------
+
+With the transfer terms read at the held y1, the model bench at ff_hot,
+250 kHz reads 76.56 dB (lowest of eight seeds, mean 76.93 dB, HD3 -83.4 dBc)
+against 81.32 dB (mean 83.64 dB, HD3 -100.4 dBc) recorded in
+doc/results/model.csv from the CI run at 442c2ef (model bench, schematic,
+outside signoff, 2026-12-21). The step spread of 1.04e-3 and the late share
+of 5.4e-3 at that point are the largest moves. The fit's residue there
+(1.3e-3) is larger than the spread, so part of this loss may come from a held
+output error that the fitted law cannot represent rather than from g(s).
