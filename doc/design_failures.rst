@@ -699,8 +699,9 @@ ff_hot, 250 kHz  7.2e-6, 1.04e-3   1.2e-5, 1.57e-3
 ss_cold, 2 MHz   1.9e-5, 5.6e-4    6.9e-5, 9.3e-4
 ===============  ================  ================
 
-A run at half the tolerance moved the spread by 4.4e-6 and every g by at most
-4.7e-6 at ff_hot, 250 kHz, so the bench resolves them. A scratch run with the
+A run at half the tolerance moved the step spread by 4.4e-6 and every g by at
+most 4.7e-6 at ff_hot, 250 kHz, and by 3.3e-5 and 3.6e-5 at tt, 2 MHz, so the
+bench resolves a spread of 4e-5 with little margin at tt, 2 MHz. A scratch run with the
 old fixed 1 pF load on y1 in place of the second integrator kept the large
 residue at the held output (7.7e-4 at tt, 2 MHz), so the part that the fit
 cannot take comes from the held output and not from the load.
