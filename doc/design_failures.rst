@@ -689,3 +689,89 @@ of the model, the lowest SNDR over the eight seeds read 83.29 dB at tt and
 83.35 dB at ff_hot, 2 MHz, against 82.28 and 82.54 dB with g2 = 1 and o2 = 0,
 and the mean 83.74 and 84.24 dB against 83.36 and 83.75 dB (``python3 -m
 texel_gauge.model_bench --corner C --fs 2e6``, schematic, 2026-12-21).
+
+Transfer read across Ci1 instead of at the held output
+------------------------------------------------------
+
+The transfer bench read the voltage across Ci1 in the middle of slot 7, after
+its switches had opened, while the next stage takes y1 at the start of slot 7
+through Cs2. The bench now runs on the switch driver and reads the held y1
+0.02 slot before that edge, with the second integrator on y1. Its figures
+before (across Ci1) and after (held y1) are below, from
+``model_params --parts transfer,reference`` (schematic, outside signoff,
+2026-12-21; ff_hot, 250 kHz from the same command with
+``--tolerance-check 1``). Each cell gives the figure before, then after.
+
+===============  ================  ==============  ================  ==================
+Corner, rate     transfer1_0       late            transfer1_dac     fit residue (rms)
+===============  ================  ==============  ================  ==================
+tt, 2 MHz        1.00124, 0.99797  1.9e-4, 2.5e-3  8.4e-4, 2.8e-3    4.9e-5, 7.6e-4
+tt, 250 kHz      1.00095, 0.99780  2.2e-4, 6.0e-3  1.0e-3, 5.3e-3    5.1e-5, 6.5e-4
+ff_hot, 250 kHz  1.00036, 0.99501  2.4e-4, 5.4e-3  1.2e-3, 4.3e-3    1.0e-4, 1.3e-3
+ss_cold, 2 MHz   1.00083, 0.99796  2.0e-4, 3.0e-3  5.4e-4, 2.9e-3    4.8e-5, 2.9e-4
+===============  ================  ==============  ================  ==================
+
+The held output stands 0.3 to 0.5 % below the charge in Ci1. A scratch copy of
+the bench that printed both at tt, 2 MHz found y1 minus the Ci1 voltage
+between -2.0 and +2.0 mV over the held range, mostly proportional to the held
+output, of which the virtual ground's own error is about a third.
+
+Late share and dac charge in the held output
+--------------------------------------------
+
+At the held y1 the late share and the dac term rose tenfold (table above). In
+the scratch copy, y1 at the read instant differs from the charge that Ci1
+keeps after its switches open by about 0.54 mV per unit of d(n). That charge
+reaches Ci1 after y1 is read, so it shows in the next sample's held output,
+and the fit takes it as late share and dac charge. The whole circuit's loop
+fit reads the late share at the same instant (1e-3 to 1.3e-2), and the
+bench's late share now lies inside that range. reference_0, which holds the
+dac term, moved with it (6.9e-4 to 2.6e-3 at tt, 2 MHz, 8.5e-4 to 5.2e-3 at
+tt, 250 kHz, 1.0e-3 to 4.1e-3 at ff_hot, 250 kHz, 4.4e-4 to 2.8e-3 at ss_cold,
+2 MHz). The reference drop itself (``reference_0_drop``) did not move.
+
+Transfer fit residue and spreads at the held output
+---------------------------------------------------
+
+The fit on the held y1 leaves a residue ten times larger than across Ci1
+(table above). Two identical samples in a row (u = d = +1 at the same held
+output) differ by 1.9e-3 of a1 Vref at tt, 2 MHz, so part of the held output
+depends on more than the step, the state and the decision before. The
+spreads that the model takes grew with it (before, then after).
+
+===============  ================  ================
+Corner, rate     step_spread       held_spread
+===============  ================  ================
+tt, 2 MHz        8.8e-5, 2.9e-4    1.2e-4, 1.0e-3
+tt, 250 kHz      9.9e-5, 2.8e-4    1.4e-4, 6.9e-4
+ff_hot, 250 kHz  7.2e-6, 1.04e-3   1.2e-5, 1.57e-3
+ss_cold, 2 MHz   1.9e-5, 5.6e-4    6.9e-5, 9.3e-4
+===============  ================  ================
+
+A run at half the tolerance moved the step spread by 4.4e-6 and every g by at
+most 4.7e-6 at ff_hot, 250 kHz, and by 3.3e-5 and 3.6e-5 at tt, 2 MHz, so the
+bench resolves a spread of 4e-5 with little margin at tt, 2 MHz. A scratch run with the
+old fixed 1 pF load on y1 in place of the second integrator kept the large
+residue at the held output (7.7e-4 at tt, 2 MHz), so the part that the fit
+cannot take comes from the held output and not from the load.
+
+Transfer and reference benches on the switch driver cost more
+-------------------------------------------------------------
+
+With the switch driver (98 transistors) and the second integrator (76) the
+transfer bench simulates 254 transistors against 80. At tt, 2 MHz it took
+337.6 s of CPU against 67.8 s (96820 Newton iterations against 67607), and
+the reference bench 89.8 s against 40.6 s. The other three points cost 317 to
+336 s and 85 to 94 s against 68 to 70 s and 41 s (same runs as above).
+
+Model SNDR with the transfer read at the held output
+----------------------------------------------------
+
+With the transfer terms read at the held y1, the model bench at ff_hot,
+250 kHz reads 76.56 dB (lowest of eight seeds, mean 76.93 dB, HD3 -83.4 dBc)
+against 81.32 dB (mean 83.64 dB, HD3 -100.4 dBc) recorded in
+doc/results/model.csv from the CI run at 442c2ef (model bench, schematic,
+outside signoff, 2026-12-21). The step spread of 1.04e-3 and the late share
+of 5.4e-3 at that point are the largest moves. The fit's residue there
+(1.3e-3) is larger than the spread, so part of this loss may come from a held
+output error that the fitted law cannot represent rather than from g(s).
