@@ -272,7 +272,7 @@ def offset_rate(run):
     return "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
 
 
-def transfer(runner, vref, tolerance, name="transfer"):
+def transfer(runner, vref, tolerance, name="transfer", a1=A1):
     samples = TRANSFER_SAMPLES
     figures = runner(BENCHES / "transfer.sp", name, transfer_settings(runner.run, tolerance))
     (held_start,) = require(figures, ["held_start"], name)
@@ -280,7 +280,7 @@ def transfer(runner, vref, tolerance, name="transfer"):
     inputs = series(figures, "input", samples, name)
     references = series(figures, "reference", samples, name)
     d = dac_states(series(figures, "dp", samples, name), series(figures, "dn", samples, name), runner.run["vdd"])
-    result = fit_transfer(held_start, held, inputs, references, d, vref)
+    result = fit_transfer(held_start, held, inputs, references, d, vref, a1=a1)
     bias_names = ["gate_pp", "gate_pn", "gate_np", "gate_nn", "top", "bottom", "pcasc", "ncasc"]
     bias = dict(zip(bias_names, require(figures, [f"bias_{b}" for b in bias_names], name)))
     return result, bias
@@ -372,14 +372,14 @@ def second_transfer_settings(run, tolerance):
     return {"rate": f"{run['fs']:g}", "samples": TRANSFER2_SAMPLES, "tol": f"{tolerance:g}"}
 
 
-def second_transfer(runner, vref, tolerance, name="transfer2"):
+def second_transfer(runner, vref, tolerance, name="transfer2", a2=A2, b=B):
     samples = TRANSFER2_SAMPLES
     figures = runner(BENCHES / "transfer2.sp", name, second_transfer_settings(runner.run, tolerance))
     held = series(figures, "held", samples, name) + series(figures, "rest", samples, name)
     inputs = series(figures, "input", samples, name)
     references = series(figures, "reference", samples, name)
     d = dac_states(series(figures, "dp", samples, name), series(figures, "dn", samples, name), runner.run["vdd"])
-    return fit_second_transfer(held, inputs, references, d, vref)
+    return fit_second_transfer(held, inputs, references, d, vref, a2=a2, b=b)
 
 
 def start_second(runner, run, tolerance, tolerance_check):
@@ -389,19 +389,19 @@ def start_second(runner, run, tolerance, tolerance_check):
         runner.start(BENCHES / "transfer2.sp", "transfer2_tight", second_transfer_settings(run, tolerance / 2))
 
 
-def second_integrator(runner, run, vref, tolerance, tolerance_check):
+def second_integrator(runner, run, vref, tolerance, tolerance_check, a2=A2, b=B):
     """g2 and o2 of the model from the second integrator's benches, with the raw figures."""
     out = {}
-    fit = second_transfer(runner, vref, tolerance)
+    fit = second_transfer(runner, vref, tolerance, a2=a2, b=b)
     out.update(transfer2_0=fit["transfer_0"], transfer2_1=fit["transfer_1"], transfer2_2=fit["transfer_2"])
     for key, value in fit.items():
         if not key.startswith("transfer_"):
             out[f"transfer2_{key}"] = value
     # the constant charge is fitted apart and belongs in o2, which the offset bench gives
-    out["offset2_transfer_constant"] = A2 * fit["charge"]
+    out["offset2_transfer_constant"] = a2 * fit["charge"]
 
     if tolerance_check:
-        tight = second_transfer(runner, vref, tolerance / 2, name="transfer2_tight")
+        tight = second_transfer(runner, vref, tolerance / 2, name="transfer2_tight", a2=a2, b=b)
         for key, value in tight.items():
             out[f"transfer2_tight_{key}"] = value
         moves = {key: abs(tight[key] - fit[key]) for key in tight if key.startswith(("g_", "transfer_"))}
@@ -412,7 +412,7 @@ def second_integrator(runner, run, vref, tolerance, tolerance_check):
     rate = offset_rate(run)
     figures = runner(BENCHES / "offset2.sp", "offset2", {"single_rate": rate}, strict=False)
     offset_mv, state_mv = require(figures, [f"offset2_mv_{rate}", f"offset2_state_mv_{rate}"], "offset2")
-    out["offset2"] = offset_mv * 1e-3 * A2 / vref
+    out["offset2"] = offset_mv * 1e-3 * a2 / vref
     out["offset2_input_mv"] = offset_mv
     out["offset2_state_mv"] = state_mv
     return out
@@ -460,7 +460,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         start_second(runner, run, tolerance, tolerance_check)
 
     if "transfer" in parts or "noise" in parts:
-        fit, bias = transfer(runner, vref, tolerance)
+        fit, bias = transfer(runner, vref, tolerance, a1=a1)
         out.update(
             transfer1_0=fit["transfer_0"],
             transfer1_1=fit["transfer_1"],
@@ -478,7 +478,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
 
         # the bench must resolve a spread of 4e-5, which a rerun at half the tolerance confirms
         if tolerance_check:
-            tight, _ = transfer(runner, vref, tolerance / 2, name="transfer_tight")
+            tight, _ = transfer(runner, vref, tolerance / 2, name="transfer_tight", a1=a1)
             moves = {key: abs(tight[key] - fit[key]) for key in tight if key.startswith("g_") or key.startswith("transfer_")}
             for key, value in tight.items():
                 out[f"transfer1_tight_{key}"] = value
@@ -574,11 +574,11 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         out["offset1_state_mv"] = state_mv
 
     if "second" in parts:
-        out.update(second_integrator(runner, run, vref, tolerance, tolerance_check))
+        out.update(second_integrator(runner, run, vref, tolerance, tolerance_check, a2=loop["a2"], b=loop["b"]))
         # the fitted leak holds what the model already takes from gain2, and the rest is the
         # state term
         if "gain2_small" in out:
-            out["transfer2_state"] = A2 / out["gain2_small"] - out["transfer2_leak"]
+            out["transfer2_state"] = loop["a2"] / out["gain2_small"] - out["transfer2_leak"]
 
     for name, seconds in runner.cpu.items():
         out[f"cpu_{name}_s"] = seconds
