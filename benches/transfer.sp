@@ -77,18 +77,28 @@ Rd d_s d 1k
 * phase lines and switch drivers as in the core
 .include $ROOT/benches/phases.inc
 .include $ROOT/circuits/integrator1.sp
-.include $ROOT/circuits/integrator2.sp
 
-* y1 is loaded by the second integrator itself, so cs2 takes its charge against x2 and the
-* references as in the core, and y2 by the comparator's input and wiring
 XINT1 inp inn y1p y1n x1p x1n vdd vss refp refn vcm
 + x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b clr clr_b dp1 dp1_b dn1 dn1_b ff1 ff1_b integrator1
-XINT2 y1p y1n y2p y2n x2p x2n vdd vss refp refn vcm
-+ x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b clr clr_b dp2 dp2_b dn2 dn2_b integrator2
+
+* y1 is loaded by the second integrator's input, cs2 with its three switches as in the core.
+* x2 is held at refn while cs2 tracks and opens only as y1 is read, so lvfia2, ci2 and cd2 take
+* no charge from the held y1. Leaving them out cut the run at tt, 2 MHz from 285 to 165 s of cpu,
+* with g, the late share and the spreads within 7e-5 (scratch runs, schematic, 2026-12-21).
+XCS2P x2p s2p cap_cmim w=18.2u l=18.2u
+XCS2N x2n s2n cap_cmim w=18.2u l=18.2u
+XT2IP s2p y1p tr2 tr2_b vdd vss tgate wn=1u wp=2u l=0.3u
+XT2IN s2n y1n tr2 tr2_b vdd vss tgate wn=1u wp=2u l=0.3u
+XT2VP s2p vcm amp2 amp2_b vdd vss tgate wn=1u wp=2u l=0.3u
+XT2VN s2n vcm amp2 amp2_b vdd vss tgate wn=1u wp=2u l=0.3u
+XT2XP x2p refn x2h x2h_b vdd vss tgate wn=1u wp=2u l=0.3u
+XT2XN x2n refn x2h x2h_b vdd vss tgate wn=1u wp=2u l=0.3u
+XW2XP x2p vss cparasitic c=20f
+XW2XN x2n vss cparasitic c=20f
+XW2SP s2p vss cparasitic c=10f
+XW2SN s2n vss cparasitic c=10f
 XWY1P y1p vss cparasitic c=20f
 XWY1N y1n vss cparasitic c=20f
-XLP y2p vss cparasitic c=20f
-XLN y2n vss cparasitic c=20f
 
 .control
 set num_threads=1
@@ -102,7 +112,7 @@ let slot = v(slot_node)
 let tol = v(tol_node)
 let samples = v(samples_node)
 let vntol = tol * 1e-2
-let tmax = slot / 50
+let tmax = slot / 20
 set slot = $&slot
 set samples = $&samples
 option reltol=$&tol

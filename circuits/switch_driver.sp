@@ -115,35 +115,39 @@ Xclr_p clr clr_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps
 Xdbar_n d_bar d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.072p ad=0.072p ps=1.08u pd=1.08u $ d is static while amp is high
 Xdbar_p d_bar d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 
-* dac lines, nand of the delayed amp and d, then an inverter
+* dac lines, nand of the amp line and d, then an inverter
+* Taken from the amp line, so each dac switch opens after its integrating capacitor's switches.
+* Opened first, its charge reached Ci after the next stage had taken the held output (a late share
+* of 0.25 % in the first integrator and 1.6 % in the second) and kicked y2 as the comparator decided.
+* The second dac lines may now see the new d as they fall, which moves only x2, held at refn from slot 0.
 * dp1 = amp1 and d
-Xdp1_n1 dp1_b amp1_d2 dp1_low vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u $ series nmos at twice the inverter width
+Xdp1_n1 dp1_b amp1 dp1_low vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u $ series nmos at twice the inverter width
 Xdp1_n2 dp1_low d vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
-Xdp1_p1 dp1_b amp1_d2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
+Xdp1_p1 dp1_b amp1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 Xdp1_p2 dp1_b d vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 Xdp1_n dp1 dp1_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u $ two 3u/6u dac switches
 Xdp1_p dp1 dp1_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 
 * dn1 = amp1 and not d
-Xdn1_n1 dn1_b amp1_d2 dn1_low vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
+Xdn1_n1 dn1_b amp1 dn1_low vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 Xdn1_n2 dn1_low d_bar vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
-Xdn1_p1 dn1_b amp1_d2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
+Xdn1_p1 dn1_b amp1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 Xdn1_p2 dn1_b d_bar vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 Xdn1_n dn1 dn1_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xdn1_p dn1 dn1_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u
 
 * dp2 = amp2 and d
-Xdp2_n1 dp2_b amp2_d2 dp2_low vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u $ two 1u/2u dac switches
+Xdp2_n1 dp2_b amp2 dp2_low vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u $ two 1u/2u dac switches
 Xdp2_n2 dp2_low d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
-Xdp2_p1 dp2_b amp2_d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
+Xdp2_p1 dp2_b amp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xdp2_p2 dp2_b d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xdp2_n dp2 dp2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.072p ad=0.072p ps=1.08u pd=1.08u
 Xdp2_p dp2 dp2_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 
 * dn2 = amp2 and not d
-Xdn2_n1 dn2_b amp2_d2 dn2_low vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
+Xdn2_n1 dn2_b amp2 dn2_low vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xdn2_n2 dn2_low d_bar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
-Xdn2_p1 dn2_b amp2_d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
+Xdn2_p1 dn2_b amp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xdn2_p2 dn2_b d_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
 Xdn2_n dn2 dn2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.072p ad=0.072p ps=1.08u pd=1.08u
 Xdn2_p dn2 dn2_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=1.68u pd=1.68u
