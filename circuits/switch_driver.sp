@@ -118,7 +118,8 @@ Xdbar_p d_bar d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.144p ad=0.144p ps=
 * dac lines, nand of the amp line and d, then an inverter
 * Taken from the amp line, so each dac switch opens after its integrating capacitor's switches.
 * Opened first, its charge reached Ci after the next stage had taken the held output (a late share
-* of 0.25 % in the first integrator and 1.6 % in the second) and kicked y2 as the comparator decided.
+* of 0.25 to 0.6 % in the first integrator and 1.4 to 1.7 % in the second) and kicked y2 as the
+* comparator decided.
 * The second dac lines may now see the new d as they fall, which moves only x2, held at refn from slot 0.
 * dp1 = amp1 and d
 Xdp1_n1 dp1_b amp1 dp1_low vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.288p ad=0.288p ps=2.88u pd=2.88u $ series nmos at twice the inverter width
