@@ -775,3 +775,87 @@ outside signoff, 2026-12-21). The step spread of 1.04e-3 and the late share
 of 5.4e-3 at that point are the largest moves. The fit's residue there
 (1.3e-3) is larger than the spread, so part of this loss may come from a held
 output error that the fitted law cannot represent rather than from g(s).
+
+Comparator leaning against its last decision
+--------------------------------------------
+
+The comparator bench now finds the flip point of a second strobe after the
+first has decided +20 mV and after it has decided -20 mV. With the nor latch
+driven straight from the strongarm outputs, the flip point after +1 lay above
+the one after -1, so the comparator leaned toward the other decision by
+0.60 mV at tt, 0.22 mV at ss_cold and 1.22 mV at ff_hot, 2 MHz, and by 0.60 mV
+at tt, 250 kHz (``model_params --parts comparator``, schematic, 2026-12-21).
+A source of 1 Mohm and 30 fF in place of 5 kohm and 0.5 pF, closer to the held
+y2, gave 0.48 mV at tt. The cause is the latch's own load on outa and outb.
+The nmos of each nor gate has its drain on a latch node, and the output that
+faces the low node drives its gate-to-channel capacitance as it rises, while
+the other sees only the overlap of a device whose drain is high. The state of
+the latch therefore set which output regenerated faster.
+
+Each strongarm output now drives one inverter, and the inverters set a nand
+latch whose third inputs mirror each other. Both inverter outputs are high
+before every decision, whatever the latch holds. The memory then read
+0.047 mV at tt, 0.010 mV at ss_cold and 0.113 mV at ff_hot at both rates, and
+the decision time with 1 mV went from 2.97 to 2.80 ns at ss_cold and from
+1.00 to 0.98 ns at tt (``benches/comparator.sp``, schematic).
+
+Decisions repeated in the whole circuit
+---------------------------------------
+
+The comparator bench reads a lean against the last decision, yet in the
+whole circuit every decision that went against the sign of the held y2
+repeated the one before (11 to 27 of 224 at ss_cold, dcin 0, at up to
+3.9 mV; CI run at 442c2ef, extracted core). A closed-loop copy of the
+stability bench at tt, 2 MHz (the driver's d taken from the comparator, twelve
+samples) showed why. The dac lines of the second integrator were gated by the
+amp line one stage before its buffer, so they opened 500 ps after the strobe
+and 90 ps before the amp line. The charge of the opening dac switch went
+through Ci2 while the amplifier was still connected, so x2 stepped by 15 mV
+and y2 by about 7 mV per unit of D(n) within 0.45 ns, while the comparator's
+outputs were still separating (520 to 620 ps). The comparator therefore
+decided on y2 plus a term that follows its last decision. The same order in
+the first integrator put the dac charge into Ci1 after Cs2 had taken y1, which
+the next sample's held output carries (see the late share below).
+
+The dac lines are now gated by the buffered amp lines, so every dac switch
+opens after its integrating capacitor's switches. In the same closed-loop
+copy the kick of y2 within 0.45 ns became about 0.13 of y2 itself, which
+keeps its sign, and about 1 mV per unit of D(n). The second dac lines now fall
+40 to 60 ps after d has changed, and by then Ci2 is already off, so the
+brief swap of dacp between the references moves only x2, which is held at refn
+again from slot 0.
+
+Late share of the dac step
+--------------------------
+
+The whole circuit's loop fit read 2.6e-3 to 3.2e-3 of the first dac step
+arriving a sample late at 2 MHz and 8.9e-3 to 1.04e-2 at 250 kHz (CI run at
+442c2ef), against 1.5e-4 to 2.9e-4 in the transfer bench then, and the
+agreement row and the SNDR row took different values. Two things separated
+them.
+
+Part of the loop fit's figure is the leak. With a term in y1(n-1) added, the
+fit read -1e-4 to 2.5e-3 at 2 MHz (same runs, reanalysed). At 250 kHz it also
+leaves a term in D(n-2) of 7.6e-4, which takes its residue from 0.28 to
+0.014 mV, so the memory there spans two samples. A 64-sample scratch run at
+tt, 250 kHz, dcin 0.6 read 6.8e-3 at the bench's reltol of 1e-3 and 7.2e-3 at
+1e-4, so it is not the solver's.
+
+The rest is the order in which the switches open at the end of
+amplification, described above. The transfer bench on the switch driver,
+read at the held y1, found it (2.5e-3 to 6.0e-3). With the dac lines gated by
+the amp lines the transfer bench read 2.6e-4 at tt, 2 MHz and 3.0e-3 at
+ff_hot, 250 kHz, and the second integrator's bench 3.3e-3 against 1.6e-2,
+with its dac charge 1.7e-4 of b against 1.27e-2 (scratch runs, schematic,
+2026-12-21). The model now takes the late share of both integrators from
+their transfer benches for both rows.
+
+Power with the routed wire capacitance
+--------------------------------------
+
+The power bench took the routed phase generator without the wire
+capacitance that the flow extracts and averaged over two samples. With the
+73 routed nets loaded by their SPEF totals (180 fF in all), four samples
+averaged, and the comparator's new inverters and nand latch, it reads
+34.40 uW against 33.21 uW at tt, 2 MHz (``signoff sim signoff/modulator.toml
+power --corner tt``, extracted core, 2026-12-21).
