@@ -804,8 +804,8 @@ Decisions repeated in the whole circuit
 
 The comparator bench reads a lean against the last decision, yet in the
 whole circuit every decision that went against the sign of the held y2
-repeated the one before (11 to 27 of 224 at ss_cold, dcin 0, at up to
-3.9 mV; CI run at 442c2ef, extracted core). A closed-loop copy of the
+repeated the one before (0 to 26 of 255 in each 256-sample run, at up to
+3.9 mV at ss_cold; CI run at 442c2ef, extracted core, reanalysed). A closed-loop copy of the
 stability bench at tt, 2 MHz (the driver's d taken from the comparator, twelve
 samples) showed why. The dac lines of the second integrator were gated by the
 amp line one stage before its buffer, so they opened 500 ps after the strobe
