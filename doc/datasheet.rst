@@ -199,13 +199,15 @@ once per sample:
 ::
 
    y1(n) = p1 y1(n-1) + g1(s1, y1(n-1)) a1 s1 + o1 + n1(n),   s1 = u(n) - r ((1 - m) D(n) + m D(n-1))
-   y2(n) = p2 y2(n-1) + g2(s2) a2 s2 + o2 + n2(n),              s2 = y1(n) - b r D(n)
-   D(n+1) = sign(y2(n) + oc + nc(n))
-   p1 = 1 - a1 / A1(y1(n-1)) + q1,  p2 = 1 - a2 / A2(y2(n-1)),  A(y) = A_small + (A_large - A_small) (y / y_large)^2
-   g1(s, y) = t0 + t1 s + t2 s^2 + x y,  r = 1 + r0 + ru u(n) + rd D(n) + ry y1(n-1)
+   y2(n) = p2 y2(n-1) + g2(s2) a2 s2 + t0 w a2 s2(n-1) + o2 + n2(n),
+           s2 = y1(n) - b r ((1 - m2) D(n) + m2 D(n-1)) - b e2 D(n)
+   D(n+1) = sign(y2(n) + oc + h D(n) / 2 + nc(n))
+   p1 = 1 - a1 / A1(y1(n-1)) + q1,  p2 = 1 - a2 / A2(y2(n-1)) + q2,  A(y) = A_small + (A_large - A_small) (y / y_large)^2
+   g1(s, y) = t0 + t1 s + t2 s^2 + x y,  g2(s) = t0 + t1 s + t2 s^2,  r = 1 + r0 + ru u(n) + rd D(n) + ry y1(n-1)
 
 Its parameters come from benches run at the same corner and rate, on the
-extracted lvfia1.
+extracted lvfia1, and every block bench drives its switches through the
+switch driver from clean phase lines.
 
 .. list-table::
    :header-rows: 1
@@ -213,20 +215,30 @@ extracted lvfia1.
 
    * - Term
      - Source
+   * - a1, a2, b
+     - the capacitors of integrator1 and integrator2 and the auto-zero
+       capacitors of the run's netlist, at the corner's MIM density
    * - A_small, A_large
-     - gain bench, gain at a small output and around a held ±0.2 V, with the
-       feedforward path of integrator1 on the output in slot 1
+     - gain bench of each amplifier, gain at a small output and around a
+       held output, lvfia1 with the feedforward path of integrator1 on the
+       output in slot 1
    * - t0, t1, t2, x, q1, m
      - transfer bench, 22 consecutive samples of integrator1 that step from
        rest and from held outputs up to ±0.31 V differential with steps up to
-       1.71 Vref. The charge into Ci1 is fitted to a cubic in the step with a
+       1.71 Vref, read at the held y1 that Cs2 keeps, with Cs2 and its
+       switches on y1. The charge is fitted to a cubic in the step with a
        state term, a cross term x of step and state, the constant charge, the
        late share m and a DAC term apart. q1 adds to p1 the part of the fitted
        state term that the finite-gain leak a1 / A_small of the gain bench
        does not explain.
-   * - o1
-     - offset bench with nominal devices, the mean of two runs whose D starts
-       at either sign (half their difference is printed as the state term)
+   * - g2, q2, m2, e2, w
+     - transfer bench of integrator2, 17 samples with y1 from a clean source
+       and the comparator on y2, read where the comparator decides. The fit
+       also takes the late share m2, the DAC charge e2 as a change of b and
+       the share w of the previous sample's step.
+   * - o1, o2
+     - offset bench of each integrator with nominal devices, the mean of two
+       runs whose D starts at either sign
    * - r0, ru, rd, ry
      - reference bench, both integrators on refp and refn through 100 Ω and
        10 pF over seven samples whose held y1 swings to both signs, plus the
@@ -235,11 +247,10 @@ extracted lvfia1.
      - estimate: kT/C of both phases on Cs, the noise across Ci1 from
        ``.noise`` of lvfia1 at its end-of-auto-zero bias, and kT/C on the
        auto-zero capacitors
-   * - oc, nc
-     - comparator bisection with nominal devices, and an estimate of its
-       kT/C noise
-   * - A2, g2, o2
-     - not measured. lvfia1's gain is used for lvfia2, g2 = 1 and o2 = 0.
+   * - oc, h, nc
+     - comparator bench with nominal devices, the flip point after a
+       decision of +1 and after one of -1 (h is the second less the first),
+       and an estimate of its kT/C noise
 
 SNDR is computed by ``texel_gauge/sndr.py`` over 65,536 samples after 1,024
 discarded, with a Blackman-Harris window, a -3 dBFS tone at bin 25 (near
