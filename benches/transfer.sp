@@ -14,7 +14,7 @@ first integrator charge transfer against the step, read at the held output
 .param slot={1/(16*rate)} edge=0.2n rline=200
 .param first={16*slot} clear_end={8*slot}
 .param vin=0.5
-.param tstop={(16*samples+7.5)*slot}
+.param tstop={(16*samples+8)*slot}
 
 * supplies, references with their 100 ohm and 10 pF as in the core
 Vvdd vdd_src 0 {vdd}
@@ -102,7 +102,7 @@ XWY1N y1n vss cparasitic c=20f
 
 .control
 set num_threads=1
-save v(y1p) v(y1n) v(inp) v(inn) v(refp) v(refn) v(dp1) v(dn1)
+save v(y1p) v(y1n) v(xint1.cyp) v(xint1.cxp) v(xint1.cyn) v(xint1.cxn) v(inp) v(inn) v(refp) v(refn) v(dp1) v(dn1)
 + v(tstop_node) v(slot_node) v(tol_node) v(samples_node)
 + v(xint1.xamp.pgate_p) v(xint1.xamp.pgate_n) v(xint1.xamp.ngate_p) v(xint1.xamp.ngate_n)
 + v(xint1.xamp.rtop) v(xint1.xamp.rbot) v(xint1.xamp.pbias) v(xint1.xamp.nbias)
@@ -119,15 +119,19 @@ option reltol=$&tol
 option vntol=$&vntol
 tran $&tmax $&tstop 0 $&tmax
 
-* y1 of sample k 0.02 slot before cs2 keeps it at the start of slot 7, as the dc bench reads it;
+* y1 of sample k 0.02 slot before cs2 keeps it at the start of slot 7, as the dc bench reads it,
+* and the charge that ci1 keeps, across it in the middle of slot 7 after its switches opened;
 * the input just before cs1 opens at mid-slot 0, the references at the end of the dac slots.
-* A measurement keeps seven digits, so the held output is printed with its rest apart.
+* A measurement keeps seven digits, so each held voltage is printed with its rest apart.
 let y1 = v(y1p) - v(y1n)
+let vci = (v(xint1.cyp) - v(xint1.cxp)) - (v(xint1.cyn) - v(xint1.cxn))
 let vu = v(inp) - v(inn)
 let vr = v(refp) - v(refn)
 let at_start = 16.5 * $slot
 meas tran held_start find y1 at=$&at_start
 echo "held_start = $&held_start"
+meas tran kept_start find vci at=$&at_start
+echo "kept_start = $&kept_start"
 let k = 0
 while k < $samples
   let at_held = (16 * k + 22.98) * $slot
@@ -139,12 +143,18 @@ while k < $samples
   meas tran held_$index find y1 at=$&at_held
   let y1_rest = y1 - held_$index
   meas tran rest_$index find y1_rest at=$&at_held
+  let at_kept = (16 * k + 23.5) * $slot
+  meas tran kept_$index find vci at=$&at_kept
+  let vci_rest = vci - kept_$index
+  meas tran kept_rest_$index find vci_rest at=$&at_kept
   meas tran input_$index find vu at=$&at_input
   meas tran reference_$index find vr at=$&at_dac
   meas tran dp_$index find v(dp1) at=$&at_d
   meas tran dn_$index find v(dn1) at=$&at_d
   print held_$index
   print rest_$index
+  print kept_$index
+  print kept_rest_$index
   print input_$index
   print reference_$index
   print dp_$index

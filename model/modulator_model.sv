@@ -3,7 +3,7 @@
 module modulator_model;
 
   localparam real PI = 3.141592653589793;
-  localparam integer NAMES = 38;
+  localparam integer NAMES = 41;
   // $dist_normal returns integers, so noise is drawn in millionths of its rms
   localparam integer NOISE_STEPS = 1000000;
 
@@ -13,6 +13,7 @@ module modulator_model;
   real transfer1_0, transfer1_1, transfer1_2, transfer1_state, transfer1_cross;
   real transfer2_0, transfer2_1, transfer2_2, transfer2_state;
   real transfer2_late, transfer2_dac, transfer2_previous;
+  real readout1_gain, readout1_offset, readout1_dac;
   real late;
   real offset1, offset2, noise1, noise2;
   real reference_0, reference_u, reference_d, reference_y;
@@ -78,6 +79,9 @@ module modulator_model;
         "transfer2_late": begin transfer2_late = v; index = 35; end
         "transfer2_dac": begin transfer2_dac = v; index = 36; end
         "transfer2_previous": begin transfer2_previous = v; index = 37; end
+        "readout1_gain": begin readout1_gain = v; index = 38; end
+        "readout1_offset": begin readout1_offset = v; index = 39; end
+        "readout1_dac": begin readout1_dac = v; index = 40; end
         default: fail($sformatf("unknown parameter %0s", key));
       endcase
       if (given[index]) fail($sformatf("parameter %0s given twice", key));
@@ -127,6 +131,9 @@ module modulator_model;
       35: parameter_name = "transfer2_late";
       36: parameter_name = "transfer2_dac";
       37: parameter_name = "transfer2_previous";
+      38: parameter_name = "readout1_gain";
+      39: parameter_name = "readout1_offset";
+      40: parameter_name = "readout1_dac";
       default: parameter_name = "";
     endcase
   endfunction
@@ -168,7 +175,7 @@ module modulator_model;
   endfunction
 
   // loop state
-  real u, r, s1, s2, s2_last, y1, y2, y1_last, y2_last, n1, n2, nc;
+  real u, r, s1, s2, s2_last, y1, y1_held, y2, y1_last, y2_last, n1, n2, nc;
   integer d, d_last, d_next;
 
   initial begin
@@ -235,8 +242,10 @@ module modulator_model;
 
       // the second dac step arrives partly a sample late and carries a charge of its own, and a
       // share of the step before reaches y2 a sample late
+      // the next stage takes the held output, which differs from the charge that ci1 keeps
+      y1_held = readout1_gain * y1 + readout1_offset + readout1_dac * d;
       s2_last = s2;
-      s2 = y1 - b * r * ((1.0 - transfer2_late) * d + transfer2_late * d_last) - b * transfer2_dac * d;
+      s2 = y1_held - b * r * ((1.0 - transfer2_late) * d + transfer2_late * d_last) - b * transfer2_dac * d;
       y2 = (1.0 - leak(a2, gain2_small, gain2_large, y2_last) + transfer2_state) * y2_last
            + transfer(transfer2_0, transfer2_1, transfer2_2, 0.0, s2, y2_last) * a2 * s2
            + transfer2_0 * transfer2_previous * a2 * s2_last + offset2 + n2;
@@ -246,7 +255,7 @@ module modulator_model;
 
       // the decision of sample n, D(n+1), lines up with u(n)
       $fdisplay(bits_file, "%0d", d_next);
-      if (states_file != 0) $fdisplay(states_file, "%.17g %.17g", y1, y2);
+      if (states_file != 0) $fdisplay(states_file, "%.17g %.17g", y1_held, y2);
 
       d_last = d;
       d = d_next;

@@ -29,10 +29,15 @@ def leak(a, at_small, at_large, y, held_large):
 
 
 def predicted_states(params, u, bits, y1, y2):
-    """y1(n) and y2(n) of the model's equations, each from the run's own state before it."""
+    """y1(n) and y2(n) of the model's equations, each from the run's own state before it.
+
+    y1 is the held output that the model writes, and the charge in ci1 is taken back from it.
+    """
     p = params
     d = np.concatenate([[1.0], bits[:-1]])
     d_last = np.concatenate([[1.0, 1.0], bits[:-2]])
+    y1_held = y1
+    y1 = (y1_held - p["readout1_offset"] - p["readout1_dac"] * d) / p["readout1_gain"]
     y1_last = np.concatenate([[0.0], y1[:-1]])
     y2_last = np.concatenate([[0.0], y2[:-1]])
 
@@ -43,12 +48,12 @@ def predicted_states(params, u, bits, y1, y2):
     y1_next = p1 * y1_last + g1 * p["a1"] * s1 + p["offset1"]
 
     late2 = p["transfer2_late"]
-    s2 = y1 - p["b"] * r * ((1.0 - late2) * d + late2 * d_last) - p["b"] * p["transfer2_dac"] * d
+    s2 = y1_held - p["b"] * r * ((1.0 - late2) * d + late2 * d_last) - p["b"] * p["transfer2_dac"] * d
     s2_last = np.concatenate([[0.0], s2[:-1]])
     g2 = p["transfer2_0"] + p["transfer2_1"] * s2 + p["transfer2_2"] * s2 ** 2
     p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"]) + p["transfer2_state"]
     y2_next = p2 * y2_last + g2 * p["a2"] * s2 + p["transfer2_0"] * p["transfer2_previous"] * p["a2"] * s2_last + p["offset2"]
-    return y1_next, y2_next
+    return p["readout1_gain"] * y1_next + p["readout1_offset"] + p["readout1_dac"] * d, y2_next
 
 
 @pytest.fixture(scope="module")
@@ -322,7 +327,8 @@ def test_garbled_parameter_file_fails_in_python(tmp_path, line):
 
 # second integrator's state term and the comparator's memory
 
-SECOND = {"transfer2_state": -0.003, "transfer2_late": 0.015, "transfer2_dac": 0.012, "transfer2_previous": 0.002}
+SECOND = {"transfer2_state": -0.003, "transfer2_late": 0.015, "transfer2_dac": 0.012, "transfer2_previous": 0.002,
+          "readout1_gain": 0.997, "readout1_offset": 2e-4, "readout1_dac": 3e-4}
 
 
 @pytest.mark.parametrize("name", sorted(SECOND))
@@ -331,8 +337,9 @@ def test_second_integrator_term_moves_the_states_as_its_equation_says(tmp_path, 
     y1, y2 = predicted_states(params, u, result.bits, result.y1, result.y2)
     assert np.max(np.abs(result.y1 - y1)) < 1e-12
     assert np.max(np.abs(result.y2 - y2)) < 1e-12
-    _, y2_without = predicted_states({**params, name: 0.0}, u, result.bits, result.y1, result.y2)
-    assert np.max(np.abs(result.y2 - y2_without)) > 1e-5
+    # a readout term moves the held y1 that the run wrote, the others y2
+    y1_without, y2_without = predicted_states({**params, name: model.IDEAL[name]}, u, result.bits, result.y1, result.y2)
+    assert max(np.max(np.abs(result.y1 - y1_without)), np.max(np.abs(result.y2 - y2_without))) > 1e-5
 
 
 @pytest.mark.parametrize("memory", [-0.01, 0.01])

@@ -143,14 +143,23 @@ def test_transfer_fit_refuses_a_missing_or_garbled_value():
         model_params.fit_transfer(start, held, u, references, d, 0.0)
 
 
-def test_transfer_reads_every_sample_of_the_bench():
-    start, held, u, references, d = synthetic_transfer()
-    figures = {"held_start": start}
+def bench_figures(start, kept, u, references, d, readout=(2e-4, 0.996, 3e-4)):
+    """Figures of the transfer bench whose held y1 follows the charge that ci1 keeps."""
+    offset, gain, dac = readout
+    figures = {"kept_start": start, "held_start": gain * start}
     for n in range(len(STATES)):
+        held = VREF * (offset + gain * kept[n] / VREF + dac * d[n])
         figures.update({
-            f"held_{n}": held[n], f"rest_{n}": 0.0, f"input_{n}": u[n], f"reference_{n}": references[n],
+            f"kept_{n}": kept[n], f"kept_rest_{n}": 0.0, f"held_{n}": held, f"rest_{n}": 0.0,
+            f"input_{n}": u[n], f"reference_{n}": references[n],
             f"dp_{n}": 1.2 if d[n] > 0 else 0.0, f"dn_{n}": 0.0 if d[n] > 0 else 1.2,
         })
+    return figures
+
+
+def test_transfer_reads_every_sample_of_the_bench():
+    start, held, u, references, d = synthetic_transfer()
+    figures = bench_figures(start, held, u, references, d)
     figures.update({f"bias_{name}": 0.5 for name in
                     ("gate_pp", "gate_pn", "gate_np", "gate_nn", "top", "bottom", "pcasc", "ncasc")})
 
@@ -166,13 +175,17 @@ def test_transfer_reads_every_sample_of_the_bench():
 
     fit, _ = model_params.transfer(Runner(figures), VREF, 1e-4)
     assert fit["cross"] == pytest.approx(-4e-4, abs=1e-9)
-    del figures[f"held_{len(STATES) - 1}"]
-    with pytest.raises(MeasurementError):
-        model_params.transfer(Runner(figures), VREF, 1e-4)
-    figures[f"held_{len(STATES) - 1}"] = float("nan")
-    with pytest.raises(MeasurementError):
-        model_params.transfer(Runner(figures), VREF, 1e-4)
-    figures[f"held_{len(STATES) - 1}"] = held[-1]
+    assert fit["readout1_gain"] == pytest.approx(0.996, abs=1e-9)
+    assert fit["readout1_offset"] == pytest.approx(2e-4, abs=1e-9)
+    assert fit["readout1_dac"] == pytest.approx(3e-4, abs=1e-9)
+    for name in (f"kept_{len(STATES) - 1}", f"held_{len(STATES) - 1}"):
+        value = figures.pop(name)
+        with pytest.raises(MeasurementError):
+            model_params.transfer(Runner(figures), VREF, 1e-4)
+        figures[name] = float("nan")
+        with pytest.raises(MeasurementError):
+            model_params.transfer(Runner(figures), VREF, 1e-4)
+        figures[name] = value
     figures["dp_3"] = 0.6
     with pytest.raises(MeasurementError):
         model_params.transfer(Runner(figures), VREF, 1e-4)
@@ -476,12 +489,7 @@ def test_second_part_sets_g2_and_o2_and_keeps_the_raw_figures(tmp_path, monkeypa
 def test_transfer_part_leaves_the_second_integrator_alone(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     start, held, u, references, d = synthetic_transfer()
-    figures = {"held_start": start}
-    for n in range(len(STATES)):
-        figures.update({
-            f"held_{n}": held[n], f"rest_{n}": 0.0, f"input_{n}": u[n], f"reference_{n}": references[n],
-            f"dp_{n}": 1.2 if d[n] > 0 else 0.0, f"dn_{n}": 0.0 if d[n] > 0 else 1.2,
-        })
+    figures = bench_figures(start, held, u, references, d)
     figures.update({f"bias_{name}": 0.5 for name in
                     ("gate_pp", "gate_pn", "gate_np", "gate_nn", "top", "bottom", "pcasc", "ncasc")})
 

@@ -272,15 +272,49 @@ def offset_rate(run):
     return "2e6" if abs(run["fs"] - 2e6) < 1 else "250e3"
 
 
+def fit_readout(held, kept, d, vref, skip=1):
+    """The held y1 that the next stage takes against the charge that ci1 keeps.
+
+    held(n) = offset + gain kept(n) + dac d(n) in units of vref, where d(n) is the dac state of
+    the sample. The virtual ground's error and the release of the output switches set it.
+    """
+    held, kept, d = (np.asarray(x, dtype=float) for x in (held, kept, d))
+    if not (held.size == kept.size == d.size):
+        raise MeasurementError("readout series differ in length")
+    if not np.all(np.isfinite(np.concatenate([held, kept]))):
+        raise MeasurementError("readout series hold a non-finite value")
+    rows = np.arange(skip, held.size)
+    design = np.column_stack([np.ones(rows.size), kept[rows] / vref, d[rows]])
+    if rows.size < 6 or np.linalg.matrix_rank(design) < 3:
+        raise MeasurementError("the held states do not separate the readout's terms")
+    coefficients, *_ = np.linalg.lstsq(design, held[rows] / vref, rcond=None)
+    offset, gain, dac = (float(x) for x in coefficients)
+    residue = held[rows] / vref - design @ coefficients
+    return {
+        "readout1_gain": gain,
+        "readout1_offset": offset,
+        "readout1_dac": dac,
+        "readout1_residue_rms": float(np.sqrt(np.mean(residue**2))),
+        "readout1_residue_max": float(np.max(np.abs(residue))),
+    }
+
+
 def transfer(runner, vref, tolerance, name="transfer", a1=A1):
+    """The transfer fit of the charge that ci1 keeps, and the readout of the held y1 from it.
+
+    The held y1 carries the virtual ground's error of its own sample, which ci1 does not keep,
+    so a fit on it alone takes that error twice and cannot resolve the terms of g.
+    """
     samples = TRANSFER_SAMPLES
     figures = runner(BENCHES / "transfer.sp", name, transfer_settings(runner.run, tolerance))
-    (held_start,) = require(figures, ["held_start"], name)
+    (kept_start,) = require(figures, ["kept_start"], name)
+    kept = series(figures, "kept", samples, name) + series(figures, "kept_rest", samples, name)
     held = series(figures, "held", samples, name) + series(figures, "rest", samples, name)
     inputs = series(figures, "input", samples, name)
     references = series(figures, "reference", samples, name)
     d = dac_states(series(figures, "dp", samples, name), series(figures, "dn", samples, name), runner.run["vdd"])
-    result = fit_transfer(held_start, held, inputs, references, d, vref, a1=a1)
+    result = fit_transfer(kept_start, kept, inputs, references, d, vref, a1=a1)
+    result.update(fit_readout(held, kept, d, vref))
     bias_names = ["gate_pp", "gate_pn", "gate_np", "gate_nn", "top", "bottom", "pcasc", "ncasc"]
     bias = dict(zip(bias_names, require(figures, [f"bias_{b}" for b in bias_names], name)))
     return result, bias
@@ -470,7 +504,9 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
         # gives o1, and this is its cross-check
         out["offset1_transfer_constant"] = a1 * fit["charge"]
         for key, value in fit.items():
-            if not key.startswith("transfer_"):
+            if key.startswith("readout1_"):
+                out[key] = value
+            elif not key.startswith("transfer_"):
                 out[f"transfer1_{key}"] = value
         out["late"] = fit["late"] if late is None else late
         if late is None:

@@ -13,11 +13,22 @@ def leak(a, at_small, at_large, y, held_large):
     return a / np.maximum(gain, 1.0)
 
 
+def held(p, y1, d):
+    """The held y1 that the next stage takes, from the charge that ci1 keeps."""
+    return p["readout1_gain"] * y1 + p["readout1_offset"] + p["readout1_dac"] * d
+
+
+def kept(p, y1_held, d):
+    """The charge that ci1 keeps, in volts of y1, from the held y1."""
+    return (y1_held - p["readout1_offset"] - p["readout1_dac"] * d) / p["readout1_gain"]
+
+
 def step(p, u, d, d_last, d_last2, y1_last, y1_last2, y2_last):
     """y1(n), y2(n) and the comparator's level from the states before sample n, as the model.
 
     u is the input and d, d_last and d_last2 the decisions D(n), D(n-1) and D(n-2), all in
-    units of vref. y1_last2 is y1(n-2), which with D(n-1) and D(n-2) gives the second
+    units of vref. y1_last and y1_last2 are the charges that ci1 kept after samples n-1 and
+    n-2, and y1(n) is returned the same way. y1_last2 with D(n-1) and D(n-2) gives the second
     integrator's step of the sample before. The comparator's level is y2(n) + oc + h D(n) / 2,
     and its sign is D(n+1).
     """
@@ -28,7 +39,7 @@ def step(p, u, d, d_last, d_last2, y1_last, y1_last2, y2_last):
     def second_step(y1_now, r, decision, decision_before):
         late = p["transfer2_late"]
         dac = (1.0 - late) * decision + late * decision_before
-        return y1_now - p["b"] * r * dac - p["b"] * p["transfer2_dac"] * decision
+        return held(p, y1_now, decision) - p["b"] * r * dac - p["b"] * p["transfer2_dac"] * decision
 
     r = reference(y1_last, d)
     s1 = u - r * ((1.0 - p["late"]) * d + p["late"] * d_last)
@@ -48,8 +59,8 @@ def step(p, u, d, d_last, d_last2, y1_last, y1_last2, y2_last):
 def replay(params, u, y1, y2, d, vref, discard):
     """Sample by sample, the model's states against a run's held ones.
 
-    y1 and y2 are the held differential outputs of sample n in volts and d the decision D(n)
-    that sample n used. Each sample starts from the run's own held values before it, so the
+    y1 and y2 are the held differential outputs of sample n in volts, as the next stage and
+    the comparator take them, and d the decision D(n) that sample n used. Each sample starts from the run's own held values before it, so the
     differences are one sample's error of the equations and do not accumulate. Returns the rms
     and largest difference of y1 and y2 in mV over the samples after discard, and the share of
     decisions whose sign the model's comparator level does not give.
@@ -62,10 +73,11 @@ def replay(params, u, y1, y2, d, vref, discard):
     if not np.all(np.isin(d, (-1.0, 1.0))):
         raise MeasurementError("a decision is not +1 or -1")
     rows = np.arange(discard, y1.size)
+    state = kept(params, y1 / vref, d)
     predicted1, predicted2, _ = step(
-        params, u, d[rows], d[rows - 1], d[rows - 2], y1[rows - 1] / vref, y1[rows - 2] / vref, y2[rows - 1] / vref
+        params, u, d[rows], d[rows - 1], d[rows - 2], state[rows - 1], state[rows - 2], y2[rows - 1] / vref
     )
-    error1 = 1e3 * (predicted1 * vref - y1[rows])
+    error1 = 1e3 * (held(params, predicted1, d[rows]) * vref - y1[rows])
     error2 = 1e3 * (predicted2 * vref - y2[rows])
 
     # the decision made on the held y2 of sample n is the one that sample n + 1 uses
