@@ -45,7 +45,7 @@ op
 let half = v(half_node)
 set half = $&half
 let tstop = v(tstop_node)
-let tstep = tstop / 3000
+let tstep = tstop / 1000
 set tstop = $&tstop
 set tstep = $&tstep
 
