@@ -859,3 +859,28 @@ capacitance that the flow extracts and averaged over two samples. With the
 averaged, and the comparator's new inverters and nand latch, it reads
 34.40 uW against 33.21 uW at tt, 2 MHz (``signoff sim signoff/modulator.toml
 power --corner tt``, extracted core, 2026-12-21).
+
+Transfer fitted on the held output took its readout error twice
+---------------------------------------------------------------
+
+Fitted on the held y1 alone, the transfer's small terms lay within their own
+errors. At tt, 2 MHz the standard errors of the fit were 2.0e-4 on t1,
+2.7e-4 on t2, 7.5e-4 on the cross term and 2.5e-4 on the late share, against
+fitted values of 1.1e-4, -3.0e-5, -6.6e-4 and 2.6e-4, and the model took them
+as real: its lowest SNDR over the eight seeds fell to 80.19 dB at tt, 2 MHz and
+75.28 dB at ff_hot, 250 kHz (model bench, schematic, outside signoff,
+2026-12-21, with the dac lines already gated by the amp lines). The held y1
+carries the virtual ground's error of its own sample, which Ci1 does not keep,
+so the difference of two held outputs holds that error twice.
+
+The bench now prints both the held y1 (0.02 slot before Cs2 keeps it) and the
+voltage across Ci1 in the middle of slot 7, after its switches have opened.
+g, the state and cross terms, the late share and the dac term are fitted on
+the charge that Ci1 keeps, and the held y1 is fitted as a readout of it,
+held = offset + gain kept + dac D(n), which the model applies before the
+second integrator. In scratch runs on the same circuit (schematic, 2026-12-21)
+the transfer fit's residue fell from 7.7e-4 to 2.1e-4 at tt, 2 MHz and from
+1.25e-3 to 3.0e-4 at ff_hot, 250 kHz, the step spread read 2.3e-4 and 2.1e-4
+and the late share 1.5e-4 and 2.0e-4. The readout gain read 0.9952 and
+0.9928, an offset of 4e-5 and -6e-5 Vref, a dac term of 1.9e-4 and 4.0e-4 Vref
+and a residue of 0.11 and 0.12 mV.
