@@ -640,3 +640,85 @@ Reserved word in the model
 The first version of the model named the cross term's argument ``cross``,
 which is a keyword of SystemVerilog, and Icarus refused to compile it. The
 argument is ``ty``.
+
+Gain bench on the switch driver and integrator1's gates
+-------------------------------------------------------
+
+The gain bench drove every switch from ideal complementary pulses through
+100 ohm and held x and switched ci1 with devices of its own (0.13 um x
+switches, 0.5 um ci1 output switches), where the whole circuit has the switch
+driver and integrator1's transmission gates at 0.3 um. On ``phases.inc``, the
+driver and integrator1's own gates, gain_db (gain_large_db) read, before and
+after (``signoff sim signoff/modulator.toml gain --schematic`` and
+``signoff sim signoff/lvfia.toml gain``, 2026-12-21) at 250 kHz and 2 MHz:
+tt 52.07 (51.31) to 51.08 (50.28) and 56.50 (55.91) to
+57.29 (56.57); ss_cold 53.31 (52.10) to 52.11 (50.71) and 59.53 (56.94) to
+78.93 (79.86); ff_hot 48.82 (47.12) to 47.89 (46.19) and 54.82 (53.12) to
+54.92 (52.97), on the schematic; and extracted at tt 48.00 (47.56) to 47.32
+(the large pair did not end within signoff's 30 minutes on a loaded machine)
+and 50.40 (50.28) to 50.71 (50.57).
+
+At 250 kHz the figure falls about 1 dB at every corner. Changed one part at a
+time at tt, 250 kHz (small-signal pair, schematic, run outside signoff), the
+new bench read 51.14 dB with ideal lines in place of the driver, 51.09 dB with
+ideal lines on lvfia1's amp pins alone, 51.09 dB with the old 0.13 um x
+switches, 51.27 dB with ci1's x-plate gate shorted, and 53.04 dB with the old
+bench's ci1 (two 5 pF units on x, 0.5 um output switches preset up to the amp
+edge) on the driver. The driver's skew moves the figure by 0.06 dB or less;
+the drop comes with integrator1's own ci1 gates and plates, 0.19 dB of it from
+the x-plate gate. At ss_cold, 2 MHz, x at the end of amplification reads
+0.45 uV where the old bench's x flattened at 4.2 uV, so the figure is now
+79 dB. With ideal amp lines on lvfia1 x reads 0.33 uV, although the cascode
+bias then sits where the old bench had it (pbias 0.254 V at the end of
+amplification, 0.263 V on the driver), so it is not the amp edge's kick; the
+cause is not found. The row is met everywhere (lowest 47.32 dB extracted and
+47.89 dB on the schematic, both at 250 kHz), but the model's gain1 at
+ss_cold, 2 MHz is now that 79 dB.
+
+The first version preset ci1 through integrator1's 1u/2u clear gates in slot
+8 alone, which left about a quarter of the held output unset at 2 MHz
+(held_high_mv 146 and a closed-loop gain of -0.284 at tt). The bench presets
+ci1 on a line of its own, with 8u/16u gates over slots 8 to 15, and reads
+199.9 mV.
+
+Energy bench on the switch driver
+---------------------------------
+
+On ``phases.inc`` and the driver, with integrator1's own gates around lvfia1,
+the energy ratio read 0.9738 to 0.9763 at tt, 0.9669 to 0.9687 at ss_cold
+and 0.9983 to 1.0008 at ff_hot on the schematic, and 0.9747 to 0.9759
+extracted at tt (``signoff sim ... energy``, 2026-12-21; 6.968 and 7.155 pJ before, 6.975
+and 7.145 pJ after at tt, schematic). The driver draws from the bench's supply,
+not lvfia1's. With t = 0 at slot 0 the measured window (the fourth sample)
+holds the third amplification, not the fourth; a run of six samples read the
+same energy in samples 3, 4 and 5 within 1e-6 at tt, 250 kHz, so
+``texel_gauge/energy.py`` is unchanged.
+
+Offset bench on the switch driver
+---------------------------------
+
+On ``phases.inc`` and the driver, with d driven as the comparator's decision
+(changed in slot 15) and dp1 and dn1 made by the driver from amp1 and d, the
+offset with nominal devices at tt on the schematic read -0.0015 to -0.0041 mV
+at 2 MHz and +0.0063 to -0.0013 mV at 250 kHz, and the state term -0.392 to
+-0.976 mV and -0.374 to -0.715 mV (``signoff sim signoff/modulator.toml offset
+--corner tt --schematic --samples 0``, 2026-12-21). With the dac lines back on
+ideal pulses and every other line on the driver, the state term at 2 MHz read
+-1.11 mV (run outside signoff), so it does not come from the dac gating; which
+line's timing doubled it is not found. The state term is printed and not judged.
+phases.inc takes the name first for the delay of the first amplification, so
+the bench's starting sign of d is now the parameter dfirst.
+
+Benches on the switch driver cost three times the CPU
+-----------------------------------------------------
+
+On the driver the offset bench took about 7 CPU-minutes a run with nominal
+devices at tt on the schematic and about 10 extracted, against 2.3 before
+(2026-12-21), and the gain and energy benches about three times their old
+cost. Before, the offset row's 30 extracted seeds took 81 CPU-minutes
+(``signoff sim signoff/lvfia.toml offset --corner tt``; -0.629 mV at 3 sigma,
+mean -0.021 mV, sigma 0.203 mV). On a machine loaded about 2.5 times over,
+the extracted gain run at tt, 250 kHz passed signoff's 30-minute limit with
+6.5 CPU-minutes spent. The clean-clone CI run was already at 110 of its 120
+minutes, so the two offset rows of 30 seeds alone would add some 400
+CPU-minutes to it.
