@@ -655,8 +655,8 @@ tt 52.07 (51.31) to 51.08 (50.28) and 56.50 (55.91) to
 57.29 (56.57); ss_cold 53.31 (52.10) to 52.11 (50.71) and 59.53 (56.94) to
 78.93 (79.86); ff_hot 48.82 (47.12) to 47.89 (46.19) and 54.82 (53.12) to
 54.92 (52.97), on the schematic; and extracted at tt 48.00 (47.56) to 47.32
-(the large pair did not end within signoff's 30 minutes on a loaded machine)
-and 50.40 (50.28) to 50.71 (50.57).
+(46.82, the same deck run again outside signoff after signoff's 30-minute
+limit stopped it on a loaded machine) and 50.40 (50.28) to 50.71 (50.57).
 
 At 250 kHz the figure falls about 1 dB at every corner. Changed one part at a
 time at tt, 250 kHz (small-signal pair, schematic, run outside signoff), the
@@ -706,6 +706,15 @@ at 2 MHz and +0.0063 to -0.0013 mV at 250 kHz, and the state term -0.392 to
 ideal pulses and every other line on the driver, the state term at 2 MHz read
 -1.11 mV (run outside signoff), so it does not come from the dac gating; which
 line's timing doubled it is not found. The state term is printed and not judged.
+Over the row's 30 seeds on the extracted core at tt the offset read -0.629 mV
+at 3 sigma before (mean -0.021 mV, sigma 0.203 mV) and -0.703 mV after (mean
+-0.054 mV, sigma 0.217 mV), and the mean state term -0.108 to -0.670 mV at
+2 MHz and -0.085 to -0.009 mV at 250 kHz (``signoff sim signoff/lvfia.toml
+offset --corner tt``; 8 of the 30 after-runs passed signoff's 30-minute limit
+on a loaded machine and 6 more were stopped before they could, and those 14
+ran again outside signoff from the same decks). The row is met. The sigma at
+250 kHz rose from 0.083 to 0.112 mV; the driver's devices now draw mismatch
+as well, which was not separated.
 phases.inc takes the name first for the delay of the first amplification, so
 the bench's starting sign of d is now the parameter dfirst.
 
@@ -714,7 +723,7 @@ Benches on the switch driver cost three times the CPU
 
 On the driver the offset bench took about 7 CPU-minutes a run with nominal
 devices at tt on the schematic and about 10 extracted, against 2.3 before
-(2026-12-21), and the gain and energy benches about three times their old
+(2026-12-21), and the gain and energy benches three to four times their old
 cost. Before, the offset row's 30 extracted seeds took 81 CPU-minutes
 (``signoff sim signoff/lvfia.toml offset --corner tt``; -0.629 mV at 3 sigma,
 mean -0.021 mV, sigma 0.203 mV). On a machine loaded about 2.5 times over,
