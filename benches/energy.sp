@@ -1,20 +1,13 @@
 lvfia1 energy per sample at 250 kHz and 2 MHz
 
-* t = 0 is the start of slot 0. Every switch is integrator1's own transmission gate, driven by the
-* switch driver from clean phase lines, so each complement comes one inverter after its line as
-* in the whole circuit. The first amplification is one period in, after rst1 and az1.
+* t = 0 is the start of slot 8 (rst1), so every switched node starts from a driven level
 .param rate=2e6
-.param slot={1/(16*rate)} edge=0.2n rline=200
-.param period={16*slot} first={16*slot} clear_end={8*slot}
-* the second integrator is absent, so its lines stay low
-.param lines1=1 lines2=0
+.param period={1/rate} ts={1/(16*rate)} edge=0.5n
 .param vin=0.5 step=0
 
-* supplies and references, the amplifier's own pins on separate sources; the driver's edges
-* come from the bench's vdd, with the chip's decoupling
+* supplies and references, the amplifier's own pins on separate sources
 Vvdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 2
-Cdec vdd 0 1n
 Vrefn refn_src 0 {vrefn}
 Rrefn refn_src refn 50
 Vvcm vcm_src 0 {(vrefp+vrefn)/2}
@@ -27,89 +20,85 @@ Vdutrefn dut_refn_src 0 {vrefn}
 Rdutrefn dut_refn_src dut_refn 50
 Vdutvcm dut_vcm_src 0 {(vrefp+vrefn)/2}
 Rdutvcm dut_vcm_src dut_vcm 100
-Vvss vss 0 0
 
-* phase lines and the switch driver; d is held, the bench has no dac
-Vd d 0 0
-.include $ROOT/benches/phases.inc
+* phases
+Vres res_s 0 PULSE({vdd} 0 {8.5*ts} {edge} {edge} {6.5*ts-edge} {period})
+Vresb resb_s 0 PULSE(0 {vdd} {8.5*ts} {edge} {edge} {6.5*ts-edge} {period})
+Vamp amp_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {6*ts-edge} {period})
+Vampb ampb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {6*ts-edge} {period})
+Vff ff_s 0 PULSE(0 {vdd} {9*ts} {edge} {edge} {ts-edge} {period})
+Vffb ffb_s 0 PULSE({vdd} 0 {9*ts} {edge} {edge} {ts-edge} {period})
+Vrst rst_s 0 PULSE({vdd} 0 {ts} {edge} {edge} {15*ts-edge} {period})
+Vrstb rstb_s 0 PULSE(0 {vdd} {ts} {edge} {edge} {15*ts-edge} {period})
+Vaz az_s 0 PULSE(0 {vdd} {ts} {edge} {edge} {ts-edge} {period})
+Vazb azb_s 0 PULSE({vdd} 0 {ts} {edge} {edge} {ts-edge} {period})
+Vxh xh_s 0 PULSE({vdd} 0 {8*ts} {edge} {edge} {8*ts-edge} {period})
+Vxhb xhb_s 0 PULSE(0 {vdd} {8*ts} {edge} {edge} {8*ts-edge} {period})
+Rres res_s res 100
+Rresb resb_s res_b 100
+Ramp amp_s amp 100
+Rampb ampb_s amp_b 100
+Rff ff_s ff 100
+Rffb ffb_s ff_b 100
+Rrst rst_s rst 100
+Rrstb rstb_s rst_b 100
+Raz az_s az 100
+Razb azb_s az_b 100
+Rxh xh_s xh 100
+Rxhb xhb_s xh_b 100
 
 * sampling capacitors at a quiet input
-Vinp inp_s 0 PULSE({vin} {vin+step} {first+slot} {edge} {edge} {6*slot-edge} {period})
-Vinn inn_s 0 PULSE({vin} {vin-step} {first+slot} {edge} {edge} {6*slot-edge} {period})
+Vinp inp_s 0 PULSE({vin} {vin+step} {9*ts} {edge} {edge} {6*ts-edge} {period})
+Vinn inn_s 0 PULSE({vin} {vin-step} {9*ts} {edge} {edge} {6*ts-edge} {period})
 Rinp inp_s sp 100
 Rinn inn_s sn 100
 XCSP sp xp cap_cmim w=36.4u l=36.4u
 XCSN sn xn cap_cmim w=36.4u l=36.4u
 
-* virtual grounds held at refn, integrator1's x-hold gates
-XTXP xp refn x1h x1h_b vdd vss tgate wn=2u wp=4u l=0.3u
-XTXN xn refn x1h x1h_b vdd vss tgate wn=2u wp=4u l=0.3u
+* virtual grounds held at refn
+XXHP1 xp xh refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+XXHP2 xp xh_b refn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+XXHN1 xn xh refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
+XXHN2 xn xh_b refn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.48p ad=0.48p ps=4.48u pd=4.48u
 
-* integrating capacitors and their switches as in integrator1, five 2 pF units a side
-XCIP1 cxp cyp cap_cmim w=36.4u l=36.4u
-XCIP2 cxp cyp cap_cmim w=36.4u l=36.4u
-XCIP3 cxp cyp cap_cmim w=36.4u l=36.4u
-XCIP4 cxp cyp cap_cmim w=36.4u l=36.4u
-XCIP5 cxp cyp cap_cmim w=36.4u l=36.4u
-XCIN1 cxn cyn cap_cmim w=36.4u l=36.4u
-XCIN2 cxn cyn cap_cmim w=36.4u l=36.4u
-XCIN3 cxn cyn cap_cmim w=36.4u l=36.4u
-XCIN4 cxn cyn cap_cmim w=36.4u l=36.4u
-XCIN5 cxn cyn cap_cmim w=36.4u l=36.4u
-XTAXP cxp xp amp1 amp1_b vdd vss tgate wn=4u wp=8u l=0.3u
-XTAXN cxn xn amp1 amp1_b vdd vss tgate wn=4u wp=8u l=0.3u
-XTAYP cyp yp amp1 amp1_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTAYN cyn yn amp1 amp1_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-* integrator1's clear gates, open after the first slots
-XTCYP cyp vcm clr clr_b vdd vss tgate wn=1u wp=2u l=0.3u
-XTCYN cyn vcm clr clr_b vdd vss tgate wn=1u wp=2u l=0.3u
-XTCXP cxp refn clr clr_b vdd vss tgate wn=1u wp=2u l=0.3u
-XTCXN cxn refn clr clr_b vdd vss tgate wn=1u wp=2u l=0.3u
-* the bench's own preset of ci1 to vcm and refn, which the circuit does not have, on a
-* line of its own: closed in slots 8 to 15 with the x hold and open a slot before the
-* amplification, so it loads no line of the driver, with 8u/16u gates that settle 10 pF well
-* within eight slots at 2 MHz
-* ci1 then floats with that charge into the amplification, as it would hold it from earlier samples.
-Vpre pre_s 0 PULSE(0 {vdd} {8*slot} {edge} {edge} {8*slot-edge} {period})
-Vpreb preb_s 0 PULSE({vdd} 0 {8*slot} {edge} {edge} {8*slot-edge} {period})
-Rpre pre_s pre 100
-Rpreb preb_s pre_b 100
-XTPYP cyp vcm pre pre_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTPYN cyn vcm pre pre_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTPXP cxp refn pre pre_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTPXN cxn refn pre pre_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+* integrating capacitors, output plate at vcm outside amplification
+* the switches carry mid-rail levels, so 0.5u lengths for the lower threshold at ss_cold
+XCIP1 xp cip cap_cmim w=57.7u l=57.7u
+XCIP2 xp cip cap_cmim w=57.7u l=57.7u
+XCIN1 xn cin cap_cmim w=57.7u l=57.7u
+XCIN2 xn cin cap_cmim w=57.7u l=57.7u
+XIAP1 cip amp yp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIAP2 cip amp_b yp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIAN1 cin amp yn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIAN2 cin amp_b yn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIRP1 cip amp_b vcm vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIRP2 cip amp vcm vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
+XIRN1 cin amp_b vcm vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.96p ad=0.96p ps=8.48u pd=8.48u
+XIRN2 cin amp vcm vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.92p ad=1.92p ps=16.48u pd=16.48u
 
 * next stage, cs2 and comparator with wiring
 XLP yp vss cap_cmim w=25.8u l=25.8u
 XLN yn vss cap_cmim w=25.8u l=25.8u
-
-* wiring as in integrator1
-XWXP xp vss cparasitic c=30f
-XWXN xn vss cparasitic c=30f
-XWSP sp vss cparasitic c=20f
-XWSN sn vss cparasitic c=20f
-XWCXP cxp vss cparasitic c=20f
-XWCXN cxn vss cparasitic c=20f
-XWCYP cyp vss cparasitic c=20f
-XWCYN cyn vss cparasitic c=20f
+XWXP xp vss cparasitic c=40f
+XWXN xn vss cparasitic c=40f
 
 * feedforward capacitors as in integrator1, on the output in slot 1 and at vcm in the x-hold phase
 XCFP cfp sn cap_cmim w=32.6u l=32.6u
 XCFN cfn sp cap_cmim w=32.6u l=32.6u
-XTFAP cfp cfsp amp1 amp1_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTFAN cfn cfsn amp1 amp1_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTFYP cfsp yp ff1 ff1_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTFYN cfsn yn ff1 ff1_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
-XTFVP cfp vcm x1h x1h_b vdd vss tgate wn=2u wp=4u l=0.3u
-XTFVN cfn vcm x1h x1h_b vdd vss tgate wn=2u wp=4u l=0.3u
+XTFAP cfp cfsp amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFAN cfn cfsn amp amp_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYP cfsp yp ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFYN cfsn yn ff ff_b vdd vss tgate wn=8u wp=16u l=0.3u ng=4
+XTFVP cfp vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
+XTFVN cfn vcm xh xh_b vdd vss tgate wn=2u wp=4u l=0.3u
 XWCFP cfp vss cparasitic c=20f
 XWCFN cfn vss cparasitic c=20f
 XWCFSP cfsp vss cparasitic c=10f
 XWCFSN cfsn vss cparasitic c=10f
 
 .include $ROOT/circuits/tgate.sp
-.include $ROOT/circuits/switch_driver.sp
-XDUT xp xn yp yn dut_vdd vss dut_refp dut_refn dut_vcm res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b lvfia1
+Vvss vss 0 0
+XDUT xp xn yp yn dut_vdd vss dut_refp dut_refn dut_vcm res res_b amp amp_b rst rst_b az az_b lvfia1
 
 .control
 set num_threads=1

@@ -3,13 +3,13 @@
 module modulator_model;
 
   localparam real PI = 3.141592653589793;
-  localparam integer NAMES = 41;
+  localparam integer NAMES = 42;
   // $dist_normal returns integers, so noise is drawn in millionths of its rms
   localparam integer NOISE_STEPS = 1000000;
 
   // parameters, in units of Vref where they are voltages
   real a1, a2, b;
-  real gain1_small, gain1_large, gain2_small, gain2_large, held_large;
+  real gain1_small, gain1_large, gain2_small, gain2_large, held_large, held2_large;
   real transfer1_0, transfer1_1, transfer1_2, transfer1_state, transfer1_cross;
   real transfer2_0, transfer2_1, transfer2_2, transfer2_state;
   real transfer2_late, transfer2_dac, transfer2_previous;
@@ -82,6 +82,7 @@ module modulator_model;
         "readout1_gain": begin readout1_gain = v; index = 38; end
         "readout1_offset": begin readout1_offset = v; index = 39; end
         "readout1_dac": begin readout1_dac = v; index = 40; end
+        "held2_large": begin held2_large = v; index = 41; end
         default: fail($sformatf("unknown parameter %0s", key));
       endcase
       if (given[index]) fail($sformatf("parameter %0s given twice", key));
@@ -134,6 +135,7 @@ module modulator_model;
       38: parameter_name = "readout1_gain";
       39: parameter_name = "readout1_offset";
       40: parameter_name = "readout1_dac";
+      41: parameter_name = "held2_large";
       default: parameter_name = "";
     endcase
   endfunction
@@ -147,14 +149,16 @@ module modulator_model;
     end
   endfunction
 
-  // leak a/A(y) at the held output y, none when both gains are 0 (infinite)
-  function automatic real leak(input real a, input real at_small, input real at_large, input real y);
+  // leak a/A(y) at the held output y, none when both gains are 0 (infinite); y_large is the
+  // held output of the large-signal point
+  function automatic real leak(input real a, input real at_small, input real at_large, input real y,
+                               input real y_large);
     real gain;
     begin
       if (at_small == 0.0 && at_large == 0.0) begin
         leak = 0.0;
       end else begin
-        gain = at_small + (at_large - at_small) * (y / held_large) * (y / held_large);
+        gain = at_small + (at_large - at_small) * (y / y_large) * (y / y_large);
         // The parabola through the two gain points turns negative well past
         // the larger one. Hold the gain at 1 there, as a clipped stage still
         // follows its input.
@@ -208,7 +212,7 @@ module modulator_model;
       if (!given[n]) fail($sformatf("missing parameter %0s", parameter_name(n)));
     if ((gain1_small == 0.0) != (gain1_large == 0.0) || (gain2_small == 0.0) != (gain2_large == 0.0))
       fail("a gain pair must be both 0 (infinite) or both finite");
-    if (held_large <= 0.0) fail("held_large must be positive");
+    if (held_large <= 0.0 || held2_large <= 0.0) fail("held_large and held2_large must be positive");
     if (samples < 1 || length < 1) fail("samples and length must be positive");
 
     // outputs
@@ -236,7 +240,7 @@ module modulator_model;
       r = 1.0 + reference_0 + reference_u * u + reference_d * d + reference_y * y1_last;
 
       s1 = u - r * ((1.0 - late) * d + late * d_last);
-      y1 = (1.0 - leak(a1, gain1_small, gain1_large, y1_last) + transfer1_state) * y1_last
+      y1 = (1.0 - leak(a1, gain1_small, gain1_large, y1_last, held_large) + transfer1_state) * y1_last
            + transfer(transfer1_0, transfer1_1, transfer1_2, transfer1_cross, s1, y1_last) * a1 * s1
            + offset1 + n1;
 
@@ -246,7 +250,7 @@ module modulator_model;
       y1_held = readout1_gain * y1 + readout1_offset + readout1_dac * d;
       s2_last = s2;
       s2 = y1_held - b * r * ((1.0 - transfer2_late) * d + transfer2_late * d_last) - b * transfer2_dac * d;
-      y2 = (1.0 - leak(a2, gain2_small, gain2_large, y2_last) + transfer2_state) * y2_last
+      y2 = (1.0 - leak(a2, gain2_small, gain2_large, y2_last, held2_large) + transfer2_state) * y2_last
            + transfer(transfer2_0, transfer2_1, transfer2_2, 0.0, s2, y2_last) * a2 * s2
            + transfer2_0 * transfer2_previous * a2 * s2_last + offset2 + n2;
 

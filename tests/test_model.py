@@ -51,7 +51,7 @@ def predicted_states(params, u, bits, y1, y2):
     s2 = y1_held - p["b"] * r * ((1.0 - late2) * d + late2 * d_last) - p["b"] * p["transfer2_dac"] * d
     s2_last = np.concatenate([[0.0], s2[:-1]])
     g2 = p["transfer2_0"] + p["transfer2_1"] * s2 + p["transfer2_2"] * s2 ** 2
-    p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"]) + p["transfer2_state"]
+    p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held2_large"]) + p["transfer2_state"]
     y2_next = p2 * y2_last + g2 * p["a2"] * s2 + p["transfer2_0"] * p["transfer2_previous"] * p["a2"] * s2_last + p["offset2"]
     return p["readout1_gain"] * y1_next + p["readout1_offset"] + p["readout1_dac"] * d, y2_next
 

@@ -13,7 +13,7 @@ SOURCE = Path(__file__).resolve().parent.parent / "model" / "modulator_model.sv"
 
 CIRCUIT = (
     "a1", "a2", "b",
-    "gain1_small", "gain1_large", "gain2_small", "gain2_large", "held_large",
+    "gain1_small", "gain1_large", "gain2_small", "gain2_large", "held_large", "held2_large",
     "transfer1_0", "transfer1_1", "transfer1_2", "transfer1_state", "transfer1_cross",
     "transfer2_0", "transfer2_1", "transfer2_2", "transfer2_state",
     "transfer2_late", "transfer2_dac", "transfer2_previous",
@@ -31,7 +31,7 @@ INTEGERS = ("seed", "length", "samples")
 IDEAL = {
     "a1": 0.2, "a2": 0.25, "b": 0.2,
     "gain1_small": 0.0, "gain1_large": 0.0, "gain2_small": 0.0, "gain2_large": 0.0,
-    "held_large": 1.0 / 3.0,
+    "held_large": 1.0 / 3.0, "held2_large": 0.25,
     "transfer1_0": 1.0, "transfer1_1": 0.0, "transfer1_2": 0.0,
     "transfer1_state": 0.0, "transfer1_cross": 0.0,
     "transfer2_0": 1.0, "transfer2_1": 0.0, "transfer2_2": 0.0, "transfer2_state": 0.0,

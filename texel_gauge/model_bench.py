@@ -1,6 +1,7 @@
 """Model SNDR at -3 dBFS and OSR 128, with parameters from block benches at the run's corner and rate."""
 
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,12 +30,16 @@ def lowest_over_seeds(parameters, folder, seeds=SEEDS):
     """
     folder = Path(folder)
     binary = model.compile_model(folder)
-    records = []
-    for seed in seeds:
+
+    # each seed is its own Icarus process, so the records run side by side
+    def record(seed):
         figures, result = model.sndr_run(
             {**parameters, "seed": seed}, folder / f"seed_{seed}", states=True, binary=binary
         )
-        records.append((figures.sndr_db, seed, figures, result))
+        return figures.sndr_db, seed, figures, result
+
+    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+        records = list(pool.map(record, seeds))
     _, seed, figures, result = min(records, key=lambda record: record[0])
     mean_db = statistics.fmean(record[0] for record in records)
     return figures, result, seed, mean_db

@@ -17,6 +17,8 @@ BOLTZMANN = 1.380649e-23
 # design values of the ratios, for fits run apart from a netlist
 A1, A2, B = 0.2, 0.25, 0.2
 HELD_LARGE_V = 0.2
+# the large point of lvfia2's gain bench, near the held y2 peak of a -3 dBFS record
+HELD2_LARGE_V = 0.15
 HELD_EXTREME_V = 0.31
 
 # time steps per slot of the gain and reference benches in the model's run, coarser than the
@@ -484,6 +486,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
             runner.start(BENCHES / "transfer.sp", "transfer_tight", transfer_settings(run, tolerance / 2))
     if "gain" in parts:
         runner.start(BENCHES / "gain.sp", "gain", {"slot_steps": GAIN_SLOT_STEPS})
+        runner.start(BENCHES / "gain2.sp", "gain2", {"slot_steps": GAIN_SLOT_STEPS})
     if "reference" in parts:
         runner.start(BENCHES / "reference.sp", "reference", reference_settings(run))
     if "comparator" in parts:
@@ -539,10 +542,20 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
             gain1_held_high_mv=high_mv,
             gain1_held_low_mv=low_mv,
         )
-    # lvfia2 has no gain bench of its own, so the model takes lvfia1's figures for it
-    if "gain1_small" in out:
-        out.update(gain2_small=out["gain1_small"], gain2_large=out["gain1_large"])
-        notes.append("gain2 not measured, lvfia1's figures taken for lvfia2")
+    if "gain" in parts:
+        figures = runner(BENCHES / "gain2.sp", "gain2", {"slot_steps": GAIN_SLOT_STEPS}, strict=False)
+        small_db, large_db, high_mv, low_mv = require(
+            figures, ["gain2_db", "gain2_large_db", "gain2_held_high_mv", "gain2_held_low_mv"], "gain2"
+        )
+        out.update(
+            gain2_small=10 ** (small_db / 20),
+            gain2_large=10 ** (large_db / 20),
+            held2_large=HELD2_LARGE_V / vref,
+            gain2_small_db=small_db,
+            gain2_large_db=large_db,
+            gain2_held_high_mv=high_mv,
+            gain2_held_low_mv=low_mv,
+        )
 
     # the transfer fit's state term holds the finite-gain leak that the model already takes
     # from the gain bench, so only the rest of it, the held-state kick through cff, is added

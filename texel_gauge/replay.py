@@ -50,7 +50,7 @@ def step(p, u, d, d_last, d_last2, y1_last, y1_last2, y2_last):
     s2 = second_step(y1, r, d, d_last)
     s2_last = second_step(y1_last, reference(y1_last2, d_last), d_last, d_last2)
     g2 = p["transfer2_0"] + p["transfer2_1"] * s2 + p["transfer2_2"] * s2**2
-    p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held_large"]) + p["transfer2_state"]
+    p2 = 1.0 - leak(p["a2"], p["gain2_small"], p["gain2_large"], y2_last, p["held2_large"]) + p["transfer2_state"]
     y2 = p2 * y2_last + g2 * p["a2"] * s2 + p["transfer2_0"] * p["transfer2_previous"] * p["a2"] * s2_last + p["offset2"]
     level = y2 + p["comparator_offset"] + 0.5 * p["comparator_memory"] * d
     return y1, y2, level
