@@ -8,7 +8,10 @@ followed it are findings 15 to 18. Findings 19 to 21 came from a review of the
 Model and Phase generator flow sections of the modulator architecture before
 they were built. Findings 22 to 27 came from a review of the model landing and
 of the feedforward capacitor that the Feedforward capacitor of the first
-integrator section of the modulator architecture adds. Each finding was worked
+integrator section of the modulator architecture adds, and findings 28 to 32
+from the same review, on the model's second integrator, the model against the
+transistors, the block benches' phases, the comparator's memory and the
+sources of the figures. Each finding was worked
 as a concrete case. The last column names the test or run that covers it now.
 
 .. list-table::
@@ -299,3 +302,75 @@ as a concrete case. The last column names the test or run that covers it now.
        so the spread is known to about that. The parameter benches start
        together in each model and dc run and are timed in the README.
      - ``tests/test_model_params.py``, README (Simulation budget)
+   * - 28
+     - The second integrator had no benches. The model took lvfia1's gain for
+       lvfia2, g2 = 1 and o2 = 0, and constant capacitor ratios, while the
+       whole circuit's loop fit read b at 0.189 to 0.197 and a2 0.65 to 1.3 %
+       above the model's.
+     - degrades model_sndr, agreement
+     - Benches of lvfia2's gain at a small and a held output
+       (``benches/gain2.sp``), of the second integrator's transfer
+       (``benches/transfer2.sp``, with its state, late, dac and previous-step
+       terms) and of its offset (``benches/offset2.sp``), all on the switch
+       driver. a1, a2, b and the capacitances of the noise estimate are read
+       from the netlists at the corner's MIM density
+       (``texel_gauge/capacitors.py``). The dac lines now open after the
+       integrating capacitors' switches, which took the second integrator's
+       late share from 1.6 % to 0.33 % and its dac charge from 1.27 % to
+       0.017 % of b at tt, 2 MHz.
+     - model and dc benches (CI), ``tests/test_capacitors.py``,
+       ``tests/test_model.py``
+   * - 29
+     - Driven with the transistors' own bits, the model's equations missed the
+       held y1 by 0.5 to 1.6 mV rms. The transfer bench read Ci1 instead of
+       the held output, and the late share read 1.5e-4 to 2.9e-4 there and
+       2.6e-3 to 1.04e-2 in the whole circuit, with the agreement row and the
+       SNDR row taking different values.
+     - degrades model_sndr, agreement
+     - The late share came from the dac switches opening before the
+       integrating capacitor's, so their charge reached Ci1 after Cs2 had
+       taken y1. They now open after it. The transfer bench fits g on the
+       charge that Ci1 keeps and the held y1 as a readout of it, which the
+       model applies before the second integrator, and both rows take the
+       late share from the transfer bench. The dc bench prints the replay
+       (``replay_y1_rms_mv``, ``replay_y1_max_mv``, ``replay_y2_rms_mv``,
+       ``replay_y2_max_mv``) and its loop fit with a state term
+       (``fit_m_state``).
+     - dc bench at 2 MHz (CI), ``tests/test_model.py``
+   * - 30
+     - The offset, gain, energy, transfer and reference benches drove lvfia1
+       from ideal complementary pulses, and the gain and energy benches used
+       X switches of their own at 0.13 um.
+     - rows judge another circuit
+     - Every parameter bench of the model (transfer, reference, and the
+       second integrator's transfer, offset and gain) takes its phases
+       through the switch driver from the shared clean phase lines of
+       ``benches/phases.inc``, as the stability bench does. The gain, energy
+       and offset benches of the locked rows were run on the driver with
+       integrator1's own gates, and all three rows stayed met, but that offset
+       bench costs four times more, and they stay on ideal pulses in
+       ``signoff/pending`` (``row_benches_on_switch_driver``).
+     - transfer and reference benches inside the model and dc benches (CI);
+       the rows' benches: open
+   * - 31
+     - In 256-sample runs every decision against the sign of the held y2
+       repeated the one before, at up to 3.9 mV, and the model had a fixed
+       comparator offset only.
+     - degrades agreement
+     - The comparator bench finds the flip point after a decision of +1 and of
+       -1, and the model carries their difference h. The nor latch loaded the
+       strongarm outputs by its state (h of -1.22 mV at ff_hot), so inverters
+       now feed a nand latch (h of 0.01 to 0.11 mV). The repeats in the whole
+       circuit came from the second integrator's dac switches opening while
+       the comparator decided, which the dac lines' new order removed.
+     - comparator bench inside the model bench (CI), ``tests/test_model.py``,
+       replay figure of the dc bench
+   * - 32
+     - The result tables said "met on the schematic" for figures from the
+       extracted core or the model, and no row named its source.
+     - specification requires a source per figure
+     - ``scripts/record_results.py`` adds a source column to every recorded
+       table, read from the netlist that each row's bench simulated (the
+       extracted layout where lvfia1 is drawn) or the model. Lines that no
+       longer held were removed.
+     - recorded tables in the datasheet
