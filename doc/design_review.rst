@@ -362,7 +362,10 @@ as a concrete case. The last column names the test or run that covers it now.
        strongarm outputs by its state (h of -1.22 mV at ff_hot), so inverters
        now feed a nand latch (h of 0.01 to 0.11 mV). The repeats in the whole
        circuit came from the second integrator's dac switches opening while
-       the comparator decided, which the dac lines' new order removed.
+       the comparator decided, a kick of y2 of about 7 mV per unit of D(n)
+       that the dac lines' new order cut to about 1 mV in a closed-loop
+       scratch run at tt, 2 MHz. The dc bench counts the decisions that the
+       held y2 does not explain (``replay_decisions_missed``).
      - comparator bench inside the model bench (CI), ``tests/test_model.py``,
        replay figure of the dc bench
    * - 32
