@@ -253,13 +253,15 @@ on 2 cores.
 
 ## Open items
 
-Four items stay open in `signoff/pending`. The offset of the extracted core has been judged
-at tt only, and its margin at ss_cold and ff_hot is not known. The model takes lvfia1's gain
-for lvfia2, a transfer of one and no offset for the second integrator, and constant capacitor
-ratios, because the second integrator has no benches of its own yet, and it carries no memory
-term of the comparator. At ff_hot, 250 kHz and an input common mode of 0.6 V the first integrator lost 2.6 %
-of the largest DAC step's charge before the feedforward capacitor was added (gain bench with
-two integrator1 instances, 2026-12-20), and that case has not been run again since.
+Three items stay open in `signoff/pending`. The offset of the extracted core has been judged
+at tt only, and its margin at ss_cold and ff_hot is not known. At ff_hot, 250 kHz and an
+input common mode of 0.6 V the first integrator lost 2.6 % of the largest DAC step's charge
+before the feedforward capacitor was added (gain bench with two integrator1 instances,
+2026-12-20), and that case has not been run again since. The gain, energy and offset benches
+of the locked rows still drive lvfia1 from ideal phase pulses. On the switch driver with
+integrator1's own gates the three rows stayed met in runs outside the configuration, but the
+offset bench cost about four times more a seed, which the two 30-seed offset rows cannot add
+within CI's time.
 
 ## Layout of the repository
 
