@@ -13,7 +13,7 @@ lvfia2 open-loop gain at the end of amplification
 .param slot={1/(16*fs)} edge=0.2n rline=200
 .param period={16*slot} first={16*slot} clear_end={8*slot}
 * the first integrator is absent, so its lines stay low
-.param lines1=0 lines2=1
+.param lines1=0 lines2=1 core2=1
 .param samples=2
 .param vin=0.5 step=10m held=0
 .param held_large=0.15

@@ -10,7 +10,7 @@ second integrator input-referred offset after auto-zero
 .param slot={1/(16*rate)} edge=0.2n rline=200
 .param period={16*slot} first={16*slot} clear_end={8*slot}
 * the first integrator is absent, so its lines stay low
-.param lines1=0 lines2=1
+.param lines1=0 lines2=1 core2=1
 
 * supplies and references as in the transfer bench
 vsup vdd_src 0 {vdd}

@@ -3,8 +3,9 @@
 * first amplification of either integrator and the second integrator's first reset) and
 * clear_end, and drives the node d. lines1 and lines2 are 1 where the bench holds the first
 * or the second integrator's switches and 0 where it holds none of them, which keeps those
-* lines low with no breakpoint. az2 always runs, because the first integrator's ff1 line comes
-* from it.
+* lines low with no breakpoint. core2 does the same for the lines of lvfia2 and the comparator
+* (res2, rst2, cmp), which a bench that loads y1 with cs2 alone does not need. az2 always runs,
+* because the first integrator's ff1 line comes from it.
 
 * phase lines in slot order, each from its own source through the line resistance
 vph_x1h s_x1h 0 pulse(0 {vdd*lines1} {lines1 > 0 ? 8*slot : 1} {edge} {edge} {8*slot-edge} {16*slot})
@@ -15,11 +16,11 @@ vph_rst1 s_rst1 0 pulse(0 {vdd*lines1} {lines1 > 0 ? 8*slot : 1} {edge} {edge} {
 vph_az1 s_az1 0 pulse(0 {vdd*lines1} {lines1 > 0 ? 9*slot : 1} {edge} {edge} {slot-edge} {16*slot})
 vph_x2h s_x2h 0 pulse(0 {vdd*lines2} {lines2 > 0 ? 0 : 1} {edge} {edge} {7*slot-edge} {16*slot})
 vph_tr2 s_tr2 0 pulse(0 {vdd*lines2} {lines2 > 0 ? 2*slot : 1} {edge} {edge} {5.5*slot-edge} {16*slot})
-vph_res2 s_res2 0 pulse(0 {vdd*lines2} {lines2 > 0 ? 14*slot : 1} {edge} {edge} {9.5*slot-edge} {16*slot})
+vph_res2 s_res2 0 pulse(0 {vdd*core2} {core2 > 0 ? 14*slot : 1} {edge} {edge} {9.5*slot-edge} {16*slot})
 vph_amp2 s_amp2 0 pulse(0 {vdd*lines2} {lines2 > 0 ? first+8*slot : 1} {edge} {edge} {6*slot-edge} {16*slot})
-vph_rst2 s_rst2 0 pulse(0 {vdd*lines2} {lines2 > 0 ? first : 1} {edge} {edge} {slot-edge} {16*slot})
+vph_rst2 s_rst2 0 pulse(0 {vdd*core2} {core2 > 0 ? first : 1} {edge} {edge} {slot-edge} {16*slot})
 vph_az2 s_az2 0 pulse(0 {vdd} {first+slot} {edge} {edge} {slot-edge} {16*slot})
-vph_cmp s_cmp 0 pulse(0 {vdd*lines2} {lines2 > 0 ? 14*slot : 1} {edge} {edge} {3*slot-edge} {16*slot})
+vph_cmp s_cmp 0 pulse(0 {vdd*core2} {core2 > 0 ? 14*slot : 1} {edge} {edge} {3*slot-edge} {16*slot})
 vph_clr s_clr 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+edge} 0)
 rph_x1h s_x1h ph_x1h {rline}
 rph_tr1 s_tr1 ph_tr1 {rline}

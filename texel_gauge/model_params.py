@@ -25,6 +25,8 @@ HELD_EXTREME_V = 0.31
 # decks' own, which the locked gain row keeps
 GAIN_SLOT_STEPS = 75
 REFERENCE_SLOT_STEPS = 20
+# lvfia2's gain bench at 20 steps moved its gain by 0.08 dB against 75 at tt, 2 MHz, for half its cost
+GAIN2_SLOT_STEPS = 20
 
 # comparator noise, hand figures of the strongarm's pmos input stage: about 8 fF on each
 # integration node, gm/id near 12 /V, and integration ends about 0.35 V up, where the
@@ -486,7 +488,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
             runner.start(BENCHES / "transfer.sp", "transfer_tight", transfer_settings(run, tolerance / 2))
     if "gain" in parts:
         runner.start(BENCHES / "gain.sp", "gain", {"slot_steps": GAIN_SLOT_STEPS})
-        runner.start(BENCHES / "gain2.sp", "gain2", {"slot_steps": GAIN_SLOT_STEPS})
+        runner.start(BENCHES / "gain2.sp", "gain2", {"slot_steps": GAIN2_SLOT_STEPS})
     if "reference" in parts:
         runner.start(BENCHES / "reference.sp", "reference", reference_settings(run))
     if "comparator" in parts:
@@ -543,7 +545,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
             gain1_held_low_mv=low_mv,
         )
     if "gain" in parts:
-        figures = runner(BENCHES / "gain2.sp", "gain2", {"slot_steps": GAIN_SLOT_STEPS}, strict=False)
+        figures = runner(BENCHES / "gain2.sp", "gain2", {"slot_steps": GAIN2_SLOT_STEPS}, strict=False)
         small_db, large_db, high_mv, low_mv = require(
             figures, ["gain2_db", "gain2_large_db", "gain2_held_high_mv", "gain2_held_low_mv"], "gain2"
         )
