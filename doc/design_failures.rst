@@ -959,8 +959,6 @@ on a loaded machine and 6 more were stopped before they could, and those 14
 ran again outside signoff from the same decks). The row is met. The sigma at
 250 kHz rose from 0.083 to 0.112 mV; the driver's devices now draw mismatch
 as well, which was not separated.
-phases.inc takes the name first for the delay of the first amplification, so
-the bench's starting sign of d is now the parameter dfirst.
 
 Benches on the switch driver cost three times the CPU
 -----------------------------------------------------
@@ -974,4 +972,11 @@ mean -0.021 mV, sigma 0.203 mV). On a machine loaded about 2.5 times over,
 the extracted gain run at tt, 250 kHz passed signoff's 30-minute limit with
 6.5 CPU-minutes spent. The clean-clone CI run was already at 110 of its 120
 minutes, so the two offset rows of 30 seeds alone would add some 400
-CPU-minutes to it.
+CPU-minutes to it. With a step limit of a fiftieth of a slot in place of a
+hundred-and-fiftieth the offset bench took 111 s against 185 s for one rate
+with nominal devices at tt, 2 MHz and read within 1.1 uV (runs outside signoff,
+schematic, 2026-12-21), still about three times its old cost. The decks of
+the gain, energy and offset rows were therefore kept on ideal pulses, and the
+item stays open in ``signoff/pending``. The model's parameter benches, which
+every model and dc run repeats, did move to the driver, with the lines of an
+integrator that a bench lacks held low.
