@@ -176,7 +176,11 @@ benches of the extracted lvfia1 in the same run.
 Each table was judged by ``signoff run`` in the run named in its first line.
 The status column is signoff's own wording, in which a bench that
 also holds schematic blocks reads as met on the schematic even where lvfia1 is
-its extracted layout.
+its extracted layout. The source column is the project's own, read by
+``scripts/record_results.py`` from the netlist that each row's bench simulated:
+the extracted layout where that netlist holds the drawn lvfia1, the schematic
+where it does not, the model for the model's rows, and the gate or routed
+netlist of the phase generator for its rows.
 
 .. include:: results/table_modulator.rst
 

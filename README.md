@@ -35,21 +35,33 @@ each corner, and the plots. Rows not yet met, and every part not yet built, are 
 
 The dc bench fits the held outputs of each run against its own bitstream (samples 32 to 255)
 to y1(n) - y1(n-1) = a1 (u - (1 - m) D(n) - m D(n-1)) and y2(n) - y2(n-1) = a2 (y1(n) - b D(n)),
-each with a constant term. In the CI run of 2026-12-21 at 442c2ef (256 samples a run):
+each with a constant term, and once more with a term in y1(n-1) (`fit_m_state`). In the CI run
+of 2026-12-21 at cc5976e (256 samples a run):
 
-| Coefficient | Loop equation | 2 MHz, every corner and input | 250 kHz, tt |
+| Coefficient | Loop equation | 2 MHz, every corner and input | 250 kHz, tt, dcin ±0.6 |
 |---|---|---|---|
-| a1, from the input (dcin ±0.6) | 0.2 | 0.199 to 0.199 | 0.201 to 0.201 |
-| a1, from the DAC | 0.2 | 0.199 to 0.200 | 0.201 to 0.201 |
-| m, late share of the DAC step | 0 | 0.0026 to 0.0032 | 0.0089 to 0.0104 |
-| a2 | 0.25 | 0.252 to 0.257 | 0.253 to 0.258 |
-| b | 0.2 | 0.191 to 0.197 | 0.189 to 0.194 |
-| rms left over, y1 and y2 | | 0.18 and 0.32 mV or less | 0.30 and 0.38 mV or less |
+| a1, from the input (dcin ±0.6) | 0.2 | 0.1992 to 0.1993 | 0.2008 to 0.2008 |
+| a1, from the DAC | 0.2 | 0.1985 to 0.1994 | 0.2007 to 0.2007 |
+| m, late share of the DAC step | 0 | 0.0001 to 0.0014 | 0.0082 to 0.0082 |
+| m with a term in y1(n-1) | 0 | -0.0023 to 0.0012 | 0.0098 to 0.0098 |
+| a2 | 0.25 | 0.249 to 0.250 | 0.250 to 0.250 |
+| b | 0.2 | 0.199 to 0.200 | 0.198 to 0.198 |
+| rms left over, y1 and y2 | | 0.20 and 0.11 mV or less | 0.29 and 0.12 mV or less |
 
-The late share m that the dc bench fits is its own input to the model for the agreement row.
-The model bench takes m from the transfer bench of integrator1 alone, which reads 1.5e-4 to
-2.9e-4 in the same run, because a short whole-circuit run for it, as the Model section of the
-modulator architecture has it, would double the cost of each model run.
+Before the DAC switches were made to open after the integrating capacitors' switches, the same
+fit read m at 0.0026 to 0.0032 (2 MHz) and 0.0089 to 0.0104 (250 kHz), a2 at 0.252 to 0.258 and
+b at 0.189 to 0.197 (CI run of 2026-12-21 at 442c2ef). Both the SNDR row and the agreement row
+now take m from the transfer bench of the first integrator, which reads -1.6e-4 to 2.3e-4 at
+2 MHz and 7.8e-4 to 1.2e-3 at 250 kHz. At 250 kHz the whole circuit still carries a memory that
+spans two samples (a term in D(n-2) takes most of the fit's residue) and reads as a late share
+of about 0.8 %. Its cause is not found, and the agreement row, which the specification sets at
+2 MHz, does not see it.
+
+The dc bench also drives the model's equations with the run's own bits, input and held states,
+one sample at a time (the replay). At 2 MHz they miss the held y1 by 0.04 to 0.26 mV rms (at most
+0.38 mV) and the held y2 by 0.04 to 0.08 mV rms, against 0.5 to 1.6 mV for y1 before the model
+took the second integrator's benches, the readout of the held y1 and the new order of the DAC
+switches. The model and the replay run at 2 MHz only, where the agreement row is judged.
 
 The held y1 peak at ±0.6 FS (up to 284 mV) is above the 192 mV of the noiseless loop equation
 started from rest. In the loop equation itself, a first decision taken the other way at
@@ -198,8 +210,8 @@ and the time step is limited to a tenth of a clk period. A pulse source on a res
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The extracted lvfia1
 (53 transistors as Magic sees them, with every finger and dummy apart, and 305 wiring
-capacitors) costs 7.0 to 7.7 s of CPU per sample at 2 MHz and 8.9 to 9.0 s at 250 kHz in the
-CI run below.
+capacitors) costs 7.7 to 8.1 s of CPU per sample at 2 MHz and 9.2 s at 250 kHz in the CI run
+below.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
 in the others, tt, 2 MHz, dcin +0.3). After each edge the step is set by the charge error of
@@ -214,42 +226,35 @@ stays within 0.02 % FS of it, but the held peaks follow the path (242 to 308 mV 
 2 MHz, dcin +0.6, read in the middle of slot 7 before the held reads moved).
 
 The dc rows run the specification's test, 256 samples after en with the first 32 discarded.
-A first CI run of 2026-12-20 with that record and the drawn core took 108 minutes, and its
-landing run 120 minutes, before the model and the flow were added, so the record was cut to
-160 samples for a while. It is back at 256. The cost was cut elsewhere. The marker source of
-the dc and start-up benches has 50 ps edges that end on each clk edge, which took 16 to 19 %
-of the time points off 32-sample runs with the same bits (runs outside signoff, 2026-12-20 and
-2026-12-21). The model's parameter run takes the gain bench at 75 and the reference bench at 20
-time steps per slot (the gain moved by at most 0.08 dB at ff_hot and tt, 250 kHz, in runs
-outside signoff on 2026-12-21) and the offset bench at its own rate only. The gain bench of the locked row keeps its
-150 steps.
+The marker source of the dc and start-up benches has 50 ps edges that end on each clk edge,
+which took 16 to 19 % of the time points off 32-sample runs with the same bits (runs outside
+signoff, 2026-12-20 and 2026-12-21). The dc runs at 2 MHz also run every parameter bench of the
+model for the agreement row and the replay, and the 250 kHz runs, which no agreement row reads,
+do not. Every parameter bench now takes its phases through the switch driver, and each holds
+the lines of an integrator that it lacks low, with no breakpoint. The model's run takes the gain
+bench at 75, lvfia2's gain bench and the reference bench at 20 time steps per slot and the
+offset benches at their own rate only. The gain bench of the locked row keeps its 150 steps.
 
-| Figure, CI run of 2026-12-21 at 442c2ef on a clean clone, 8 cores | Value |
+| Figure, CI run of 2026-12-21 at cc5976e on a clean clone, 8 cores | Value |
 |---|---|
-| one 256-sample dc run on the extracted core, transient only, CPU time | 1797 to 1960 s at 2 MHz, 2285 to 2301 s at 250 kHz |
-| time points per clk period, Newton iterations per point | 48.0 to 57.1, 2.64 to 2.76 |
-| parameter benches of one model or dc run, CPU time (mean of the six model runs) | 258 s (transfer 82, offset 78, gain 45, reference 44, comparator 8, noise 1) |
-| one start-up run (10 samples after 16 us of reset), CPU time | 191 to 213 s |
-| whole `.ci/run`, wall time | 110 minutes (6571 s) |
-| whole `.ci/run`, CPU time (user and system, every process) | 738 minutes (732.5 user, 5.4 system) |
-| projected wall time on 2 cores | about 369 minutes, above CI's 120-minute limit |
+| one 256-sample dc run on the extracted core, transient only, CPU time | 1976 to 2072 s at 2 MHz, 2344 to 2363 s at 250 kHz |
+| time points per clk period, Newton iterations per point (2 MHz) | 48.2 to 49.6, 2.69 to 2.78 |
+| parameter benches of one model run, CPU time (range of the six) | 680 to 740 s: transfer 195 to 213, reference 97 to 111, lvfia2's gain 98 to 121, second transfer 90 to 102, offset 70 to 87, gain 40 to 52, second offset 38 to 48, comparator 22 to 27 |
+| whole `.ci/run`, wall time | WALL |
+| whole `.ci/run`, CPU time (user and system, every process) | CPU |
 
-In that run the signoff stage of the modulator took 79 minutes for its rows and 15 minutes for
-its planted faults, and the planted model fault re-ran the model bench one corner at a time
-with two simulations side by side. The parameter benches of the model ran one after the other
-in each model and dc run. Since that run they are started together, one ngspice process each,
-with only the noise replica waiting for the transfer bench's bias. That change was checked
-with the tests, with one model bench run outside signoff at ff_hot, 250 kHz on the schematic
-(the same SNDR as before to the last digit, 1 minute 45 seconds of wall time for 254 s of CPU),
-with one 32-sample dc run at tt, 2 MHz, and with the planted faults of `signoff/modulator.toml`
-on a clean clone, where the model fault's six runs took about 7.5 minutes against 10.5. That
-check was stopped before its clean dc runs ended, and the whole `.ci/run` has not been
-repeated with the change.
+The parameter benches cost 2.7 times the 258 s of the CI run at 442c2ef, because the switch
+driver (98 transistors) now drives every one of them, the transfer bench carries Cs2 and its
+switches on y1 and reads both the held y1 and Ci1, and the second integrator has three benches
+of its own. In that run the three configurations ran side by side from the start, and the
+modulator's first eight dc runs shared the cores with the drawn core's thirty offset seeds.
+Since then `.ci/run` starts the other two configurations only once the modulator's rows are
+judged, beside its planted faults, whose model fault runs one corner at a time and leaves cores
+idle. That change came after the run and was checked only with a stand-in for signoff.
 
 The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes that CI aims
 at and close to CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would not
-finish within that limit. The projection divides the CPU time above by two and is not a run
-on 2 cores.
+finish within that limit.
 
 ## Open items
 
