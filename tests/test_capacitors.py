@@ -64,3 +64,12 @@ def test_missing_capacitor_or_cell_fails(tmp_path):
     empty.write_text(".subckt integrator2 a b\n.ends integrator2\n")
     with pytest.raises(MeasurementError):
         capacitors.loop_capacitors(header, leaf_netlist(tmp_path), integrator2=empty)
+
+
+def test_cff_is_read_from_its_top_plate(tmp_path):
+    # a cff hung from its own side's plate still reads, so a model run of that circuit can fail
+    text = (ROOT / "circuits" / "integrator1.sp").read_text()
+    changed = tmp_path / "integrator1.sp"
+    changed.write_text(text.replace("XCFP cfp sn cap_cmim", "XCFP cfp sp cap_cmim"))
+    loop = capacitors.loop_capacitors(write_header(tmp_path, "cap_typ"), leaf_netlist(tmp_path), integrator1=changed)
+    assert loop["cff"] == pytest.approx(1.5e-15 * 32.6**2 + 40e-18 * 4 * 32.6, rel=1e-12)

@@ -13,11 +13,12 @@ CMIM_SIDEWALL_F_PER_UM = 40e-18
 INTEGRATOR1 = ROOT / "circuits" / "integrator1.sp"
 INTEGRATOR2 = ROOT / "circuits" / "integrator2.sp"
 
-# plates of each capacitor, as the integrators and amplifiers name them on side p
+# plates of each capacitor, as the integrators and amplifiers name them on side p; cff is
+# read from its top plate alone, because the model takes no ratio from it
 PLATES = {
     "cs1": ("integrator1", "xp", "sp"),
     "ci1": ("integrator1", "cxp", "cyp"),
-    "cff": ("integrator1", "cfp", "sn"),
+    "cff": ("integrator1", "cfp", None),
     "cs2": ("integrator2", "xp", "sp"),
     "ci2": ("integrator2", "cxp", "cyp"),
     "cd2": ("integrator2", "xp", "dacp"),
@@ -103,10 +104,10 @@ def area_density(header):
 
 
 def capacitance(instances, plus, minus, density):
-    """Sum of the cmim capacitors between two nets, in farads."""
+    """Sum of the cmim capacitors between two nets, in farads, or on plus alone if minus is None."""
     total = 0.0
     for first, second, width, length in instances:
-        if {first, second} == {plus, minus}:
+        if {first, second} == {plus, minus} or (minus is None and plus in (first, second)):
             total += density * width * length + CMIM_SIDEWALL_F_PER_UM * 2 * (width + length)
     if total == 0.0:
         raise MeasurementError(f"no cmim capacitor between {plus} and {minus}")
