@@ -101,7 +101,7 @@ and the largest difference between partners. `signoff/modulator.toml` and
 the integrators and the modulator core themselves, because a listed parent would bring its
 children's schematics with it.
 
-In the CI run of 2026-12-21 at 442c2ef `signoff/lvfia.toml` read:
+In the CI run of 2026-12-21 at cc5976e `signoff/lvfia.toml` read:
 
 | Row or check | Limit | Worst | Where |
 |---|---|---|---|
@@ -154,10 +154,10 @@ moved into Ci1 by the smallest and the largest DAC step, relative to its ideal v
 | ff_hot, 2 MHz | 1.0002 | 0.9992 | 1.0000 | 0.9981 |
 
 Since the core was drawn, `signoff/crossed.toml` simulates the extracted lvfia1. In the CI run
-of 2026-12-21 at 442c2ef, with the feedforward capacitor beside lvfia1 in the gain bench, its
+of 2026-12-21 at cc5976e, with the feedforward capacitor beside lvfia1 in the gain bench, its
 lowest gain was 47.07 dB and its lowest large-signal gain 46.54 dB (ff_low_hot, 250 kHz), the
-energy ratio 0.968 to 0.999, the overshoot 0 % and the decision time at most 1.60 ns
-(fs_low_hot). The table above predates the feedforward capacitor. No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
+energy ratio 0.968 to 0.999, the overshoot 0 % and the decision time of the comparator with
+its nand latch at most 1.52 ns (fs_low_hot). The table above predates the feedforward capacitor. No block stopped working and no row was missed at a crossing. The first cut's gain was lowest
 at ff_low_hot (41.1 dB) and ss_high_cold (41.9 dB), within 2 dB of the row, and the input pair
 of lvfia1 was resized for it, so CI holds the gain, the large-signal gain and the overshoot at
 those two crossings, and the energy ratio and the decision time at all eight
@@ -240,8 +240,8 @@ offset benches at their own rate only. The gain bench of the locked row keeps it
 | one 256-sample dc run on the extracted core, transient only, CPU time | 1976 to 2072 s at 2 MHz, 2344 to 2363 s at 250 kHz |
 | time points per clk period, Newton iterations per point (2 MHz) | 48.2 to 49.6, 2.69 to 2.78 |
 | parameter benches of one model run, CPU time (range of the six) | 680 to 740 s: transfer 195 to 213, reference 97 to 111, lvfia2's gain 98 to 121, second transfer 90 to 102, offset 70 to 87, gain 40 to 52, second offset 38 to 48, comparator 22 to 27 |
-| whole `.ci/run`, wall time | WALL |
-| whole `.ci/run`, CPU time (user and system, every process) | CPU |
+| whole `.ci/run`, wall time | 115 minutes (6917 s) |
+| whole `.ci/run`, CPU time (user and system, every process) | 869 minutes (863.6 user, 5.6 system) |
 
 The parameter benches cost 2.7 times the 258 s of the CI run at 442c2ef, because the switch
 driver (98 transistors) now drives every one of them, the transfer bench carries Cs2 and its
