@@ -980,3 +980,14 @@ the gain, energy and offset rows were therefore kept on ideal pulses, and the
 item stays open in ``signoff/pending``. The model's parameter benches, which
 every model and dc run repeats, did move to the driver, with the lines of an
 integrator that a bench lacks held low.
+
+Capacitor reading stopped the planted model fault
+-------------------------------------------------
+
+The first reading of the capacitors looked for Cff between its top plate and
+the other side's Cs1 plate. The planted model fault hangs Cff from its own
+side's plate, so in the CI run at cc5976e every model run of the patched copy
+stopped with "no cmim capacitor between cfp and sn", and signoff counted the
+fault as not caught, because the row gave no value instead of failing. Cff
+enters no ratio of the model, so it is now read from its top plate alone, and
+a test reads it with the fault's wiring.
