@@ -252,6 +252,15 @@ Since then `.ci/run` starts the other two configurations only once the modulator
 judged, beside its planted faults, whose model fault runs one corner at a time and leaves cores
 idle. That change came after the run and was checked only with a stand-in for signoff.
 
+That run ended with SIGNOFF FAIL for the modulator, although all 22 of its rows passed and the
+other two configurations and the 199 tests passed. The planted model fault (Cff hung from its
+own side's plate) stopped every model run of the patched copy, because the capacitors were read
+with Cff between its top plate and the other side's plate, so signoff counted the fault as not
+caught. Cff is now read from its top plate alone. Outside signoff, on the patched copy at that
+commit, the model bench read 44.99 dB at ff_hot, 250 kHz and 81.24 dB at tt, 2 MHz (lowest of
+eight seeds, schematic), so model_sndr fails at ff_hot, 250 kHz as the fault asks. The whole
+`.ci/run` was not repeated after that change.
+
 The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes that CI aims
 at and close to CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would not
 finish within that limit.
