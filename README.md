@@ -253,7 +253,7 @@ judged, beside its planted faults, whose model fault runs one corner at a time a
 idle. That change came after the run and was checked only with a stand-in for signoff.
 
 That run ended with SIGNOFF FAIL for the modulator, although all 22 of its rows passed and the
-other two configurations and the 199 tests passed. The planted model fault (Cff hung from its
+other two configurations and the 198 tests passed. The planted model fault (Cff hung from its
 own side's plate) stopped every model run of the patched copy, because the capacitors were read
 with Cff between its top plate and the other side's plate, so signoff counted the fault as not
 caught. Cff is now read from its top plate alone. Outside signoff, on the patched copy at that
