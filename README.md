@@ -258,8 +258,11 @@ own side's plate) stopped every model run of the patched copy, because the capac
 with Cff between its top plate and the other side's plate, so signoff counted the fault as not
 caught. Cff is now read from its top plate alone. Outside signoff, on the patched copy at that
 commit, the model bench read 44.99 dB at ff_hot, 250 kHz and 81.24 dB at tt, 2 MHz (lowest of
-eight seeds, schematic), so model_sndr fails at ff_hot, 250 kHz as the fault asks. The whole
-`.ci/run` was not repeated after that change.
+eight seeds, schematic), and `signoff sim signoff/modulator.toml model --corner ff_hot` on the
+patched copy with the drawn core read 45.95 dB at 250 kHz and 65.28 dB at 2 MHz, so model_sndr
+fails there as the fault asks. Unpatched, `signoff sim ... model --corner tt` after the change
+read the same 82.00 and 83.17 dB as the CI run. The whole `.ci/run` was not repeated after that
+change.
 
 The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes that CI aims
 at and close to CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would not
