@@ -503,3 +503,21 @@ def test_transfer_part_leaves_the_second_integrator_alone(tmp_path, monkeypatch)
     out, notes = model_params.measure(run, parts=("transfer",), vref=VREF)
     assert not any(key.startswith(("transfer2", "offset2")) for key in out)
     assert not any("transfer2" in note or "offset2" in note for note in notes)
+
+
+def test_amplifier_gain_reads_both_benches_and_fails_on_a_missing_figure():
+    figures = {"gain_db": 50.0, "gain_large_db": 49.0, "held_high_mv": 200.0, "held_low_mv": -200.0,
+               "gain2_db": 52.0, "gain2_large_db": 51.0, "gain2_held_high_mv": 150.0, "gain2_held_low_mv": -150.0}
+
+    def runner(deck, name, params=None, strict=True):
+        return figures
+
+    first = model_params.amplifier_gain(runner, "gain.sp", "gain", "", 75, "gain1", "held_large", 0.2, VREF)
+    second = model_params.amplifier_gain(runner, "gain2.sp", "gain2", "gain2_", 20, "gain2", "held2_large", 0.15, VREF)
+    assert first["gain1_small"] == pytest.approx(10 ** 2.5)
+    assert first["held_large"] == pytest.approx(0.2 / VREF)
+    assert second["gain2_large"] == pytest.approx(10 ** (51 / 20))
+    assert second["held2_large"] == pytest.approx(0.15 / VREF)
+    del figures["gain2_large_db"]
+    with pytest.raises(MeasurementError):
+        model_params.amplifier_gain(runner, "gain2.sp", "gain2", "gain2_", 20, "gain2", "held2_large", 0.15, VREF)

@@ -25,7 +25,8 @@ HELD_EXTREME_V = 0.31
 # decks' own, which the locked gain row keeps
 GAIN_SLOT_STEPS = 75
 REFERENCE_SLOT_STEPS = 20
-# lvfia2's gain bench at 20 steps moved its gain by 0.08 dB against 75 at tt, 2 MHz, for half its cost
+# lvfia2's gain bench at 20 steps moved its gain by 0.08 dB against 75 at tt, 2 MHz, for half
+# its cost (runs outside signoff, schematic, 2026-12-21)
 GAIN2_SLOT_STEPS = 20
 
 # comparator noise, hand figures of the strongarm's pmos input stage: about 8 fF on each
@@ -67,9 +68,9 @@ def dac_states(dp, dn, vdd):
 def fit_transfer(held_start, held, inputs, references, d, vref, a1=A1, skip=1):
     """Charge into ci1 per sample against the step and the held state, with late dac charge apart.
 
-    held are the differential y1 after each sample, read where cs2 keeps it, inputs the
-    differential input each sample took, references the differential reference at the end of its dac slots and d
-    its dac state. In units of a1 vref the charge of sample n is fitted as
+    held are the differential ci1 voltages after each sample, kept after its switches open,
+    inputs the differential input each sample took, references the differential reference at
+    the end of its dac slots and d its dac state. In units of a1 vref the charge of sample n is fitted as
 
         q(n) = c + k1 s + k2 s^2 + k3 s^3 + e y(n-1) + x s y(n-1)
                + late_term (d(n-1) - d(n)) + dac_term d(n)
@@ -303,6 +304,25 @@ def fit_readout(held, kept, d, vref, skip=1):
     }
 
 
+def amplifier_gain(runner, deck, name, prefix, slot_steps, stage, held_name, held_v, vref):
+    """An amplifier's gain at a small and at a held output, from its gain bench.
+
+    The lvfia1 bench prints gain_db and held_high_mv, the lvfia2 bench the same under gain2_.
+    """
+    figures = runner(BENCHES / deck, name, {"slot_steps": slot_steps}, strict=False)
+    printed = [f"{prefix or 'gain_'}db", f"{prefix or 'gain_'}large_db", f"{prefix}held_high_mv", f"{prefix}held_low_mv"]
+    small_db, large_db, high_mv, low_mv = require(figures, printed, name)
+    return {
+        f"{stage}_small": 10 ** (small_db / 20),
+        f"{stage}_large": 10 ** (large_db / 20),
+        held_name: held_v / vref,
+        f"{stage}_small_db": small_db,
+        f"{stage}_large_db": large_db,
+        f"{stage}_held_high_mv": high_mv,
+        f"{stage}_held_low_mv": low_mv,
+    }
+
+
 def transfer(runner, vref, tolerance, name="transfer", a1=A1):
     """The transfer fit of the charge that ci1 keeps, and the readout of the held y1 from it.
 
@@ -515,7 +535,7 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
                 out[f"transfer1_{key}"] = value
         out["late"] = fit["late"] if late is None else late
         if late is None:
-            notes.append("late taken from the transfer fit, not from a dc run")
+            notes.append("late taken from the transfer fit, for the SNDR row and the agreement row alike")
 
         # the bench must resolve a spread of 4e-5, which a rerun at half the tolerance confirms
         if tolerance_check:
@@ -531,33 +551,8 @@ def _measure(runner, run, late, parts, vref, tolerance, tolerance_check):
             out["transfer1_tolerance_charge_move"] = abs(tight["charge"] - fit["charge"])
 
     if "gain" in parts:
-        figures = runner(BENCHES / "gain.sp", "gain", {"slot_steps": GAIN_SLOT_STEPS}, strict=False)
-        small_db, large_db, high_mv, low_mv = require(
-            figures, ["gain_db", "gain_large_db", "held_high_mv", "held_low_mv"], "gain"
-        )
-        out.update(
-            gain1_small=10 ** (small_db / 20),
-            gain1_large=10 ** (large_db / 20),
-            held_large=HELD_LARGE_V / vref,
-            gain1_small_db=small_db,
-            gain1_large_db=large_db,
-            gain1_held_high_mv=high_mv,
-            gain1_held_low_mv=low_mv,
-        )
-    if "gain" in parts:
-        figures = runner(BENCHES / "gain2.sp", "gain2", {"slot_steps": GAIN2_SLOT_STEPS}, strict=False)
-        small_db, large_db, high_mv, low_mv = require(
-            figures, ["gain2_db", "gain2_large_db", "gain2_held_high_mv", "gain2_held_low_mv"], "gain2"
-        )
-        out.update(
-            gain2_small=10 ** (small_db / 20),
-            gain2_large=10 ** (large_db / 20),
-            held2_large=HELD2_LARGE_V / vref,
-            gain2_small_db=small_db,
-            gain2_large_db=large_db,
-            gain2_held_high_mv=high_mv,
-            gain2_held_low_mv=low_mv,
-        )
+        out.update(amplifier_gain(runner, "gain.sp", "gain", "", GAIN_SLOT_STEPS, "gain1", "held_large", HELD_LARGE_V, vref))
+        out.update(amplifier_gain(runner, "gain2.sp", "gain2", "gain2_", GAIN2_SLOT_STEPS, "gain2", "held2_large", HELD2_LARGE_V, vref))
 
     # the transfer fit's state term holds the finite-gain leak that the model already takes
     # from the gain bench, so only the rest of it, the held-state kick through cff, is added
