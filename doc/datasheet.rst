@@ -210,8 +210,10 @@ once per sample:
    g1(s, y) = t0 + t1 s + t2 s^2 + x y,  g2(s) = t0 + t1 s + t2 s^2,  r = 1 + r0 + ru u(n) + rd D(n) + ry y1(n-1)
 
 Its parameters come from benches run at the same corner and rate, on the
-extracted lvfia1, and every block bench drives its switches through the
-switch driver from clean phase lines.
+extracted lvfia1. Every block bench but lvfia1's gain and offset benches
+drives its switches through the switch driver from clean phase lines. Those
+two, which are also the decks of the locked rows, still take ideal phase
+pulses (see the open items in the README).
 
 .. list-table::
    :header-rows: 1

@@ -230,8 +230,9 @@ The marker source of the dc and start-up benches has 50 ps edges that end on eac
 which took 16 to 19 % of the time points off 32-sample runs with the same bits (runs outside
 signoff, 2026-12-20 and 2026-12-21). The dc runs at 2 MHz also run every parameter bench of the
 model for the agreement row and the replay, and the 250 kHz runs, which no agreement row reads,
-do not. Every parameter bench now takes its phases through the switch driver, and each holds
-the lines of an integrator that it lacks low, with no breakpoint. The model's run takes the gain
+do not. Every parameter bench but lvfia1's gain and offset benches, which are also the decks
+of the locked rows, now takes its phases through the switch driver, and each holds the lines of
+an integrator that it lacks low, with no breakpoint. The model's run takes the gain
 bench at 75, lvfia2's gain bench and the reference bench at 20 time steps per slot and the
 offset benches at their own rate only. The gain bench of the locked row keeps its 150 steps.
 
