@@ -37,6 +37,9 @@ rfs vdd fs_sel 1k
 xdut vdd 0 clk en fs_sel inp inn refp refn bit modulator
 xbitload bit 0 cparasitic c=10f
 
+* reltol 1e-3 and chgtol 3e-14 as in the dc bench: against reltol 1e-4 the figure moved from
+* 34.42 to 34.60 uW at tt and the run from 16.2 to 5.2 minutes of one idle core (2026-12-21)
+.option reltol=1e-3 chgtol=3e-14
 .save i(vsup) i(vrefp) i(vrefn)
 .tran {tclk/40} {tto} 0 {tclk/40}
 

@@ -66,6 +66,8 @@ xdecide tp tn dt dt_b vdd 0 xcore.cmp xcore.cmp_b xcore.clr xcore.clr_b comparat
 + v(xcore.xint1.xamp.pgate_p) v(xcore.xint1.xamp.ngate_p) v(xcore.xint1.xamp.pgate_n) v(xcore.xint1.xamp.ngate_n)
 + v(xcore.xint2.xamp.pgate_p) v(xcore.xint2.xamp.ngate_p) v(xcore.xint2.xamp.pgate_n) v(xcore.xint2.xamp.ngate_n)
 + v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n) v(xdecide.outa) v(xdecide.outb)
+* logic event breakpoints merged with the clk marks, as in the dc bench
+.option minbreak=25p
 .tran {tclk/5} {tstop} 0 {tclk/5}
 
 .control
