@@ -991,3 +991,83 @@ stopped with "no cmim capacitor between cfp and sn", and signoff counted the
 fault as not caught, because the row gave no value instead of failing. Cff
 enters no ratio of the model, so it is now read from its top plate alone, and
 a test reads it with the fault's wiring.
+
+Gain bench kept the previous step in its auto-zero
+--------------------------------------------------
+
+The 79 dB read at ss_cold, 2 MHz on the switch driver was not gain. That deck
+applied its 10 mV step in every sample as a pulse on the input line whose edge
+fell on the amp1 phase-line edge, and the driver holds amp1 about 1 ns past
+that edge, so the step's return threw x by about 30 mV differential as Ci1
+opened. The x-hold gates had not settled that kick when az1 ended, so the
+auto-zero capacitors kept a charge of the step's sign (7.8 uV on the pmos gate
+pair and 10.3 uV on the nmos pair before the measured sample), which cancelled
+about 7 of the 13 uV of dx in the measured sample (80.62 dB, dx 0.74 uV, on the
+current ``phases.inc``, schematic). Taken through integrator1's dn1 gates in
+every sample, the step still kept a smaller memory through the tr1 and az1 edge
+and read 59.73 dB (and 58.78 dB against 54.47 dB at tt, 250 kHz). A deck that
+takes the step from static levels through the dn1 gates in the measured sample
+only, with y1 loaded by Cs2 and its three switches (tr2, amp2 and x2h on the
+driver), read 55.69 dB (dx 13.1 uV) there. Its figures, gain_db with
+gain_large_db in brackets at 250 kHz and 2 MHz, were tt 54.47 (53.98) and
+55.94 (55.32), ss_cold 55.82 (55.23) and 55.69 (55.45), ff_hot 50.54 (49.00)
+and 54.66 (53.28) on the schematic, 49.54 (49.32) and 50.10 (50.01) extracted at
+tt, and 52.25 to 58.27 dB at the eight crossed corners; the planted nmos-diode
+fault read 23.59 and 29.18 dB extracted. The energy deck on the same
+surroundings read 0.976, 0.969 and 1.002 at tt, ss_cold and ff_hot on the
+schematic, 0.976 extracted at tt and 0.970 to 1.000 at the crossed corners
+(``signoff sim ... gain|energy``, runs outside the configurations, branch
+gain-energy-driver, 2026-12-21). Every row holds on these decks, but they cost
+about four times the old decks' CPU (gain 422 s against 104 s and energy 126 s
+against 31.6 s for both rates at tt, schematic), and the gain deck runs in
+three configurations, the planted fault and every model parameter run, so they
+were not taken into CI. The two paths by which a step reaches the next
+sample's auto-zero (tr1 closing on the edge that ends az1 while lvfia1's nmos
+diode switches still close, and x still settling at ss_cold, 2 MHz when az1
+ends) exist in the whole circuit with its dac steps as well. At tt, 250 kHz the
+first left 7.7 uV on the nmos gates per 20 mV of step on each side. Whether
+they make the two-sample memory of the 250 kHz loop fit is not tested.
+
+Offset bench on the current switch driver
+-----------------------------------------
+
+On ``phases.inc`` with the current driver (dac lines gated by the buffered amp
+lines), y1 loaded by Cs2 and its three switches and d changed in slot 15, the
+offset deck read with nominal devices -0.0079, -0.0008 and +0.0005 mV at
+tt, ss_cold and ff_hot, 2 MHz, on the schematic, and 0.014 mV extracted at tt,
+with a 50-step slot moving the extracted figure by 1.9 uV against 150 steps.
+Over the first 20 of the row's seeds on the extracted core at tt the mean was
++0.059 mV and the sigma 0.351 mV, which puts mean + 3 sigma at +1.113 mV,
+outside the row; the 30 seeds on ideal pulses gave a sigma of 0.203 mV. Part
+of the spread is the bench's start: Cs2 tracks y1 from its start-up level
+(1.24 V at ff_hot) and is first reset to vcm only after the first
+amplification, so the first held y1 is off against the charge that Ci1 keeps.
+With one more amplification before the first read, seeds 1 and 2 read 0.205
+and -0.280 mV at 2 MHz against 0.241 and -0.840 mV with one, 0.233 and
+-0.344 mV with Cs2's lines held low and 0.107 and -0.118 mV on ideal pulses
+(``signoff sim signoff/lvfia.toml offset``, branch offset-driver, 2026-12-21).
+So the driver's timing itself widens the spread, and whether the row is met on
+the driver is not known. A single run whose held states sum to zero (d at +1,
+-1, -1, +1, +1) was tried in place of the two runs of either starting sign,
+which would halve the cost; it missed their mean by 1.1 mV at tt and 9.4 mV at
+ff_hot, 2 MHz (schematic, nominal), because the start-up error above follows
+the sign of the held state and only the mean of the two runs cancels it. The
+deck costs 266 s a seed on the extracted core against 109 s (both rates,
+mean of 20 seeds on a shared machine), so it was not taken into CI either.
+
+Logic breakpoints and the power bench's tolerance
+-------------------------------------------------
+
+The co-simulated logic and its bridges put breakpoints 10 ps apart at each
+clk edge beside the clk mark's own, and ngspice cut its step at each of them.
+``.option minbreak=25p`` merges them. On 32-sample dc runs of the drawn core it took
+the time points from 49.3 to 41.0 a clk period at ff_hot, 2 MHz, dcin -0.6 and
+from 48.2 to 40.8 at ss_cold, dcin +0.6, with the same bits at ss_cold and a
+first decision taken the other way at ff_hot, where y2 starts near zero, after
+which the bitstreams join again. Over 256 samples at tt, 2 MHz, dcin +0.6 it
+read 0.066 % FS against 0.082 in the CI run at cc5976e, 41.4 against 48.9
+points a clk period, y1 and y2 peaks of 253.8 and 119.1 mV against 254.5 and
+117.7 mV (runs outside signoff, 2026-12-21). The dc and start-up benches now
+carry it. The power bench ran at signoff's reltol of 1e-4 and took 16.2
+minutes of an idle core; at reltol 1e-3 and chgtol 3e-14, as in the dc bench,
+it read 34.60 against 34.42 uW in 5.2 minutes (tt, 2026-12-21).
