@@ -218,7 +218,12 @@ in the others, tt, 2 MHz, dcin +0.3). After each edge the step is set by the cha
 small devices (driver gates, the diode source nodes of both amplifiers, the inverter drains
 while the cascodes are off), whose floor is chgtol. The dc bench runs at reltol 1e-3 and
 chgtol 3e-14, which cut the time points by a fifth against the default with the same error at
-tt, 2 MHz, dcin +0.6 (0.0917 % FS over 256 samples). ngspice lowers trtol from 7 to 1 in any
+tt, 2 MHz, dcin +0.6 (0.0917 % FS over 256 samples). The co-simulated logic and its bridges
+put breakpoints 10 ps apart at every clk edge, and `minbreak=25p` merges them, which took the
+time points from 48.9 to 41.4 a clk period at tt, 2 MHz, dcin +0.6 on the drawn core with
+0.066 % FS against 0.082 (256 samples, outside signoff, 2026-12-21); the dc and start-up
+benches carry it. The power bench runs at reltol 1e-3 and chgtol 3e-14 as well, which read
+34.60 against 34.42 uW at tt in a third of the time. ngspice lowers trtol from 7 to 1 in any
 circuit with an XSPICE device, and the co-simulated benches set `xtrtol=7` to undo it. At dcin
 ±0.6 the bitstream of any reltol 1e-3 run leaves that of a reltol 1e-4 run after about ten
 samples, because some decisions are taken with y2 within 0.5 mV of zero. The weighted mean
@@ -271,15 +276,23 @@ finish within that limit.
 
 ## Open items
 
-Three items stay open in `signoff/pending`. The offset of the extracted core has been judged
+Five items stay open in `signoff/pending`. The offset of the extracted core has been judged
 at tt only, and its margin at ss_cold and ff_hot is not known. At ff_hot, 250 kHz and an
 input common mode of 0.6 V the first integrator lost 2.6 % of the largest DAC step's charge
 before the feedforward capacitor was added (gain bench with two integrator1 instances,
-2026-12-20), and that case has not been run again since. The gain, energy and offset benches
-of the locked rows still drive lvfia1 from ideal phase pulses. On the switch driver with
-integrator1's own gates the three rows stayed met in runs outside the configuration, but the
-offset bench cost about four times more a seed, which the two 30-seed offset rows cannot add
-within CI's time.
+2026-12-20), and that case has not been run again since.
+
+The gain, energy and offset benches of the locked rows still drive lvfia1 from ideal phase
+pulses. On the current switch driver, with integrator1's own gates and Cs2 on y1, the gain
+and energy rows are met (lowest gain 49.54 dB extracted at tt, 250 kHz, energy ratio 0.969
+to 1.002), but the offset over the first 20 extracted seeds at tt reads a sigma of
+0.351 mV against 0.203 mV, which would put the row outside its 1 mV, and all three decks
+cost 2.4 to 4 times their CPU, which CI cannot carry. The gain bench on the driver also
+showed that an input step reaches the next sample's auto-zero through the tr1 and az1 edge,
+a path the dac steps of the whole circuit share, and the instant at which the transfer bench
+reads the held y1 against the opening of amp1 on the same clk edge is not checked. Both are
+listed. At 250 kHz the whole circuit's loop fit keeps a two-sample memory (m 0.0082) whose
+cause is not found.
 
 ## Layout of the repository
 
