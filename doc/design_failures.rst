@@ -1071,3 +1071,11 @@ points a clk period, y1 and y2 peaks of 253.8 and 119.1 mV against 254.5 and
 carry it. The power bench ran at signoff's reltol of 1e-4 and took 16.2
 minutes of an idle core; at reltol 1e-3 and chgtol 3e-14, as in the dc bench,
 it read 34.60 against 34.42 uW in 5.2 minutes (tt, 2026-12-21).
+
+A coarser step for the offset row's deck was not taken. With ideal pulses, on
+the extracted core at tt, seeds 1 and 2 read 0.1073 and -0.1194 mV at 2 MHz
+with 50 steps a slot against 0.1066 and -0.1178 mV with 150, but 0.0684 and
+0.0243 mV at 250 kHz against 0.0559 and 0.0092 mV, and 100 steps read 0.0674
+and 0.0036 mV there (``signoff sim signoff/lvfia.toml offset --samples 2``,
+2026-12-21). The 250 kHz figure moves by up to 20 uV with the step and does
+not settle towards the finest one, so the deck keeps its 150 steps.
