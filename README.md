@@ -241,38 +241,32 @@ an integrator that it lacks low, with no breakpoint. The model's run takes the g
 bench at 75, lvfia2's gain bench and the reference bench at 20 time steps per slot and the
 offset benches at their own rate only. The gain bench of the locked row keeps its 150 steps.
 
-| Figure, CI run of 2026-12-21 at cc5976e on a clean clone, 8 cores | Value |
+| Figure, CI run of 2026-12-21 at 0d62a03 on a clean clone, 8 cores | Value |
 |---|---|
-| one 256-sample dc run on the extracted core, transient only, CPU time | 1976 to 2072 s at 2 MHz, 2344 to 2363 s at 250 kHz |
-| time points per clk period, Newton iterations per point (2 MHz) | 48.2 to 49.6, 2.69 to 2.78 |
-| parameter benches of one model run, CPU time (range of the six) | 680 to 740 s: transfer 195 to 213, reference 97 to 111, lvfia2's gain 98 to 121, second transfer 90 to 102, offset 70 to 87, gain 40 to 52, second offset 38 to 48, comparator 22 to 27 |
-| whole `.ci/run`, wall time | 115 minutes (6917 s) |
-| whole `.ci/run`, CPU time (user and system, every process) | 869 minutes (863.6 user, 5.6 system) |
+| one 256-sample dc run on the extracted core, transient only, CPU time | 1816 to 2010 s at 2 MHz, 2110 to 2188 s at 250 kHz |
+| time points per clk period, Newton iterations per point | 40.7 to 41.5 at 2 MHz, 49.2 to 49.7 at 250 kHz |
+| parameter benches of one model run, CPU time (range of the six) | 708 to 779 s: transfer 184 to 229, lvfia2's gain 103 to 120, reference 101 to 117, second transfer 97 to 110, offset 76 to 88, gain 42 to 52, second offset 41 to 48, comparator 24 to 27 |
+| modulator configuration: rows, planted faults | 5683 s, 1597 s |
+| drawn core and crossed configurations, beside the planted faults | 1657 s (with DRC 87 s), 610 s |
+| whole `.ci/run`, wall time | 126 minutes (7566 s) |
+| whole `.ci/run`, CPU time (user and system, every process) | 935 minutes (928.7 user, 6.2 system) |
+
+That run passed: SIGNOFF PASS for all three configurations, 22 of 22 rows and 3 of 3 planted
+faults in the modulator, and 200 tests. Its wall time is above CI's limit of 120 minutes. In
+the CI run at cc5976e the planted model fault stopped at once with an error; here it ran its six
+model runs, three pairs one after the other, for 27 minutes after the rows were judged, with
+the drawn core's thirty offset seeds beside it (6.8 minutes a seed, against 2.3 to 2.7 while
+the rows ran). Three runs of the dc bench outside signoff were started on the same machine
+for the last eleven minutes. `minbreak` took the 2 MHz dc runs from 48 to 41 points a clk
+period but left the 250 kHz runs at 49, and the first eight dc runs ended after 36 to 41
+minutes against 46 to 47 in the run at cc5976e, while the rows as a whole took 95 minutes.
 
 The parameter benches cost 2.7 times the 258 s of the CI run at 442c2ef, because the switch
 driver (98 transistors) now drives every one of them, the transfer bench carries Cs2 and its
 switches on y1 and reads both the held y1 and Ci1, and the second integrator has three benches
-of its own. In that run the three configurations ran side by side from the start, and the
-modulator's first eight dc runs shared the cores with the drawn core's thirty offset seeds.
-Since then `.ci/run` starts the other two configurations only once the modulator's rows are
-judged, beside its planted faults, whose model fault runs one corner at a time and leaves cores
-idle. That change came after the run and was checked only with a stand-in for signoff.
-
-That run ended with SIGNOFF FAIL for the modulator, although all 22 of its rows passed and the
-other two configurations and the 198 tests passed. The planted model fault (Cff hung from its
-own side's plate) stopped every model run of the patched copy, because the capacitors were read
-with Cff between its top plate and the other side's plate, so signoff counted the fault as not
-caught. Cff is now read from its top plate alone. Outside signoff, on the patched copy at that
-commit, the model bench read 44.99 dB at ff_hot, 250 kHz and 81.24 dB at tt, 2 MHz (lowest of
-eight seeds, schematic), and `signoff sim signoff/modulator.toml model --corner ff_hot` on the
-patched copy with the drawn core read 45.95 dB at 250 kHz and 65.28 dB at 2 MHz, so model_sndr
-fails there as the fault asks. Unpatched, `signoff sim ... model --corner tt` after the change
-read the same 82.00 and 83.17 dB as the CI run. The whole `.ci/run` was not repeated after that
-change.
-
-The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes that CI aims
-at and close to CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would not
-finish within that limit.
+of its own. The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes
+that CI aims at and at CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would
+not finish within that limit.
 
 ## Open items
 
