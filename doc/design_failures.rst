@@ -1079,3 +1079,12 @@ with 50 steps a slot against 0.1066 and -0.1178 mV with 150, but 0.0684 and
 and 0.0036 mV there (``signoff sim signoff/lvfia.toml offset --samples 2``,
 2026-12-21). The 250 kHz figure moves by up to 20 uV with the step and does
 not settle towards the finest one, so the deck keeps its 150 steps.
+
+A looser chgtol for the dc bench was not taken. At 1e-13 in place of 3e-14
+the 256-sample runs on the drawn core took 36.1 and 35.8 points a clk period
+against 41.4 and 41.1 at tt, 2 MHz, dcin +0.6 and ff_hot, 2 MHz, dcin -0.6,
+with 0.066 and 0.130 % FS against 0.066 and 0.145, but the held peaks of y1
+and y2 rose from 254 and 119 mV to 294 and 158 mV at tt and from 227 and
+102 mV to 297 and 171 mV at ff_hot (runs outside signoff against the CI run
+at 0d62a03, 2026-12-21), so the swing rows would read the solver's charge
+error.
