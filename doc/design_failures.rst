@@ -1068,7 +1068,9 @@ which the bitstreams join again. Over 256 samples at tt, 2 MHz, dcin +0.6 it
 read 0.066 % FS against 0.082 in the CI run at cc5976e, 41.4 against 48.9
 points a clk period, y1 and y2 peaks of 253.8 and 119.1 mV against 254.5 and
 117.7 mV (runs outside signoff, 2026-12-21). The dc and start-up benches now
-carry it. The power bench ran at signoff's reltol of 1e-4 and took 16.2
+carry it. In the CI run at 0d62a03 the 2 MHz dc runs took 40.7 to 41.5 points a
+clk period, but the 250 kHz runs stayed at 49.2 to 49.7, so the merge helps at
+2 MHz only. The power bench ran at signoff's reltol of 1e-4 and took 16.2
 minutes of an idle core; at reltol 1e-3 and chgtol 3e-14, as in the dc bench,
 it read 34.60 against 34.42 uW in 5.2 minutes (tt, 2026-12-21).
 
