@@ -335,8 +335,9 @@ figure, with the mean beside it.
 
 The run is the CI run of 2026-12-21 at 0d62a03, whose model figures equal
 those of the run at cc5976e. g1(1.6) - g1(0.4) and g2(0.7) - g2(0.1) keep
-their sign, because a third harmonic follows the sign of the curvature. The third harmonic lies below -95 dBc at every corner, so
-the noise estimate sets the SNDR. The row is met with 2.0 dB to spare at tt,
+their sign, because a third harmonic follows the sign of the curvature. The
+third harmonic lies below -95 dBc at every corner, so the noise estimate sets
+the SNDR. The row is met with 2.0 dB to spare at tt,
 2 MHz, whose lowest record (seed 6) lies 1.6 dB under the mean of its eight.
 The lowest of eight lies under the 83 dB that the noise budget of the
 modulator architecture aims at in two of the six cases. The ideal loop reads

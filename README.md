@@ -210,8 +210,8 @@ and the time step is limited to a tenth of a clk period. A pulse source on a res
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The extracted lvfia1
 (53 transistors as Magic sees them, with every finger and dummy apart, and 305 wiring
-capacitors) costs 7.7 to 8.1 s of CPU per sample at 2 MHz and 9.2 s at 250 kHz in the CI run
-below.
+capacitors) costs 7.0 to 7.8 s of CPU per sample at 2 MHz and 8.2 to 8.5 s at 250 kHz in the CI
+run below.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
 in the others, tt, 2 MHz, dcin +0.3). After each edge the step is set by the charge error of
@@ -280,7 +280,8 @@ The gain, energy and offset benches of the locked rows still drive lvfia1 from i
 pulses. On the current switch driver, with integrator1's own gates and Cs2 on y1, the gain
 and energy rows are met (lowest gain 49.54 dB extracted at tt, 250 kHz, energy ratio 0.969
 to 1.002), but the offset over the first 20 extracted seeds at tt reads a sigma of
-0.351 mV against 0.203 mV, which would put the row outside its 1 mV, and all three decks
+0.351 mV against 0.203 mV on ideal pulses, with mean + 3 sigma at +1.113 mV, outside the
+row's 1 mV (the other 10 seeds were not run), and all three decks
 cost 2.4 to 4 times their CPU, which CI cannot carry. The gain bench on the driver also
 showed that an input step reaches the next sample's auto-zero through the tr1 and az1 edge,
 a path the dac steps of the whole circuit share, and the instant at which the transfer bench
