@@ -60,10 +60,10 @@ xbitload bit 0 cparasitic c=10f
 * the step limit, reltol 1e-3 and chgtol 3e-14 keep a sample near 9 seconds of one core at tt
 * The charges of the small devices set the step after every clk edge, and chgtol is the floor of
 * their error bound. Against the default, 3e-14 moved the 256-sample figures at tt by 2.3 % or less.
-* minbreak merges the logic's 10 ps event breakpoints with the clk marks. On the drawn core at
-* tt, 2 MHz, dcin +0.6 it took the time points from 48.9 to 41.4 a clk period, with 0.066 % FS
-* against 0.082 and the same peaks within 1.5 mV (256 samples, outside signoff, 2026-12-21).
-.option reltol=1e-3 chgtol=3e-14 rshunt=1e12 minbreak=25p
+* minbreak merges the logic's event breakpoints and both ends of each clk mark's edge into one.
+* At 100 ps it cut the Newton iterations by 9 to 14 % against 25 ps (32 and 64 samples on the
+* drawn core at tt, ss_cold and ff_hot, 2 MHz and tt, 250 kHz, outside signoff, 2026-12-21).
+.option reltol=1e-3 chgtol=3e-14 rshunt=1e12 minbreak=100p
 .save v(bit) v(ph_cmp) v(ph_res1) v(xcore.y1p) v(xcore.y1n) v(xcore.y2p) v(xcore.y2n)
 .tran {tmax} {tstop} 0 {tmax}
 

@@ -75,6 +75,11 @@ XLN yn vss cap_cmim w=25.8u l=25.8u
 
 XINT inp inn yp yn xp xn vdd vss refp refn vcm xh xh_b tr tr_b res res_b amp amp_b rst rst_b az az_b clr clr_b dp dp_b dn dn_b ff ff_b integrator1
 
+* The offset is a change of a few tens of uV in y1 over four periods. At reltol 1e-4 the
+* 250 kHz figure scattered by up to 14 uV whatever the step, and at 2e-5 with 50 steps a slot
+* both rates hold within 1 uV of a run at 1e-5 and 150 steps.
+.option reltol=2e-5
+
 .csparam single_rate={single_rate}
 
 .control
@@ -95,7 +100,7 @@ foreach rate 2e6 250e3
     let t_first = 15.5 * ts
     let t_last = 15.5 * ts + 4 / $rate
     let t_stop = 16 * ts + 4 / $rate
-    let tstep = 1 / (16 * 150 * $rate)
+    let tstep = 1 / (16 * 50 * $rate)
     set t_first = $&t_first
     set t_last = $&t_last
     set t_stop = $&t_stop

@@ -1082,6 +1082,18 @@ and 0.0036 mV there (``signoff sim signoff/lvfia.toml offset --samples 2``,
 2026-12-21). The 250 kHz figure moves by up to 20 uV with the step and does
 not settle towards the finest one, so the deck keeps its 150 steps.
 
+That scatter came from the tolerance, not from the step. The offset is read
+from a change of a few tens of uV in y1 over four periods, and at reltol 1e-4
+the 250 kHz figure of seed 1 read 0.0559, 0.0684 and 0.0680 mV at 150, 50 and
+450 steps a slot. At reltol 1e-5 seeds 1 and 2 read 0.0677 and 0.0107 mV at
+150 steps, 0.0668 and 0.0094 mV at 50 and 0.0715 and 0.0108 mV at 25, and at
+2 MHz 0.1057 and -0.1187, 0.1049 and -0.1190, 0.1048 and -0.1186 mV (extracted
+core, tt, ideal pulses, the decks of the CI run at 0d62a03 run outside
+signoff, 2026-12-21). At reltol 2e-5 and 50 steps the two seeds read 0.1053
+and -0.1191 mV at 2 MHz and 0.0676 and 0.0117 mV at 250 kHz, within 1 uV of
+the run at 1e-5 and 150 steps, for 88 to 90 s of CPU a seed against 159 s at
+the old setting. The offset deck now runs at reltol 2e-5 and 50 steps a slot.
+
 A looser chgtol for the dc bench was not taken. At 1e-13 in place of 3e-14
 the 256-sample runs on the drawn core took 36.1 and 35.8 points a clk period
 against 41.4 and 41.1 at tt, 2 MHz, dcin +0.6 and ff_hot, 2 MHz, dcin -0.6,
