@@ -14,6 +14,8 @@ lvfia2 open-loop gain at the end of amplification
 .param period={16*slot} first={16*slot} clear_end={8*slot}
 * the first integrator is absent, so its lines stay low
 .param lines1=0 lines2=1 core2=1
+* no tr2 switch, and no dac switch with cd2 at vcm
+.param track2=0 dac2=0 strobe=1
 .param samples=2
 .param vin=0.5 step=10m held=0
 .param held_large=0.15

@@ -11,6 +11,7 @@ second integrator input-referred offset after auto-zero
 .param period={16*slot} first={16*slot} clear_end={8*slot}
 * the first integrator is absent, so its lines stay low
 .param lines1=0 lines2=1 core2=1
+.param track2=1 dac2=1 strobe=1
 
 * supplies and references as in the transfer bench
 vsup vdd_src 0 {vdd}

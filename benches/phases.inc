@@ -6,6 +6,11 @@
 * lines low with no breakpoint. core2 does the same for the lines of lvfia2 and the comparator
 * (res2, rst2, cmp), which a bench that loads y1 with cs2 alone does not need. az2 always runs,
 * because the first integrator's ff1 line comes from it.
+* track2, dac2 and strobe are 1 where the bench holds cs2's track switches, the second
+* integrator's dac switches or the comparator, and 0 where it does not. Only the driver sections
+* whose lines reach a switch of the bench are placed, because the driver's MOSFETs cost as much
+* time as those of the blocks. dac2 needs lines2, which brings amp2. A flag must not take the
+* name of a subcircuit, which ngspice then leaves undefined in .if.
 
 * phase lines in slot order, each from its own source through the line resistance
 vph_x1h s_x1h 0 pulse(0 {vdd*lines1} {lines1 > 0 ? 8*slot : 1} {edge} {edge} {8*slot-edge} {16*slot})
@@ -37,7 +42,30 @@ rph_az2 s_az2 ph_az2 {rline}
 rph_cmp s_cmp ph_cmp {rline}
 rph_clr s_clr ph_clr {rline}
 
-xdrv ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr d
-+ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b ff1 ff1_b
-+ x2h x2h_b tr2 tr2_b res2 res2_b amp2 amp2_b rst2 rst2_b az2 az2_b dp2 dp2_b dn2 dn2_b
-+ cmp cmp_b clr clr_b vdd vss switch_driver
+* driver sections of the lines that the bench connects
+* The sections are read here, because signoff adds switch_driver to a bench's netlist only where
+* the deck instantiates it whole.
+.include ../circuits/switch_driver.sp
+.if (lines1 > 0)
+xdrv_first ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1 ph_az2 d d_bar
++ x1h x1h_b tr1 tr1_b res1 res1_b amp1 amp1_b rst1 rst1_b az1 az1_b dp1 dp1_b dn1 dn1_b ff1 ff1_b vdd vss switch_driver_first
+.endif
+.if (lines2 > 0)
+xdrv_x2h_amp2 ph_x2h ph_amp2 x2h x2h_b amp2 amp2_b vdd vss switch_driver_x2h_amp2
+.endif
+.if (track2 > 0)
+xdrv_tr2 ph_tr2 tr2 tr2_b vdd vss switch_driver_tr2
+.endif
+.if (core2 > 0)
+xdrv_lvfia2 ph_res2 ph_rst2 ph_az2 res2 res2_b rst2 rst2_b az2 az2_b vdd vss switch_driver_lvfia2
+.endif
+.if (dac2 > 0)
+xdrv_dac2 amp2 d d_bar dp2 dp2_b dn2 dn2_b vdd vss switch_driver_dac2
+.endif
+.if (strobe > 0)
+xdrv_cmp ph_cmp cmp cmp_b vdd vss switch_driver_cmp
+.endif
+xdrv_clr ph_clr clr clr_b vdd vss switch_driver_clr
+.if ((lines1 > 0) || (dac2 > 0))
+xdrv_d_bar d d_bar vdd vss switch_driver_d_bar
+.endif

@@ -14,6 +14,7 @@ reference seen by the dac switches under the loads of both integrators
 .param slot={1/(16*rate)} edge=0.2n rline=200
 .param first={16*slot} clear_end={8*slot}
 .param lines1=1 lines2=1 core2=1
+.param track2=1 dac2=1 strobe=0
 .param vin=0.5
 .param tstop={(16*samples+14.5)*slot}
 

@@ -3,6 +3,7 @@ stability of both integrators, step overshoot during amplification
 .param slot={1/(16*fs)} edge=0.2n rline=200
 .param period={16*slot} first={16*slot} clear_end={8*slot}
 .param lines1=1 lines2=1 core2=1
+.param track2=1 dac2=1 strobe=1
 
 * supply through its source resistance, with the chip's decoupling
 vsup vdd_src 0 {vdd}

@@ -14,6 +14,7 @@ first integrator charge transfer against the step, read at the held output
 .param slot={1/(16*rate)} edge=0.2n rline=200
 .param first={16*slot} clear_end={8*slot}
 .param lines1=1 lines2=1 core2=0
+.param track2=1 dac2=0 strobe=0
 .param vin=0.5
 .param tstop={(16*samples+8)*slot}
 

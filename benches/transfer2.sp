@@ -14,6 +14,7 @@ second integrator charge transfer against the step
 .param period={16*slot} first={16*slot} clear_end={8*slot}
 * the first integrator is absent, so its lines stay low
 .param lines1=0 lines2=1 core2=1
+.param track2=1 dac2=1 strobe=1
 .param y1_source=1k
 .param tstop={samples*period+14.5*slot}
 
