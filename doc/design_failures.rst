@@ -1102,3 +1102,42 @@ and y2 rose from 254 and 119 mV to 294 and 158 mV at tt and from 227 and
 102 mV to 297 and 171 mV at ff_hot (runs outside signoff against the CI run
 at 0d62a03, 2026-12-21), so the swing rows would read the solver's charge
 error.
+
+Clk marks cut the step twice
+----------------------------
+
+With minbreak at 25 ps each clk mark still set two breakpoints 50 ps apart, one
+at each end of its edge, and ngspice cut its step at both. At 100 ps they merge
+with each other and with the logic's event breakpoints. Against 25 ps, on the
+drawn core, the Newton iterations fell from 116.1 to 100.8 a clk period at tt,
+2 MHz, dcin +0.6 (64 samples, same bits, peaks within 0.4 mV), from 114.0 to
+104.1 at ff_hot, 2 MHz, dcin -0.6 and from 117.2 to 103.7 at ss_cold, 2 MHz,
+dcin +0.6 (32 samples, where the first decision went the other way with y2
+near zero, as with the first merge), and from 135.2 to 116.4 at tt, 250 kHz,
+dcin 0 (32 samples, same bits). Over 256 samples at ff_hot, 2 MHz, dcin -0.6
+it read 0.1454 % FS as in the CI run at 0d62a03, with held peaks of 229.7 and
+98.4 mV against 227.0 and 102.1 mV, and at tt, 250 kHz, dcin +0.6 it read
+0.0506 % FS as in that run, with 196.6 and 84.8 mV against 197.7 and 84.1 mV
+and 116.3 iterations a clk period (runs outside signoff, 2026-12-21). The dc
+bench now carries 100 ps. A step limit of a quarter clk period took another
+8 % of the points at tt, but a fifth had once stopped a run with timestep too
+small, so the limit stays at a tenth. method=trap took 9 % of the points and
+changed the first decisions, and minbreak 250 ps had not finished 64 samples
+in one and a half times the time of the 25 ps run and was stopped.
+
+Block benches carried the whole switch driver
+---------------------------------------------
+
+Every block bench that took its phases through the switch driver carried all
+98 of its transistors, also those of the lines it holds low, while PSP
+evaluation is about three quarters of the CPU time of every run. The driver is
+now eight sections of one to nine lines, which switch_driver places whole, so
+the modulator core flattens to the same 281 transistors with the same nodes and
+parameters. A block bench places only the sections whose lines reach one of
+its switches. The first integrator's transfer bench carries 179 transistors
+instead of 207, lvfia2's gain bench 123 instead of 189, and the second
+integrator's transfer and offset benches 153 instead of 201. At tt the model's
+parameters moved by solver noise only (the largest, in the second transfer at
+2 MHz, came back at half the tolerance), the second transfer bench alone took
+79 s of CPU instead of 109, and the stability bench read 0 % before and after
+(runs outside signoff, 2026-12-21).
