@@ -211,9 +211,9 @@ once per sample:
 
 Its parameters come from benches run at the same corner and rate, on the
 extracted lvfia1. Every block bench but lvfia1's gain and offset benches
-drives its switches through the switch driver from clean phase lines. Those
-two, which are also the decks of the locked rows, still take ideal phase
-pulses (see the open items in the README).
+drives its switches from clean phase lines through the sections of the switch
+driver whose lines reach them. Those two, which are also the decks of the
+locked rows, still take ideal phase pulses (see the open items in the README).
 
 .. list-table::
    :header-rows: 1

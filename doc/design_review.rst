@@ -344,12 +344,14 @@ as a concrete case. The last column names the test or run that covers it now.
      - rows judge another circuit
      - Every parameter bench of the model (transfer, reference, and the
        second integrator's transfer, offset and gain) takes its phases
-       through the switch driver from the shared clean phase lines of
-       ``benches/phases.inc``, as the stability bench does. The gain, energy
-       and offset benches of the locked rows were run on the driver with
-       integrator1's own gates, and all three rows stayed met, but that offset
-       bench costs four times more, and they stay on ideal pulses in
-       ``signoff/pending`` (``row_benches_on_switch_driver``).
+       through the sections of the switch driver whose lines reach its
+       switches, from the shared clean phase lines of ``benches/phases.inc``,
+       as the stability bench does. The gain, energy and offset benches of
+       the locked rows were run on the driver with integrator1's own gates.
+       The gain and energy rows stayed met, but the offset over the first 20
+       extracted seeds at tt read mean + 3 sigma of +1.113 mV, outside the
+       row, and the three decks cost 2.4 to 4 times more, so they stay on
+       ideal pulses in ``signoff/pending`` (``row_benches_on_switch_driver``).
      - transfer and reference benches inside the model and dc benches (CI);
        the rows' benches: open
    * - 31

@@ -219,10 +219,12 @@ small devices (driver gates, the diode source nodes of both amplifiers, the inve
 while the cascodes are off), whose floor is chgtol. The dc bench runs at reltol 1e-3 and
 chgtol 3e-14, which cut the time points by a fifth against the default with the same error at
 tt, 2 MHz, dcin +0.6 (0.0917 % FS over 256 samples). The co-simulated logic and its bridges
-put breakpoints 10 ps apart at every clk edge, and `minbreak=25p` merges them, which took the
+put breakpoints 10 ps apart at every clk edge, and `minbreak` merges them. At 25 ps it took the
 time points from 48.9 to 41.4 a clk period at tt, 2 MHz, dcin +0.6 on the drawn core with
-0.066 % FS against 0.082 (256 samples, outside signoff, 2026-12-21); the dc and start-up
-benches carry it. The power bench runs at reltol 1e-3 and chgtol 3e-14 as well, which read
+0.066 % FS against 0.082 (256 samples, outside signoff, 2026-12-21), and the start-up bench
+carries that. At 100 ps, which also merges both ends of each clk mark's edge, the dc bench
+took 9 to 14 % fewer Newton iterations, with the same 256-sample error at ff_hot, 2 MHz, dcin
+-0.6 and tt, 250 kHz, dcin +0.6 and held peaks within 4 mV (design failure log). The power bench runs at reltol 1e-3 and chgtol 3e-14 as well, which read
 34.60 against 34.42 uW at tt in a third of the time. ngspice lowers trtol from 7 to 1 in any
 circuit with an XSPICE device, and the co-simulated benches set `xtrtol=7` to undo it. At dcin
 ±0.6 the bitstream of any reltol 1e-3 run leaves that of a reltol 1e-4 run after about ten
@@ -236,10 +238,13 @@ which took 16 to 19 % of the time points off 32-sample runs with the same bits (
 signoff, 2026-12-20 and 2026-12-21). The dc runs at 2 MHz also run every parameter bench of the
 model for the agreement row and the replay, and the 250 kHz runs, which no agreement row reads,
 do not. Every parameter bench but lvfia1's gain and offset benches, which are also the decks
-of the locked rows, now takes its phases through the switch driver, and each holds the lines of
-an integrator that it lacks low, with no breakpoint. The model's run takes the gain
-bench at 75, lvfia2's gain bench and the reference bench at 20 time steps per slot and the
-offset benches at their own rate only. The gain bench of the locked row keeps its 150 steps.
+of the locked rows, now takes its phases through the sections of the switch driver whose lines
+reach its switches, and holds the lines of an integrator that it lacks low, with no breakpoint.
+The model's run takes the gain bench at 75, lvfia2's gain bench and the reference bench at 20
+time steps per slot and the offset benches at their own rate only. The gain bench of the locked
+row keeps its 150 steps. The offset deck runs at reltol 2e-5 and 50 steps a slot, which holds
+both rates within 1 uV of a run at 1e-5 and 150 steps, where reltol 1e-4 let the 250 kHz
+figure scatter by up to 14 uV.
 
 | Figure, CI run of 2026-12-21 at 0d62a03 on a clean clone, 8 cores | Value |
 |---|---|
