@@ -281,72 +281,71 @@ figure, with the mean beside it.
    * - tt, 2 MHz
      - 50.4, 52.7
      - 8.3e-05
-     - -1.2e-04
+     - -9.8e-05
      - 0.9939
      - -0.047
-     - -105.2
-     - 82.00
-     - 83.58
+     - -102.7
+     - 82.52
+     - 83.89
    * - tt, 250 kHz
      - 48.0, 48.6
      - 8.2e-05
      - -3.5e-04
      - 0.9944
      - -0.055
-     - -103.2
-     - 83.17
-     - 84.04
+     - -101.5
+     - 83.19
+     - 84.00
    * - ss_cold, 2 MHz
      - 52.3, 55.6
      - 1.9e-04
-     - 9.8e-05
+     - 9.5e-05
      - 0.9962
      - -0.008
-     - -95.8
-     - 83.68
-     - 84.27
+     - -96.0
+     - 82.99
+     - 84.39
    * - ss_cold, 250 kHz
      - 48.9, 47.6
      - 1.4e-05
-     - -4.0e-04
+     - -3.9e-04
      - 0.9963
      - -0.008
-     - -99.1
-     - 83.11
-     - 84.46
+     - -101.5
+     - 84.03
+     - 84.73
    * - ff_hot, 2 MHz
      - 49.1, 50.7
      - 7.7e-05
-     - -3.4e-06
+     - -5.8e-06
      - 0.9923
      - -0.117
-     - -104.0
-     - 83.57
-     - 83.93
+     - -102.7
+     - 82.69
+     - 83.30
    * - ff_hot, 250 kHz
      - 45.8, 45.2
      - 9.1e-05
      - -9.2e-04
      - 0.9921
      - -0.109
-     - -99.8
-     - 82.76
-     - 83.70
+     - -100.0
+     - 82.06
+     - 83.46
 
-The run is the CI run of 2026-12-21 at 0d62a03, whose model figures equal
-those of the run at cc5976e. g1(1.6) - g1(0.4) and g2(0.7) - g2(0.1) keep
-their sign, because a third harmonic follows the sign of the curvature. The
-third harmonic lies below -95 dBc at every corner, so the noise estimate sets
-the SNDR. The row is met with 2.0 dB to spare at tt,
-2 MHz, whose lowest record (seed 6) lies 1.6 dB under the mean of its eight.
-The lowest of eight lies under the 83 dB that the noise budget of the
-modulator architecture aims at in two of the six cases. The ideal loop reads
+The run is the CI run of 2026-12-21 at 4081146. g1(1.6) - g1(0.4) and
+g2(0.7) - g2(0.1) keep their sign, because a third harmonic follows the sign
+of the curvature. The third harmonic lies below -95 dBc at every corner, so
+the noise estimate sets the SNDR. The row is met with 2.1 dB to spare at
+ff_hot, 250 kHz, whose lowest record (seed 6) lies 1.4 dB under the mean of
+its eight. The lowest of eight lies under the 83 dB that the noise budget of
+the modulator architecture aims at in four of the six cases. The ideal loop reads
 86.15 dB at the same tone (``tests/test_model.py``), so the 86 dB stretch row
 needs a change of loop as well.
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the model at the worst corner (tt, 2 MHz, seed 6),
+   Output spectrum of the model at the worst corner (ff_hot, 250 kHz, seed 6),
    made by ``make plot-datasheet`` from the recorded parameters.
 
 .. figure:: model_sndr_sweep.png

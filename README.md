@@ -101,7 +101,7 @@ and the largest difference between partners. `signoff/modulator.toml` and
 the integrators and the modulator core themselves, because a listed parent would bring its
 children's schematics with it.
 
-In the CI run of 2026-12-21 at cc5976e `signoff/lvfia.toml` read:
+In the CI run of 2026-12-21 at 4081146 `signoff/lvfia.toml` read:
 
 | Row or check | Limit | Worst | Where |
 |---|---|---|---|
@@ -109,7 +109,7 @@ In the CI run of 2026-12-21 at cc5976e `signoff/lvfia.toml` read:
 | LVS, Magic and netgen | match | match | |
 | gain, extracted | at least 40 dB | 45.79 dB | ff_hot, 250 kHz |
 | energy_ratio, extracted | 0.8 to 1.5 | 0.971 to 0.997 | every corner |
-| offset, extracted, 30 seeds | ±1 mV at 3 sigma | 0.629 mV (mean -0.021 mV, +0.587 mV at plus 3 sigma) | tt |
+| offset, extracted, 30 seeds | ±1 mV at 3 sigma | -0.631 mV (mean -0.021 mV, +0.588 mV at plus 3 sigma) | tt |
 | coupling, largest difference between partners | at most 0.2 fF | 0.0018 fF | |
 | planted layout fault (the nmos half of the pmos gates' diode switch drawn at 0.13 µm) | caught | caught by LVS | |
 
@@ -246,32 +246,30 @@ row keeps its 150 steps. The offset deck runs at reltol 2e-5 and 50 steps a slot
 both rates within 1 uV of a run at 1e-5 and 150 steps, where reltol 1e-4 let the 250 kHz
 figure scatter by up to 14 uV.
 
-| Figure, CI run of 2026-12-21 at 0d62a03 on a clean clone, 8 cores | Value |
+| Figure, CI run of 2026-12-21 at 4081146 on a clean clone, 8 cores | Value |
 |---|---|
-| one 256-sample dc run on the extracted core, transient only, CPU time | 1816 to 2010 s at 2 MHz, 2110 to 2188 s at 250 kHz |
-| time points per clk period, Newton iterations per point | 40.7 to 41.5 at 2 MHz, 49.2 to 49.7 at 250 kHz |
-| parameter benches of one model run, CPU time (range of the six) | 708 to 779 s: transfer 184 to 229, lvfia2's gain 103 to 120, reference 101 to 117, second transfer 97 to 110, offset 76 to 88, gain 42 to 52, second offset 41 to 48, comparator 24 to 27 |
-| modulator configuration: rows, planted faults | 5683 s, 1597 s |
-| drawn core and crossed configurations, beside the planted faults | 1657 s (with DRC 87 s), 610 s |
-| whole `.ci/run`, wall time | 126 minutes (7566 s) |
-| whole `.ci/run`, CPU time (user and system, every process) | 935 minutes (928.7 user, 6.2 system) |
+| one 256-sample dc run on the extracted core, transient only, CPU time | 1441 to 1533 s at 2 MHz, 1733 to 1793 s at 250 kHz |
+| time points per clk period, Newton iterations per point | 31.0 to 32.6 and 3.25 to 3.35 at 2 MHz, 36.1 to 36.9 and 3.21 to 3.23 at 250 kHz |
+| parameter benches of one model run, CPU time (range of the six) | 530 to 626 s: transfer 154 to 190, reference 98 to 110, second transfer 62 to 80, lvfia2's gain 50 to 74, offset 43 to 56, gain 37 to 53, second offset 27 to 40, comparator 20 to 29 |
+| modulator configuration: rows, planted faults | 4256 s, 1107 s |
+| drawn core and crossed configurations, beside the planted faults | rows 1064 s and DRC 73 s, 569 s |
+| whole `.ci/run`, wall time | 92 minutes (5522 s) |
+| whole `.ci/run`, CPU time (user and system, every process) | 699 minutes (694.9 user, 4.6 system) |
 
 That run passed: SIGNOFF PASS for all three configurations, 22 of 22 rows and 3 of 3 planted
-faults in the modulator, and 200 tests. Its wall time is above CI's limit of 120 minutes. In
-the CI run at cc5976e the planted model fault stopped at once with an error; here it ran its six
-model runs, three pairs one after the other, for 27 minutes after the rows were judged, with
-the drawn core's thirty offset seeds beside it (6.8 minutes a seed, against 2.3 to 2.7 while
-the rows ran). Three runs of the dc bench outside signoff were started on the same machine
-for the last eleven minutes. `minbreak` took the 2 MHz dc runs from 48 to 41 points a clk
-period but left the 250 kHz runs at 49, and the first eight dc runs ended after 36 to 41
-minutes against 46 to 47 in the run at cc5976e, while the rows as a whole took 95 minutes.
+faults in the modulator, and 200 tests. Against the run at 0d62a03 (126 minutes and 935 CPU
+minutes) three changes took a quarter of the CPU time off: a minbreak of 100 ps in the dc
+bench, the offset deck at reltol 2e-5 and 50 steps a slot, and block benches that carry only
+the sections of the switch driver whose lines reach their switches. The first eight dc runs
+ended after 24 to 29 minutes, the rows as a whole took 71 minutes and the planted faults 18,
+with the model fault's six model runs in three pairs one after the other.
 
-The parameter benches cost 2.7 times the 258 s of the CI run at 442c2ef, because the switch
-driver (98 transistors) now drives every one of them, the transfer bench carries Cs2 and its
-switches on y1 and reads both the held y1 and Ci1, and the second integrator has three benches
-of its own. The dc bench allows 90 minutes a run. The whole run is well above the 30 minutes
-that CI aims at and at CI's limit of 120 minutes on 8 cores, and on a 2-core machine it would
-not finish within that limit.
+The parameter benches cost about twice the 258 s of the CI run at 442c2ef, because the
+transfer bench carries Cs2 and its switches on y1 and reads both the held y1 and Ci1, the
+second integrator has three benches of its own, and every bench carries the driver sections
+of its lines (32 to 94 transistors). The dc bench allows 90 minutes a run. The whole run is
+well above the 30 minutes that CI aims at and within CI's limit of 120 minutes on 8 cores, but
+on a 2-core machine it would not finish within that limit.
 
 ## Open items
 
@@ -286,8 +284,10 @@ pulses. On the current switch driver, with integrator1's own gates and Cs2 on y1
 and energy rows are met (lowest gain 49.54 dB extracted at tt, 250 kHz, energy ratio 0.969
 to 1.002), but the offset over the first 20 extracted seeds at tt reads a sigma of
 0.351 mV against 0.203 mV on ideal pulses, with mean + 3 sigma at +1.113 mV, outside the
-row's 1 mV (the other 10 seeds were not run), and all three decks
-cost 2.4 to 4 times their CPU, which CI cannot carry. The gain bench on the driver also
+row's 1 mV (the other 10 seeds were not run), and the three decks
+cost 2.4 to 4 times their CPU. Those costs were measured before the driver was split into
+sections and before the offset deck's tolerance and step changed, and the decks have not been
+timed since. The gain bench on the driver also
 showed that an input step reaches the next sample's auto-zero through the tr1 and az1 edge,
 a path the dac steps of the whole circuit share, and the instant at which the transfer bench
 reads the held y1 against the opening of amp1 on the same clk edge is not checked. Both are
