@@ -285,9 +285,11 @@ and energy rows are met (lowest gain 49.54 dB extracted at tt, 250 kHz, energy r
 to 1.002), but the offset over the first 20 extracted seeds at tt reads a sigma of
 0.351 mV against 0.203 mV on ideal pulses, with mean + 3 sigma at +1.113 mV, outside the
 row's 1 mV (the other 10 seeds were not run), and the three decks
-cost 2.4 to 4 times their CPU. Those costs were measured before the driver was split into
-sections and before the offset deck's tolerance and step changed, and the decks have not been
-timed since. The gain bench on the driver also
+cost 2.4 to 4 times their CPU. Timed again at tt with the driver in sections, beside the
+current decks, they took 3.0 to 3.5 times as long (the offset deck at reltol 2e-5 and 50 steps
+a slot), roughly six more CPU hours for CI, and seed 2 of the offset deck read -2.42 mV at
+2 MHz against -0.12 mV on ideal pulses, for a reason not yet found (runs outside the
+configurations, 2026-12-21). The gain bench on the driver also
 showed that an input step reaches the next sample's auto-zero through the tr1 and az1 edge,
 a path the dac steps of the whole circuit share, and the instant at which the transfer bench
 reads the held y1 against the opening of amp1 on the same clk edge is not checked. Both are
