@@ -57,7 +57,7 @@ xcore inp inn bit vdd 0 refp refn ph_x1h ph_tr1 ph_res1 ph_amp1 ph_rst1 ph_az1
 + ph_x2h ph_tr2 ph_res2 ph_amp2 ph_rst2 ph_az2 ph_cmp ph_clr modulator_core
 xbitload bit 0 cparasitic c=10f
 
-* the step limit, reltol 1e-3 and chgtol 3e-14 keep a sample near 9 seconds of one core at tt
+* the step limit, reltol 1e-3 and chgtol 3e-14 keep a sample near 6 seconds of one core at tt
 * The charges of the small devices set the step after every clk edge, and chgtol is the floor of
 * their error bound. Against the default, 3e-14 moved the 256-sample figures at tt by 2.3 % or less.
 * minbreak merges the logic's event breakpoints and both ends of each clk mark's edge into one.

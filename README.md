@@ -210,7 +210,7 @@ and the time step is limited to a tenth of a clk period. A pulse source on a res
 own puts an analog breakpoint on every clk edge, because Icarus cannot go back in time and a
 step rejected across an edge ended one run with "timestep too small". The extracted lvfia1
 (53 transistors as Magic sees them, with every finger and dummy apart, and 305 wiring
-capacitors) costs 7.0 to 7.8 s of CPU per sample at 2 MHz and 8.2 to 8.5 s at 250 kHz in the CI
+capacitors) costs 5.6 to 5.9 s of CPU per sample at 2 MHz and 6.7 to 6.9 s at 250 kHz in the CI
 run below.
 
 Most time points fall in the slots that hold a phase edge (30 to 66 points against 4.5 to 5.4
