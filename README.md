@@ -287,9 +287,10 @@ to 1.002), but the offset over the first 20 extracted seeds at tt reads a sigma 
 row's 1 mV (the other 10 seeds were not run), and the three decks
 cost 2.4 to 4 times their CPU. Timed again at tt with the driver in sections, beside the
 current decks, they took 3.0 to 3.5 times as long (the offset deck at reltol 2e-5 and 50 steps
-a slot), roughly six more CPU hours for CI, and seed 2 of the offset deck read -2.42 mV at
-2 MHz against -0.12 mV on ideal pulses, for a reason not yet found (runs outside the
-configurations, 2026-12-21). The gain bench on the driver also
+a slot), roughly six more CPU hours for CI. Seed 2 of that offset deck read -2.42 mV at
+2 MHz at reltol 2e-5 and -0.33 mV at 1e-4, against -0.12 mV on ideal pulses, so the deck on the
+driver moves by millivolts with the solver's tolerance, for a reason not yet found (runs
+outside the configurations, 2026-12-21). The gain bench on the driver also
 showed that an input step reaches the next sample's auto-zero through the tr1 and az1 edge,
 a path the dac steps of the whole circuit share, and the instant at which the transfer bench
 reads the held y1 against the opening of amp1 on the same clk edge is not checked. Both are
