@@ -1119,9 +1119,9 @@ it read 0.1454 % FS as in the CI run at 0d62a03, with held peaks of 229.7 and
 98.4 mV against 227.0 and 102.1 mV, and at tt, 250 kHz, dcin +0.6 it read
 0.0506 % FS as in that run, with 196.6 and 84.8 mV against 197.7 and 84.1 mV
 and 116.3 iterations a clk period (runs outside signoff, 2026-12-21). The dc
-bench now carries 100 ps. A step limit of a quarter clk period took another
-8 % of the points at tt, but a fifth had once stopped a run with timestep too
-small, so the limit stays at a tenth. method=trap took 9 % of the points and
+bench now carries 100 ps. A step limit of a quarter clk period took 8 % of
+the points at tt with 25 ps and 12 % with 100 ps, but a fifth had once stopped
+a run with timestep too small, so the limit stays at a tenth. method=trap took 9 % of the points and
 changed the first decisions, and minbreak 250 ps had not finished 64 samples
 in one and a half times the time of the 25 ps run and was stopped.
 
@@ -1138,6 +1138,27 @@ its switches. The first integrator's transfer bench carries 179 transistors
 instead of 207, lvfia2's gain bench 123 instead of 189, and the second
 integrator's transfer and offset benches 153 instead of 201. At tt the model's
 parameters moved by solver noise only (the largest, in the second transfer at
-2 MHz, came back at half the tolerance), the second transfer bench alone took
-79 s of CPU instead of 109, and the stability bench read 0 % before and after
+2 MHz, came back at half the tolerance), the second transfer bench alone at
+that tolerance took 79 s of CPU instead of 109, and the stability bench read 0 % before and after
 (runs outside signoff, 2026-12-21).
+
+CI over its time limit
+----------------------
+
+The landing CI of a16f7d6 did not finish within 7200 s. On this machine the
+same content had taken 7566 s (126 minutes) and 935 CPU minutes, with every
+core busy, so only less work could help. The merged clk marks, the offset
+deck's tolerance and step and the driver sections above took the clean-clone
+run at 4081146 to 5522 s and 699 CPU minutes with every row met.
+
+Offset deck on the driver against the tolerance
+-----------------------------------------------
+
+The offset deck with lvfia1 among integrator1's own gates on the driver
+sections, y1 loaded by Cs2 and its switches, read 0.112 and -2.419 mV for
+seeds 1 and 2 at reltol 2e-5 and 50 steps a slot, and 0.234 and -0.330 mV at
+reltol 1e-4, against 0.105 and -0.119 mV for the deck on ideal pulses. The
+half-difference of its two runs (the held-output term) reached -4.6 mV at 2e-5
+against +0.38 mV at 1e-4 (extracted core, tt, runs outside the configurations,
+2026-12-21). The cause is not found, so the deck is not taken, and the row's
+deck stays on ideal pulses as listed in the pending list.

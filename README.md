@@ -266,8 +266,8 @@ with the model fault's six model runs in three pairs one after the other.
 
 The parameter benches cost about twice the 258 s of the CI run at 442c2ef, because the
 transfer bench carries Cs2 and its switches on y1 and reads both the held y1 and Ci1, the
-second integrator has three benches of its own, and every bench carries the driver sections
-of its lines (32 to 94 transistors). The dc bench allows 90 minutes a run. The whole run is
+second integrator has three benches of its own, and every bench on the driver carries the
+sections of its lines (32 to 94 transistors). The dc bench allows 90 minutes a run. The whole run is
 well above the 30 minutes that CI aims at and within CI's limit of 120 minutes on 8 cores, but
 on a 2-core machine it would not finish within that limit.
 
@@ -286,8 +286,8 @@ to 1.002), but the offset over the first 20 extracted seeds at tt reads a sigma 
 0.351 mV against 0.203 mV on ideal pulses, with mean + 3 sigma at +1.113 mV, outside the
 row's 1 mV (the other 10 seeds were not run), and the three decks
 cost 2.4 to 4 times their CPU. Timed again at tt with the driver in sections, beside the
-current decks, they took 3.0 to 3.5 times as long (the offset deck at reltol 2e-5 and 50 steps
-a slot), roughly six more CPU hours for CI. Seed 2 of that offset deck read -2.42 mV at
+current decks, they took 3.0 to 3.8 times as long (the offset deck at reltol 2e-5 and 50 steps
+a slot), by estimate about six more CPU hours for CI. Seed 2 of that offset deck read -2.42 mV at
 2 MHz at reltol 2e-5 and -0.33 mV at 1e-4, against -0.12 mV on ideal pulses, so the deck on the
 driver moves by millivolts with the solver's tolerance, for a reason not yet found (runs
 outside the configurations, 2026-12-21). The gain bench on the driver also
